@@ -1,0 +1,140 @@
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+    logic CLK400 = 1'b1;
+    logic CLK50 = 1'b0;
+    logic RST_N = 1'b0;
+    logic CE = 1'b0;
+    logic WE = 1'b0;
+    wire  PRE_B, WLEN, SAE, WEN;
+
+    sequencer dut (.*);
+
+    always #1.25 CLK400 = ~CLK400;
+
+    // EXPECTED ACCESS
+    typedef enum {NONE, READ, WRITE} access_t;
+    access_t expected = NONE;
+    realtime edge_time = -100.0;
+
+    int passed = 0;
+    int failed = 0;
+
+    function automatic logic [3:0] table_row(access_t kind, int phase);
+        // {PRE_B, WLEN, SAE, WEN}
+        if (kind == READ)
+            case (phase)
+                0: return 4'b1100;
+                1, 2: return 4'b1010;
+                default: return 4'b0000;
+            endcase
+        if (kind == WRITE)
+            case (phase)
+                0, 1, 2: return 4'b1101;
+                3: return 4'b1001;
+                default: return 4'b0000;
+            endcase
+        return 4'b0000;
+    endfunction
+
+    // CHECK EVERY PHASE
+    // Outputs are read 0.5 ns after each CLK400 rising edge, once they have settled.
+    always @(posedge CLK400) begin
+        int phase;
+        logic [3:0] want;
+        #0.5;
+        phase = $rtoi(($realtime - edge_time) / 2.5);
+        want = (phase >= 0 && phase < 8) ? table_row(expected, phase) : 4'b0000;
+        if (RST_N && {PRE_B, WLEN, SAE, WEN} !== want) begin
+            failed++;
+            $display("FAIL at %0.2f ns: phase %0d of %s, {PRE_B,WLEN,SAE,WEN} = %b, expected %b",
+                     $realtime, phase, expected.name(), {PRE_B, WLEN, SAE, WEN}, want);
+        end else if (RST_N) begin
+            passed++;
+        end
+    end
+
+    // STIMULUS
+    // One CLK50 period starting at the current time. CE and WE are valid from 1.0 ns before
+    // the rising edge to the end of phase 3 and carry the opposite values in between.
+    task automatic cycle(input logic ce, input logic we, input access_t kind, input bit pulse = 1);
+        #9.0;
+        CE = ce;
+        WE = we;
+        #1.0;
+        if (pulse) CLK50 = 1'b1;
+        edge_time = $realtime;
+        expected = kind;
+        #10.0;
+        CLK50 = 1'b0;
+        CE = ~ce;
+        WE = ~we;
+    endtask
+
+    initial begin
+        #13.3 RST_N = 1'b1;
+        #6.7;
+
+        // ALIGNMENT AND ACCESSES
+        cycle(1, 1, NONE);
+        cycle(1, 0, READ);
+        cycle(1, 1, WRITE);
+        cycle(0, 1, NONE);
+        cycle(1, 0, READ);
+        cycle(1, 1, WRITE);
+        cycle(1, 0, READ);
+
+        // STOPPED CLK50
+        cycle(1, 1, NONE, 0);
+        cycle(1, 0, NONE, 0);
+        cycle(1, 1, NONE, 0);
+        cycle(1, 1, NONE);
+        cycle(1, 1, WRITE);
+
+        // CLK50 LATE BY THREE CLK400 PERIODS
+        #7.5;
+        cycle(1, 0, NONE);
+        cycle(1, 0, READ);
+
+        // CLK50 EARLY BY THREE CLK400 PERIODS
+        #12.5;
+        cycle(1, 1, NONE);
+        cycle(1, 1, WRITE);
+
+        // CLK50 STOPPED HIGH AFTER A WRITE
+        #9.0;
+        CE = 1'b1;
+        WE = 1'b1;
+        #1.0;
+        CLK50 = 1'b1;
+        edge_time = $realtime;
+        expected = WRITE;
+        #50.0;
+        CLK50 = 1'b0;
+        #10.0;
+        cycle(1, 0, NONE);
+        cycle(1, 0, READ);
+        cycle(1, 1, WRITE);
+
+        // RESET RELEASED WHILE CLK50 IS HIGH
+        #5.0;
+        RST_N = 1'b0;
+        #5.0;
+        CLK50 = 1'b1;
+        edge_time = $realtime;
+        expected = NONE;
+        #3.1 RST_N = 1'b1;
+        #6.9;
+        CLK50 = 1'b0;
+        cycle(1, 1, NONE);
+        cycle(1, 0, READ);
+        cycle(1, 1, WRITE);
+
+        #20.0;
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0 || passed == 0) $fatal(1, "sequencer_tb failed");
+        $finish;
+    end
+
+endmodule
