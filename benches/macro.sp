@@ -4,7 +4,9 @@ march test of the whole macro, checkerboard and inverse on every row
 .include build/sequencer/sequencer.spice
 .include cells/baolatch.spice
 
+* The bench's drivers and loads have a supply of their own, so VDD feeds the macro alone.
 VDD VDD 0 {vdd}
+VDRV VDRV 0 {vdd}
 
 * CLOCKS AND RESET
 VCLK400 CLK400_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 1.2n 2.5n 544)
@@ -36,65 +38,65 @@ VD14 D14_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112n 0 112.05n {vd
 VD15 D15_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112n {vdd} 112.05n 0 132n 0 132.05n {vdd} 152n {vdd} 152.05n 0 172n 0 172.05n {vdd} 192n {vdd} 192.05n 0 212n 0 212.05n {vdd} 232n {vdd} 232.05n 0 252n 0 252.05n {vdd} 272n {vdd} 272.05n 0 292n 0 292.05n {vdd} 312n {vdd} 312.05n 0 332n 0 332.05n {vdd} 352n {vdd} 352.05n 0 432n 0 432.05n {vdd} 472n {vdd} 472.05n 0 512n 0 512.05n {vdd} 552n {vdd} 552.05n 0 592n 0 592.05n {vdd} 632n {vdd} 632.05n 0 672n 0 672.05n {vdd} 712n {vdd} 712.05n 0 752n 0 752.05n {vdd} 792n {vdd} 792.05n 0 832n 0 832.05n {vdd} 872n {vdd} 872.05n 0 912n 0 912.05n {vdd} 952n {vdd} 952.05n 0 992n 0 992.05n {vdd} 1360n {vdd})
 
 * INPUT DRIVERS
-XICLK400 CLK400 CLK400_SRC VDD 0 sg13g2_buf_2
-XICLK50 CLK50 CLK50_SRC VDD 0 sg13g2_buf_2
-XIRST RST_N RST_SRC VDD 0 sg13g2_buf_2
-XICE CE CE_SRC VDD 0 sg13g2_buf_2
-XIWE WE WE_SRC VDD 0 sg13g2_buf_2
-XIA0 A0 A0_SRC VDD 0 sg13g2_buf_2
-XIA1 A1 A1_SRC VDD 0 sg13g2_buf_2
-XIA2 A2 A2_SRC VDD 0 sg13g2_buf_2
-XIA3 A3 A3_SRC VDD 0 sg13g2_buf_2
-XID0 D0 D0_SRC VDD 0 sg13g2_buf_2
-XID1 D1 D1_SRC VDD 0 sg13g2_buf_2
-XID2 D2 D2_SRC VDD 0 sg13g2_buf_2
-XID3 D3 D3_SRC VDD 0 sg13g2_buf_2
-XID4 D4 D4_SRC VDD 0 sg13g2_buf_2
-XID5 D5 D5_SRC VDD 0 sg13g2_buf_2
-XID6 D6 D6_SRC VDD 0 sg13g2_buf_2
-XID7 D7 D7_SRC VDD 0 sg13g2_buf_2
-XID8 D8 D8_SRC VDD 0 sg13g2_buf_2
-XID9 D9 D9_SRC VDD 0 sg13g2_buf_2
-XID10 D10 D10_SRC VDD 0 sg13g2_buf_2
-XID11 D11 D11_SRC VDD 0 sg13g2_buf_2
-XID12 D12 D12_SRC VDD 0 sg13g2_buf_2
-XID13 D13 D13_SRC VDD 0 sg13g2_buf_2
-XID14 D14 D14_SRC VDD 0 sg13g2_buf_2
-XID15 D15 D15_SRC VDD 0 sg13g2_buf_2
+XICLK400 CLK400 CLK400_SRC VDRV 0 sg13g2_buf_2
+XICLK50 CLK50 CLK50_SRC VDRV 0 sg13g2_buf_2
+XIRST RST_N RST_SRC VDRV 0 sg13g2_buf_2
+XICE CE CE_SRC VDRV 0 sg13g2_buf_2
+XIWE WE WE_SRC VDRV 0 sg13g2_buf_2
+XIA0 A0 A0_SRC VDRV 0 sg13g2_buf_2
+XIA1 A1 A1_SRC VDRV 0 sg13g2_buf_2
+XIA2 A2 A2_SRC VDRV 0 sg13g2_buf_2
+XIA3 A3 A3_SRC VDRV 0 sg13g2_buf_2
+XID0 D0 D0_SRC VDRV 0 sg13g2_buf_2
+XID1 D1 D1_SRC VDRV 0 sg13g2_buf_2
+XID2 D2 D2_SRC VDRV 0 sg13g2_buf_2
+XID3 D3 D3_SRC VDRV 0 sg13g2_buf_2
+XID4 D4 D4_SRC VDRV 0 sg13g2_buf_2
+XID5 D5 D5_SRC VDRV 0 sg13g2_buf_2
+XID6 D6 D6_SRC VDRV 0 sg13g2_buf_2
+XID7 D7 D7_SRC VDRV 0 sg13g2_buf_2
+XID8 D8 D8_SRC VDRV 0 sg13g2_buf_2
+XID9 D9 D9_SRC VDRV 0 sg13g2_buf_2
+XID10 D10 D10_SRC VDRV 0 sg13g2_buf_2
+XID11 D11 D11_SRC VDRV 0 sg13g2_buf_2
+XID12 D12 D12_SRC VDRV 0 sg13g2_buf_2
+XID13 D13 D13_SRC VDRV 0 sg13g2_buf_2
+XID14 D14 D14_SRC VDRV 0 sg13g2_buf_2
+XID15 D15 D15_SRC VDRV 0 sg13g2_buf_2
 
 * MACRO AND OUTPUT LOADS
 XDUT CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 baolatch
-XLQ0 QL0 Q0 VDD 0 sg13g2_inv_1
+XLQ0 QL0 Q0 VDRV 0 sg13g2_inv_1
 XCQ0 Q0 0 cparasitic c=8f
-XLQ1 QL1 Q1 VDD 0 sg13g2_inv_1
+XLQ1 QL1 Q1 VDRV 0 sg13g2_inv_1
 XCQ1 Q1 0 cparasitic c=8f
-XLQ2 QL2 Q2 VDD 0 sg13g2_inv_1
+XLQ2 QL2 Q2 VDRV 0 sg13g2_inv_1
 XCQ2 Q2 0 cparasitic c=8f
-XLQ3 QL3 Q3 VDD 0 sg13g2_inv_1
+XLQ3 QL3 Q3 VDRV 0 sg13g2_inv_1
 XCQ3 Q3 0 cparasitic c=8f
-XLQ4 QL4 Q4 VDD 0 sg13g2_inv_1
+XLQ4 QL4 Q4 VDRV 0 sg13g2_inv_1
 XCQ4 Q4 0 cparasitic c=8f
-XLQ5 QL5 Q5 VDD 0 sg13g2_inv_1
+XLQ5 QL5 Q5 VDRV 0 sg13g2_inv_1
 XCQ5 Q5 0 cparasitic c=8f
-XLQ6 QL6 Q6 VDD 0 sg13g2_inv_1
+XLQ6 QL6 Q6 VDRV 0 sg13g2_inv_1
 XCQ6 Q6 0 cparasitic c=8f
-XLQ7 QL7 Q7 VDD 0 sg13g2_inv_1
+XLQ7 QL7 Q7 VDRV 0 sg13g2_inv_1
 XCQ7 Q7 0 cparasitic c=8f
-XLQ8 QL8 Q8 VDD 0 sg13g2_inv_1
+XLQ8 QL8 Q8 VDRV 0 sg13g2_inv_1
 XCQ8 Q8 0 cparasitic c=8f
-XLQ9 QL9 Q9 VDD 0 sg13g2_inv_1
+XLQ9 QL9 Q9 VDRV 0 sg13g2_inv_1
 XCQ9 Q9 0 cparasitic c=8f
-XLQ10 QL10 Q10 VDD 0 sg13g2_inv_1
+XLQ10 QL10 Q10 VDRV 0 sg13g2_inv_1
 XCQ10 Q10 0 cparasitic c=8f
-XLQ11 QL11 Q11 VDD 0 sg13g2_inv_1
+XLQ11 QL11 Q11 VDRV 0 sg13g2_inv_1
 XCQ11 Q11 0 cparasitic c=8f
-XLQ12 QL12 Q12 VDD 0 sg13g2_inv_1
+XLQ12 QL12 Q12 VDRV 0 sg13g2_inv_1
 XCQ12 Q12 0 cparasitic c=8f
-XLQ13 QL13 Q13 VDD 0 sg13g2_inv_1
+XLQ13 QL13 Q13 VDRV 0 sg13g2_inv_1
 XCQ13 Q13 0 cparasitic c=8f
-XLQ14 QL14 Q14 VDD 0 sg13g2_inv_1
+XLQ14 QL14 Q14 VDRV 0 sg13g2_inv_1
 XCQ14 Q14 0 cparasitic c=8f
-XLQ15 QL15 Q15 VDD 0 sg13g2_inv_1
+XLQ15 QL15 Q15 VDRV 0 sg13g2_inv_1
 XCQ15 Q15 0 cparasitic c=8f
 
 .option method=gear

@@ -67,7 +67,7 @@ def stimulus(accesses, clocks_stop=None):
     lines.append("* INPUT DRIVERS")
     for name in ["CLK400", "CLK50", "RST"] + INPUTS:
         pin = "RST_N" if name == "RST" else name
-        lines.append(f"XI{name} {pin} {name}_SRC VDD 0 sg13g2_buf_2")
+        lines.append(f"XI{name} {pin} {name}_SRC VDRV 0 sg13g2_buf_2")
     return lines, final
 
 
@@ -76,7 +76,7 @@ def macro_instance():
             + " ".join(f"Q{i}" for i in range(16)) + " VDD 0")
     lines = ["* MACRO AND OUTPUT LOADS", f"XDUT {pins} baolatch"]
     for bit in range(16):
-        lines.append(f"XLQ{bit} QL{bit} Q{bit} VDD 0 sg13g2_inv_1")
+        lines.append(f"XLQ{bit} QL{bit} Q{bit} VDRV 0 sg13g2_inv_1")
         lines.append(f"XCQ{bit} Q{bit} 0 cparasitic c=8f")
     return lines
 
@@ -84,7 +84,8 @@ def macro_instance():
 def header(title):
     return [title, f"* Written by benches/make_decks.py; edit that script, not this deck.", "",
             ".include build/sequencer/sequencer.spice", ".include cells/baolatch.spice", "",
-            "VDD VDD 0 {vdd}", ""]
+            "* The bench's drivers and loads have a supply of their own, so VDD feeds the macro alone.",
+            "VDD VDD 0 {vdd}", "VDRV VDRV 0 {vdd}", ""]
 
 
 def function_deck():
@@ -109,9 +110,100 @@ def function_deck():
     return lines
 
 
+def access_deck():
+    ones, zeros = [1] * 16, [0] * 16
+    accesses = [("w", 15, ones), ("r", 15, ones), ("w", 15, zeros), ("r", 15, zeros),
+                ("w", 15, ones), ("r", 15, ones)]
+    lines = header("read access, bitline split and write time on the critical cell, row 15 of column 15")
+    stim, final = stimulus(accesses)
+    lines += stim + [""] + macro_instance() + [""]
+    cell = "xdut.xcol15.xc15"
+    lines += [".option method=gear", ".control",
+              f"save v(VDD) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) "
+              f"v({cell}.i1) v({cell}.i2) v({cell}.i3) v({cell}.i4)",
+              f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]"]
+    # Reads 3 and 5 follow writes of the other value, so Q must move at both.
+    for index, edge in ((3, "fall"), (5, "rise")):
+        start = FIRST + index * CYCLE - 1
+        lines.append(f"meas tran clk_{index} when v(CLK50)=0.5*supply rise=1 td={start:g}n")
+        lines.append(f"meas tran q_{index} when v(Q15)=0.5*supply {edge}=1 td={start:g}n")
+        lines.append(f"meas tran sae_{index} when v(xdut.sae_col)=0.5*supply rise=1 td={start:g}n")
+        lines.append(f"meas tran bl_{index} find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td={start:g}n")
+        lines.append(f"meas tran blb_{index} find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td={start:g}n")
+    # Write 2 stores 0 (I1, I3 fall), write 4 stores 1 (I1, I3 rise).
+    for index, first, second in ((2, "fall", "rise"), (4, "rise", "fall")):
+        start = FIRST + index * CYCLE - 1
+        low, high = ("0.1*supply", "0.9*supply") if first == "fall" else ("0.9*supply", "0.1*supply")
+        lines.append(f"meas tran wl_{index} when v(xdut.wl15)=0.5*supply rise=1 td={start:g}n")
+        for node, edge, level in (("i1", first, low), ("i3", first, low), ("i2", second, high), ("i4", second, high)):
+            lines.append(f"meas tran {node}_{index} when v({cell}.{node})={level} {edge}=1 td={start:g}n")
+        lines.append(f"let flip_{index} = max(max(i1_{index}, i3_{index}), max(i2_{index}, i4_{index})) - wl_{index}")
+    lines += ["let read_ns = max(q_3 - clk_3, q_5 - clk_5)*1e9",
+              "let split_mv = min(abs(bl_3 - blb_3), abs(bl_5 - blb_5))*1e3",
+              "let write_ns = max(flip_2, flip_4)*1e9",
+              "print read_ns split_mv write_ns", ".endc", ".end"]
+    return lines
+
+
+def power_deck():
+    ones, zeros = [1] * 16, [0] * 16
+    accesses = [("w", 15, ones), ("r", 15, ones), ("w", 15, zeros), ("r", 15, zeros),
+                ("w", 15, ones), ("r", 15, ones)]
+    lines = header("active power, alternating write and read on row 15 with every bit flipping")
+    stim, final = stimulus(accesses)
+    lines += stim + [""] + macro_instance() + [""]
+    start, stop = FIRST + 2 * CYCLE, FIRST + 6 * CYCLE
+    lines += [".option method=gear", ".control", "save v(VDD) i(VDD) i(v.xdut.vprobe_seq)",
+              f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]",
+              "* Two writes and two reads, after the first write and read have set every node.",
+              f"meas tran supply_current avg i(VDD) from={start:g}n to={stop:g}n",
+              f"meas tran sequencer_current avg i(v.xdut.vprobe_seq) from={start:g}n to={stop:g}n",
+              "let active_uw = -supply_current*supply*1e6",
+              "let sequencer_uw = sequencer_current*supply*1e6",
+              "print active_uw sequencer_uw", ".endc", ".end"]
+    return lines
+
+
+def standby_deck():
+    lines = header("standby leakage per bit, clocks stopped after reset and one idle cycle")
+    stim, final = stimulus([], clocks_stop=50.0)
+    lines += stim + [""] + macro_instance() + [""]
+    lines += ["* LONE CELLS, ONE IN EACH STATE",
+              "XWLOFF WL_OFF LOW VDRV 0 sg13g2_buf_1", "VLOW LOW 0 0"]
+    for state in (0, 1):
+        lines += [f"VCELL{state} VCELL{state} 0 {{vdd}}",
+                  f"XCELL{state} BL{state} BLB{state} WL_OFF VCELL{state} 0 rhbd10t",
+                  f"XPRE{state} BL{state} BLB{state} LOW VCELL{state} precharge"]
+    high, low = "{vdd}", "0"
+    lines.append(f".ic v(xcell1.i1)={high} v(xcell1.i2)={low} v(xcell1.i3)={high} v(xcell1.i4)={low}")
+    lines.append(f".ic v(xcell0.i1)={low} v(xcell0.i2)={high} v(xcell0.i3)={low} v(xcell0.i4)={high}")
+    lines += ["", ".option method=gear", ".control",
+              "save v(VDD) i(VDD) i(VCELL0) i(VCELL1) v(xcell0.i1) v(xcell1.i1)",
+              "tran 100p 150n 0 1n", "let supply = v(VDD)[0]",
+              "meas tran macro_current avg i(VDD) from=120n to=150n",
+              "meas tran cell0_current avg i(VCELL0) from=120n to=150n",
+              "meas tran cell1_current avg i(VCELL1) from=120n to=150n",
+              "meas tran cell0_i1 find v(xcell0.i1) at=150n",
+              "meas tran cell1_i1 find v(xcell1.i1) at=150n",
+              "* A lone cell that lost its state would give the wrong leakage.",
+              "let cells_held = (cell0_i1 lt 0.1*supply) and (cell1_i1 gt 0.9*supply)",
+              "let cell_na = -(cell0_current + cell1_current)/2*1e9",
+              "* The macro holds 31 real cells; the rest of its current is periphery and array loads.",
+              "let periphery_na = -macro_current*1e9 - 31*cell_na",
+              "let leak_na_per_bit = (periphery_na + 256*cell_na)/256",
+              "if cells_held = 0",
+              "  let leak_na_per_bit = 1e6",
+              "end",
+              "print cell_na periphery_na leak_na_per_bit", ".endc", ".end"]
+    return lines
+
+
 def main(folder):
     folder = Path(folder)
     (folder / "macro.sp").write_text("\n".join(function_deck()) + "\n")
+    (folder / "access.sp").write_text("\n".join(access_deck()) + "\n")
+    (folder / "power.sp").write_text("\n".join(power_deck()) + "\n")
+    (folder / "standby.sp").write_text("\n".join(standby_deck()) + "\n")
 
 
 if __name__ == "__main__":

@@ -116,7 +116,8 @@ while case < 20
     let lost = 1
     let recovery = 20n
   end
-  echo case $n stored $&stored recovery_ps $&recovery lost $&lost
+  let recovery_ps = recovery*1e12
+  echo case $n stored $&stored recovery_ps $&recovery_ps lost $&lost
   if case < 8
     let snu_worst = max(snu_worst, recovery)
   end
