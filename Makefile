@@ -1,7 +1,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all function decks test own-tests signoff clean
+.PHONY: all function decks deck-test test own-tests signoff clean
 all: function
 
 include mk/sequencer.mk
@@ -9,12 +9,15 @@ include mk/sequencer.mk
 decks: benches/make_decks.py
 	python3 benches/make_decks.py benches
 
-function: build/sequencer/sequencer.spice decks
+function: build/sequencer/sequencer_cosim.vvp decks
 	signoff sim signoff/baolatch.toml macro --corner tt
 
-own-tests: sequencer-test
+own-tests: sequencer-test deck-test
 
-signoff: build/sequencer/sequencer.spice decks
+deck-test:
+	python3 -m pytest -q tests/test_make_decks.py
+
+signoff: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.vvp decks
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: own-tests signoff

@@ -1,7 +1,21 @@
 march test of the whole macro, checkerboard and inverse on every row
 * Written by benches/make_decks.py; edit that script, not this deck.
 
-.include build/sequencer/sequencer.spice
+* SEQUENCER RTL
+* Icarus runs rtl/sequencer.sv in place of its gates, whose CLK400 activity would set most time steps.
+* The sequencer's own output stage is a kit buffer, so the macro's control drivers see real edges.
+.subckt sequencer CLK400 CLK50 RST_N CE WE PRE_B WLEN SAE WEN VDD VSS
+AIN [RST_N CE WE] [RST_N_D CE_D WE_D] sequencer_in
+ARTL [CLK400 CLK50 RST_N_D CE_D WE_D] [PRE_B_D WLEN_D SAE_D WEN_D] sequencer_rtl
+AOUT [PRE_B_D WLEN_D SAE_D WEN_D] [PRE_B_A WLEN_A SAE_A WEN_A] sequencer_out
+XOPRE PRE_B PRE_B_A VDD VSS sg13g2_buf_2
+XOWLEN WLEN WLEN_A VDD VSS sg13g2_buf_2
+XOSAE SAE SAE_A VDD VSS sg13g2_buf_2
+XOWEN WEN WEN_A VDD VSS sg13g2_buf_2
+.ends sequencer
+.model sequencer_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_cosim.vvp"]
+.model sequencer_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .include cells/baolatch.spice
 
 * The bench's drivers and loads have a supply of their own, so VDD feeds the macro alone.
@@ -9,37 +23,38 @@ VDD VDD 0 {vdd}
 VDRV VDRV 0 {vdd}
 
 * CLOCKS AND RESET
-VCLK400 CLK400_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 1.2n 2.5n 544)
-VCLK50 CLK50_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 9.95n 20n 68)
+VCLOCK_CONTROL CLOCK_CONTROL 0 0
+ACLK400 CLOCK_CONTROL CLK400 clock_400
+ACLK50 CLOCK_CONTROL CLK50 clock_50
+.model clock_400 d_osc(cntl_array=[-1 1] freq_array=[400e6 400e6] duty_cycle=0.5 init_phase=180 rise_delay=1e-12 fall_delay=1e-12)
+.model clock_50 d_osc(cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=180 rise_delay=1e-12 fall_delay=1e-12)
 VRST RST_SRC 0 pwl(0 0 25.0n 0 25.05n {vdd})
 
 * INPUTS
-VCE CE_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 1332n {vdd} 1332.05n 0 1360n 0)
-VWE WE_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 372n {vdd} 372.05n 0 392n 0 392.05n {vdd} 412n {vdd} 412.05n 0 432n 0 432.05n {vdd} 452n {vdd} 452.05n 0 472n 0 472.05n {vdd} 492n {vdd} 492.05n 0 512n 0 512.05n {vdd} 532n {vdd} 532.05n 0 552n 0 552.05n {vdd} 572n {vdd} 572.05n 0 592n 0 592.05n {vdd} 612n {vdd} 612.05n 0 632n 0 632.05n {vdd} 652n {vdd} 652.05n 0 672n 0 672.05n {vdd} 692n {vdd} 692.05n 0 712n 0 712.05n {vdd} 732n {vdd} 732.05n 0 752n 0 752.05n {vdd} 772n {vdd} 772.05n 0 792n 0 792.05n {vdd} 812n {vdd} 812.05n 0 832n 0 832.05n {vdd} 852n {vdd} 852.05n 0 872n 0 872.05n {vdd} 892n {vdd} 892.05n 0 912n 0 912.05n {vdd} 932n {vdd} 932.05n 0 952n 0 952.05n {vdd} 972n {vdd} 972.05n 0 992n 0 992.05n {vdd} 1012n {vdd} 1012.05n 0 1360n 0)
-VA0 A0_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112n 0 112.05n {vdd} 132n {vdd} 132.05n 0 152n 0 152.05n {vdd} 172n {vdd} 172.05n 0 192n 0 192.05n {vdd} 212n {vdd} 212.05n 0 232n 0 232.05n {vdd} 252n {vdd} 252.05n 0 272n 0 272.05n {vdd} 292n {vdd} 292.05n 0 312n 0 312.05n {vdd} 332n {vdd} 332.05n 0 352n 0 352.05n {vdd} 372n {vdd} 372.05n 0 412n 0 412.05n {vdd} 452n {vdd} 452.05n 0 492n 0 492.05n {vdd} 532n {vdd} 532.05n 0 572n 0 572.05n {vdd} 612n {vdd} 612.05n 0 652n 0 652.05n {vdd} 692n {vdd} 692.05n 0 732n 0 732.05n {vdd} 772n {vdd} 772.05n 0 812n 0 812.05n {vdd} 852n {vdd} 852.05n 0 892n 0 892.05n {vdd} 932n {vdd} 932.05n 0 972n 0 972.05n {vdd} 1032n {vdd} 1032.05n 0 1052n 0 1052.05n {vdd} 1072n {vdd} 1072.05n 0 1092n 0 1092.05n {vdd} 1112n {vdd} 1112.05n 0 1132n 0 1132.05n {vdd} 1152n {vdd} 1152.05n 0 1172n 0 1172.05n {vdd} 1192n {vdd} 1192.05n 0 1212n 0 1212.05n {vdd} 1232n {vdd} 1232.05n 0 1252n 0 1252.05n {vdd} 1272n {vdd} 1272.05n 0 1292n 0 1292.05n {vdd} 1312n {vdd} 1312.05n 0 1360n 0)
-VA1 A1_SRC 0 pwl(0n 0 92n 0 92.05n {vdd} 132n {vdd} 132.05n 0 172n 0 172.05n {vdd} 212n {vdd} 212.05n 0 252n 0 252.05n {vdd} 292n {vdd} 292.05n 0 332n 0 332.05n {vdd} 372n {vdd} 372.05n 0 452n 0 452.05n {vdd} 532n {vdd} 532.05n 0 612n 0 612.05n {vdd} 692n {vdd} 692.05n 0 772n 0 772.05n {vdd} 852n {vdd} 852.05n 0 932n 0 932.05n {vdd} 1052n {vdd} 1052.05n 0 1092n 0 1092.05n {vdd} 1132n {vdd} 1132.05n 0 1172n 0 1172.05n {vdd} 1212n {vdd} 1212.05n 0 1252n 0 1252.05n {vdd} 1292n {vdd} 1292.05n 0 1360n 0)
-VA2 A2_SRC 0 pwl(0n 0 132n 0 132.05n {vdd} 212n {vdd} 212.05n 0 292n 0 292.05n {vdd} 372n {vdd} 372.05n 0 532n 0 532.05n {vdd} 692n {vdd} 692.05n 0 852n 0 852.05n {vdd} 1092n {vdd} 1092.05n 0 1172n 0 1172.05n {vdd} 1252n {vdd} 1252.05n 0 1360n 0)
-VA3 A3_SRC 0 pwl(0n 0 212n 0 212.05n {vdd} 372n {vdd} 372.05n 0 692n 0 692.05n {vdd} 1172n {vdd} 1172.05n 0 1360n 0)
-VD0 D0_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112n 0 112.05n {vdd} 132n {vdd} 132.05n 0 152n 0 152.05n {vdd} 172n {vdd} 172.05n 0 192n 0 192.05n {vdd} 212n {vdd} 212.05n 0 232n 0 232.05n {vdd} 252n {vdd} 252.05n 0 272n 0 272.05n {vdd} 292n {vdd} 292.05n 0 312n 0 312.05n {vdd} 332n {vdd} 332.05n 0 352n 0 352.05n {vdd} 432n {vdd} 432.05n 0 472n 0 472.05n {vdd} 512n {vdd} 512.05n 0 552n 0 552.05n {vdd} 592n {vdd} 592.05n 0 632n 0 632.05n {vdd} 672n {vdd} 672.05n 0 712n 0 712.05n {vdd} 752n {vdd} 752.05n 0 792n 0 792.05n {vdd} 832n {vdd} 832.05n 0 872n 0 872.05n {vdd} 912n {vdd} 912.05n 0 952n 0 952.05n {vdd} 992n {vdd} 992.05n 0 1360n 0)
-VD1 D1_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112n {vdd} 112.05n 0 132n 0 132.05n {vdd} 152n {vdd} 152.05n 0 172n 0 172.05n {vdd} 192n {vdd} 192.05n 0 212n 0 212.05n {vdd} 232n {vdd} 232.05n 0 252n 0 252.05n {vdd} 272n {vdd} 272.05n 0 292n 0 292.05n {vdd} 312n {vdd} 312.05n 0 332n 0 332.05n {vdd} 352n {vdd} 352.05n 0 432n 0 432.05n {vdd} 472n {vdd} 472.05n 0 512n 0 512.05n {vdd} 552n {vdd} 552.05n 0 592n 0 592.05n {vdd} 632n {vdd} 632.05n 0 672n 0 672.05n {vdd} 712n {vdd} 712.05n 0 752n 0 752.05n {vdd} 792n {vdd} 792.05n 0 832n 0 832.05n {vdd} 872n {vdd} 872.05n 0 912n 0 912.05n {vdd} 952n {vdd} 952.05n 0 992n 0 992.05n {vdd} 1360n {vdd})
-VD2 D2_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112n 0 112.05n {vdd} 132n {vdd} 132.05n 0 152n 0 152.05n {vdd} 172n {vdd} 172.05n 0 192n 0 192.05n {vdd} 212n {vdd} 212.05n 0 232n 0 232.05n {vdd} 252n {vdd} 252.05n 0 272n 0 272.05n {vdd} 292n {vdd} 292.05n 0 312n 0 312.05n {vdd} 332n {vdd} 332.05n 0 352n 0 352.05n {vdd} 432n {vdd} 432.05n 0 472n 0 472.05n {vdd} 512n {vdd} 512.05n 0 552n 0 552.05n {vdd} 592n {vdd} 592.05n 0 632n 0 632.05n {vdd} 672n {vdd} 672.05n 0 712n 0 712.05n {vdd} 752n {vdd} 752.05n 0 792n 0 792.05n {vdd} 832n {vdd} 832.05n 0 872n 0 872.05n {vdd} 912n {vdd} 912.05n 0 952n 0 952.05n {vdd} 992n {vdd} 992.05n 0 1360n 0)
-VD3 D3_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112n {vdd} 112.05n 0 132n 0 132.05n {vdd} 152n {vdd} 152.05n 0 172n 0 172.05n {vdd} 192n {vdd} 192.05n 0 212n 0 212.05n {vdd} 232n {vdd} 232.05n 0 252n 0 252.05n {vdd} 272n {vdd} 272.05n 0 292n 0 292.05n {vdd} 312n {vdd} 312.05n 0 332n 0 332.05n {vdd} 352n {vdd} 352.05n 0 432n 0 432.05n {vdd} 472n {vdd} 472.05n 0 512n 0 512.05n {vdd} 552n {vdd} 552.05n 0 592n 0 592.05n {vdd} 632n {vdd} 632.05n 0 672n 0 672.05n {vdd} 712n {vdd} 712.05n 0 752n 0 752.05n {vdd} 792n {vdd} 792.05n 0 832n 0 832.05n {vdd} 872n {vdd} 872.05n 0 912n 0 912.05n {vdd} 952n {vdd} 952.05n 0 992n 0 992.05n {vdd} 1360n {vdd})
-VD4 D4_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112n 0 112.05n {vdd} 132n {vdd} 132.05n 0 152n 0 152.05n {vdd} 172n {vdd} 172.05n 0 192n 0 192.05n {vdd} 212n {vdd} 212.05n 0 232n 0 232.05n {vdd} 252n {vdd} 252.05n 0 272n 0 272.05n {vdd} 292n {vdd} 292.05n 0 312n 0 312.05n {vdd} 332n {vdd} 332.05n 0 352n 0 352.05n {vdd} 432n {vdd} 432.05n 0 472n 0 472.05n {vdd} 512n {vdd} 512.05n 0 552n 0 552.05n {vdd} 592n {vdd} 592.05n 0 632n 0 632.05n {vdd} 672n {vdd} 672.05n 0 712n 0 712.05n {vdd} 752n {vdd} 752.05n 0 792n 0 792.05n {vdd} 832n {vdd} 832.05n 0 872n 0 872.05n {vdd} 912n {vdd} 912.05n 0 952n 0 952.05n {vdd} 992n {vdd} 992.05n 0 1360n 0)
-VD5 D5_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112n {vdd} 112.05n 0 132n 0 132.05n {vdd} 152n {vdd} 152.05n 0 172n 0 172.05n {vdd} 192n {vdd} 192.05n 0 212n 0 212.05n {vdd} 232n {vdd} 232.05n 0 252n 0 252.05n {vdd} 272n {vdd} 272.05n 0 292n 0 292.05n {vdd} 312n {vdd} 312.05n 0 332n 0 332.05n {vdd} 352n {vdd} 352.05n 0 432n 0 432.05n {vdd} 472n {vdd} 472.05n 0 512n 0 512.05n {vdd} 552n {vdd} 552.05n 0 592n 0 592.05n {vdd} 632n {vdd} 632.05n 0 672n 0 672.05n {vdd} 712n {vdd} 712.05n 0 752n 0 752.05n {vdd} 792n {vdd} 792.05n 0 832n 0 832.05n {vdd} 872n {vdd} 872.05n 0 912n 0 912.05n {vdd} 952n {vdd} 952.05n 0 992n 0 992.05n {vdd} 1360n {vdd})
-VD6 D6_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112n 0 112.05n {vdd} 132n {vdd} 132.05n 0 152n 0 152.05n {vdd} 172n {vdd} 172.05n 0 192n 0 192.05n {vdd} 212n {vdd} 212.05n 0 232n 0 232.05n {vdd} 252n {vdd} 252.05n 0 272n 0 272.05n {vdd} 292n {vdd} 292.05n 0 312n 0 312.05n {vdd} 332n {vdd} 332.05n 0 352n 0 352.05n {vdd} 432n {vdd} 432.05n 0 472n 0 472.05n {vdd} 512n {vdd} 512.05n 0 552n 0 552.05n {vdd} 592n {vdd} 592.05n 0 632n 0 632.05n {vdd} 672n {vdd} 672.05n 0 712n 0 712.05n {vdd} 752n {vdd} 752.05n 0 792n 0 792.05n {vdd} 832n {vdd} 832.05n 0 872n 0 872.05n {vdd} 912n {vdd} 912.05n 0 952n 0 952.05n {vdd} 992n {vdd} 992.05n 0 1360n 0)
-VD7 D7_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112n {vdd} 112.05n 0 132n 0 132.05n {vdd} 152n {vdd} 152.05n 0 172n 0 172.05n {vdd} 192n {vdd} 192.05n 0 212n 0 212.05n {vdd} 232n {vdd} 232.05n 0 252n 0 252.05n {vdd} 272n {vdd} 272.05n 0 292n 0 292.05n {vdd} 312n {vdd} 312.05n 0 332n 0 332.05n {vdd} 352n {vdd} 352.05n 0 432n 0 432.05n {vdd} 472n {vdd} 472.05n 0 512n 0 512.05n {vdd} 552n {vdd} 552.05n 0 592n 0 592.05n {vdd} 632n {vdd} 632.05n 0 672n 0 672.05n {vdd} 712n {vdd} 712.05n 0 752n 0 752.05n {vdd} 792n {vdd} 792.05n 0 832n 0 832.05n {vdd} 872n {vdd} 872.05n 0 912n 0 912.05n {vdd} 952n {vdd} 952.05n 0 992n 0 992.05n {vdd} 1360n {vdd})
-VD8 D8_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112n 0 112.05n {vdd} 132n {vdd} 132.05n 0 152n 0 152.05n {vdd} 172n {vdd} 172.05n 0 192n 0 192.05n {vdd} 212n {vdd} 212.05n 0 232n 0 232.05n {vdd} 252n {vdd} 252.05n 0 272n 0 272.05n {vdd} 292n {vdd} 292.05n 0 312n 0 312.05n {vdd} 332n {vdd} 332.05n 0 352n 0 352.05n {vdd} 432n {vdd} 432.05n 0 472n 0 472.05n {vdd} 512n {vdd} 512.05n 0 552n 0 552.05n {vdd} 592n {vdd} 592.05n 0 632n 0 632.05n {vdd} 672n {vdd} 672.05n 0 712n 0 712.05n {vdd} 752n {vdd} 752.05n 0 792n 0 792.05n {vdd} 832n {vdd} 832.05n 0 872n 0 872.05n {vdd} 912n {vdd} 912.05n 0 952n 0 952.05n {vdd} 992n {vdd} 992.05n 0 1360n 0)
-VD9 D9_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112n {vdd} 112.05n 0 132n 0 132.05n {vdd} 152n {vdd} 152.05n 0 172n 0 172.05n {vdd} 192n {vdd} 192.05n 0 212n 0 212.05n {vdd} 232n {vdd} 232.05n 0 252n 0 252.05n {vdd} 272n {vdd} 272.05n 0 292n 0 292.05n {vdd} 312n {vdd} 312.05n 0 332n 0 332.05n {vdd} 352n {vdd} 352.05n 0 432n 0 432.05n {vdd} 472n {vdd} 472.05n 0 512n 0 512.05n {vdd} 552n {vdd} 552.05n 0 592n 0 592.05n {vdd} 632n {vdd} 632.05n 0 672n 0 672.05n {vdd} 712n {vdd} 712.05n 0 752n 0 752.05n {vdd} 792n {vdd} 792.05n 0 832n 0 832.05n {vdd} 872n {vdd} 872.05n 0 912n 0 912.05n {vdd} 952n {vdd} 952.05n 0 992n 0 992.05n {vdd} 1360n {vdd})
-VD10 D10_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112n 0 112.05n {vdd} 132n {vdd} 132.05n 0 152n 0 152.05n {vdd} 172n {vdd} 172.05n 0 192n 0 192.05n {vdd} 212n {vdd} 212.05n 0 232n 0 232.05n {vdd} 252n {vdd} 252.05n 0 272n 0 272.05n {vdd} 292n {vdd} 292.05n 0 312n 0 312.05n {vdd} 332n {vdd} 332.05n 0 352n 0 352.05n {vdd} 432n {vdd} 432.05n 0 472n 0 472.05n {vdd} 512n {vdd} 512.05n 0 552n 0 552.05n {vdd} 592n {vdd} 592.05n 0 632n 0 632.05n {vdd} 672n {vdd} 672.05n 0 712n 0 712.05n {vdd} 752n {vdd} 752.05n 0 792n 0 792.05n {vdd} 832n {vdd} 832.05n 0 872n 0 872.05n {vdd} 912n {vdd} 912.05n 0 952n 0 952.05n {vdd} 992n {vdd} 992.05n 0 1360n 0)
-VD11 D11_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112n {vdd} 112.05n 0 132n 0 132.05n {vdd} 152n {vdd} 152.05n 0 172n 0 172.05n {vdd} 192n {vdd} 192.05n 0 212n 0 212.05n {vdd} 232n {vdd} 232.05n 0 252n 0 252.05n {vdd} 272n {vdd} 272.05n 0 292n 0 292.05n {vdd} 312n {vdd} 312.05n 0 332n 0 332.05n {vdd} 352n {vdd} 352.05n 0 432n 0 432.05n {vdd} 472n {vdd} 472.05n 0 512n 0 512.05n {vdd} 552n {vdd} 552.05n 0 592n 0 592.05n {vdd} 632n {vdd} 632.05n 0 672n 0 672.05n {vdd} 712n {vdd} 712.05n 0 752n 0 752.05n {vdd} 792n {vdd} 792.05n 0 832n 0 832.05n {vdd} 872n {vdd} 872.05n 0 912n 0 912.05n {vdd} 952n {vdd} 952.05n 0 992n 0 992.05n {vdd} 1360n {vdd})
-VD12 D12_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112n 0 112.05n {vdd} 132n {vdd} 132.05n 0 152n 0 152.05n {vdd} 172n {vdd} 172.05n 0 192n 0 192.05n {vdd} 212n {vdd} 212.05n 0 232n 0 232.05n {vdd} 252n {vdd} 252.05n 0 272n 0 272.05n {vdd} 292n {vdd} 292.05n 0 312n 0 312.05n {vdd} 332n {vdd} 332.05n 0 352n 0 352.05n {vdd} 432n {vdd} 432.05n 0 472n 0 472.05n {vdd} 512n {vdd} 512.05n 0 552n 0 552.05n {vdd} 592n {vdd} 592.05n 0 632n 0 632.05n {vdd} 672n {vdd} 672.05n 0 712n 0 712.05n {vdd} 752n {vdd} 752.05n 0 792n 0 792.05n {vdd} 832n {vdd} 832.05n 0 872n 0 872.05n {vdd} 912n {vdd} 912.05n 0 952n 0 952.05n {vdd} 992n {vdd} 992.05n 0 1360n 0)
-VD13 D13_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112n {vdd} 112.05n 0 132n 0 132.05n {vdd} 152n {vdd} 152.05n 0 172n 0 172.05n {vdd} 192n {vdd} 192.05n 0 212n 0 212.05n {vdd} 232n {vdd} 232.05n 0 252n 0 252.05n {vdd} 272n {vdd} 272.05n 0 292n 0 292.05n {vdd} 312n {vdd} 312.05n 0 332n 0 332.05n {vdd} 352n {vdd} 352.05n 0 432n 0 432.05n {vdd} 472n {vdd} 472.05n 0 512n 0 512.05n {vdd} 552n {vdd} 552.05n 0 592n 0 592.05n {vdd} 632n {vdd} 632.05n 0 672n 0 672.05n {vdd} 712n {vdd} 712.05n 0 752n 0 752.05n {vdd} 792n {vdd} 792.05n 0 832n 0 832.05n {vdd} 872n {vdd} 872.05n 0 912n 0 912.05n {vdd} 952n {vdd} 952.05n 0 992n 0 992.05n {vdd} 1360n {vdd})
-VD14 D14_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112n 0 112.05n {vdd} 132n {vdd} 132.05n 0 152n 0 152.05n {vdd} 172n {vdd} 172.05n 0 192n 0 192.05n {vdd} 212n {vdd} 212.05n 0 232n 0 232.05n {vdd} 252n {vdd} 252.05n 0 272n 0 272.05n {vdd} 292n {vdd} 292.05n 0 312n 0 312.05n {vdd} 332n {vdd} 332.05n 0 352n 0 352.05n {vdd} 432n {vdd} 432.05n 0 472n 0 472.05n {vdd} 512n {vdd} 512.05n 0 552n 0 552.05n {vdd} 592n {vdd} 592.05n 0 632n 0 632.05n {vdd} 672n {vdd} 672.05n 0 712n 0 712.05n {vdd} 752n {vdd} 752.05n 0 792n 0 792.05n {vdd} 832n {vdd} 832.05n 0 872n 0 872.05n {vdd} 912n {vdd} 912.05n 0 952n 0 952.05n {vdd} 992n {vdd} 992.05n 0 1360n 0)
-VD15 D15_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112n {vdd} 112.05n 0 132n 0 132.05n {vdd} 152n {vdd} 152.05n 0 172n 0 172.05n {vdd} 192n {vdd} 192.05n 0 212n 0 212.05n {vdd} 232n {vdd} 232.05n 0 252n 0 252.05n {vdd} 272n {vdd} 272.05n 0 292n 0 292.05n {vdd} 312n {vdd} 312.05n 0 332n 0 332.05n {vdd} 352n {vdd} 352.05n 0 432n 0 432.05n {vdd} 472n {vdd} 472.05n 0 512n 0 512.05n {vdd} 552n {vdd} 552.05n 0 592n 0 592.05n {vdd} 632n {vdd} 632.05n 0 672n 0 672.05n {vdd} 712n {vdd} 712.05n 0 752n 0 752.05n {vdd} 792n {vdd} 792.05n 0 832n 0 832.05n {vdd} 872n {vdd} 872.05n 0 912n 0 912.05n {vdd} 952n {vdd} 952.05n 0 992n 0 992.05n {vdd} 1360n {vdd})
+VCE CE_SRC 0 pwl(0n 0 50.5n 0 50.55n {vdd} 1330.5n {vdd} 1330.55n 0 1360n 0)
+VWE WE_SRC 0 pwl(0n 0 50.5n 0 50.55n {vdd} 370.5n {vdd} 370.55n 0 390.5n 0 390.55n {vdd} 410.5n {vdd} 410.55n 0 430.5n 0 430.55n {vdd} 450.5n {vdd} 450.55n 0 470.5n 0 470.55n {vdd} 490.5n {vdd} 490.55n 0 510.5n 0 510.55n {vdd} 530.5n {vdd} 530.55n 0 550.5n 0 550.55n {vdd} 570.5n {vdd} 570.55n 0 590.5n 0 590.55n {vdd} 610.5n {vdd} 610.55n 0 630.5n 0 630.55n {vdd} 650.5n {vdd} 650.55n 0 670.5n 0 670.55n {vdd} 690.5n {vdd} 690.55n 0 710.5n 0 710.55n {vdd} 730.5n {vdd} 730.55n 0 750.5n 0 750.55n {vdd} 770.5n {vdd} 770.55n 0 790.5n 0 790.55n {vdd} 810.5n {vdd} 810.55n 0 830.5n 0 830.55n {vdd} 850.5n {vdd} 850.55n 0 870.5n 0 870.55n {vdd} 890.5n {vdd} 890.55n 0 910.5n 0 910.55n {vdd} 930.5n {vdd} 930.55n 0 950.5n 0 950.55n {vdd} 970.5n {vdd} 970.55n 0 990.5n 0 990.55n {vdd} 1010.5n {vdd} 1010.55n 0 1360n 0)
+VA0 A0_SRC 0 pwl(0n 0 70.5n 0 70.55n {vdd} 90.5n {vdd} 90.55n 0 110.5n 0 110.55n {vdd} 130.5n {vdd} 130.55n 0 150.5n 0 150.55n {vdd} 170.5n {vdd} 170.55n 0 190.5n 0 190.55n {vdd} 210.5n {vdd} 210.55n 0 230.5n 0 230.55n {vdd} 250.5n {vdd} 250.55n 0 270.5n 0 270.55n {vdd} 290.5n {vdd} 290.55n 0 310.5n 0 310.55n {vdd} 330.5n {vdd} 330.55n 0 350.5n 0 350.55n {vdd} 370.5n {vdd} 370.55n 0 410.5n 0 410.55n {vdd} 450.5n {vdd} 450.55n 0 490.5n 0 490.55n {vdd} 530.5n {vdd} 530.55n 0 570.5n 0 570.55n {vdd} 610.5n {vdd} 610.55n 0 650.5n 0 650.55n {vdd} 690.5n {vdd} 690.55n 0 730.5n 0 730.55n {vdd} 770.5n {vdd} 770.55n 0 810.5n 0 810.55n {vdd} 850.5n {vdd} 850.55n 0 890.5n 0 890.55n {vdd} 930.5n {vdd} 930.55n 0 970.5n 0 970.55n {vdd} 1030.5n {vdd} 1030.55n 0 1050.5n 0 1050.55n {vdd} 1070.5n {vdd} 1070.55n 0 1090.5n 0 1090.55n {vdd} 1110.5n {vdd} 1110.55n 0 1130.5n 0 1130.55n {vdd} 1150.5n {vdd} 1150.55n 0 1170.5n 0 1170.55n {vdd} 1190.5n {vdd} 1190.55n 0 1210.5n 0 1210.55n {vdd} 1230.5n {vdd} 1230.55n 0 1250.5n 0 1250.55n {vdd} 1270.5n {vdd} 1270.55n 0 1290.5n 0 1290.55n {vdd} 1310.5n {vdd} 1310.55n 0 1360n 0)
+VA1 A1_SRC 0 pwl(0n 0 90.5n 0 90.55n {vdd} 130.5n {vdd} 130.55n 0 170.5n 0 170.55n {vdd} 210.5n {vdd} 210.55n 0 250.5n 0 250.55n {vdd} 290.5n {vdd} 290.55n 0 330.5n 0 330.55n {vdd} 370.5n {vdd} 370.55n 0 450.5n 0 450.55n {vdd} 530.5n {vdd} 530.55n 0 610.5n 0 610.55n {vdd} 690.5n {vdd} 690.55n 0 770.5n 0 770.55n {vdd} 850.5n {vdd} 850.55n 0 930.5n 0 930.55n {vdd} 1050.5n {vdd} 1050.55n 0 1090.5n 0 1090.55n {vdd} 1130.5n {vdd} 1130.55n 0 1170.5n 0 1170.55n {vdd} 1210.5n {vdd} 1210.55n 0 1250.5n 0 1250.55n {vdd} 1290.5n {vdd} 1290.55n 0 1360n 0)
+VA2 A2_SRC 0 pwl(0n 0 130.5n 0 130.55n {vdd} 210.5n {vdd} 210.55n 0 290.5n 0 290.55n {vdd} 370.5n {vdd} 370.55n 0 530.5n 0 530.55n {vdd} 690.5n {vdd} 690.55n 0 850.5n 0 850.55n {vdd} 1090.5n {vdd} 1090.55n 0 1170.5n 0 1170.55n {vdd} 1250.5n {vdd} 1250.55n 0 1360n 0)
+VA3 A3_SRC 0 pwl(0n 0 210.5n 0 210.55n {vdd} 370.5n {vdd} 370.55n 0 690.5n 0 690.55n {vdd} 1170.5n {vdd} 1170.55n 0 1360n 0)
+VD0 D0_SRC 0 pwl(0n 0 70.5n 0 70.55n {vdd} 90.5n {vdd} 90.55n 0 110.5n 0 110.55n {vdd} 130.5n {vdd} 130.55n 0 150.5n 0 150.55n {vdd} 170.5n {vdd} 170.55n 0 190.5n 0 190.55n {vdd} 210.5n {vdd} 210.55n 0 230.5n 0 230.55n {vdd} 250.5n {vdd} 250.55n 0 270.5n 0 270.55n {vdd} 290.5n {vdd} 290.55n 0 310.5n 0 310.55n {vdd} 330.5n {vdd} 330.55n 0 350.5n 0 350.55n {vdd} 430.5n {vdd} 430.55n 0 470.5n 0 470.55n {vdd} 510.5n {vdd} 510.55n 0 550.5n 0 550.55n {vdd} 590.5n {vdd} 590.55n 0 630.5n 0 630.55n {vdd} 670.5n {vdd} 670.55n 0 710.5n 0 710.55n {vdd} 750.5n {vdd} 750.55n 0 790.5n 0 790.55n {vdd} 830.5n {vdd} 830.55n 0 870.5n 0 870.55n {vdd} 910.5n {vdd} 910.55n 0 950.5n 0 950.55n {vdd} 990.5n {vdd} 990.55n 0 1360n 0)
+VD1 D1_SRC 0 pwl(0n 0 50.5n 0 50.55n {vdd} 70.5n {vdd} 70.55n 0 90.5n 0 90.55n {vdd} 110.5n {vdd} 110.55n 0 130.5n 0 130.55n {vdd} 150.5n {vdd} 150.55n 0 170.5n 0 170.55n {vdd} 190.5n {vdd} 190.55n 0 210.5n 0 210.55n {vdd} 230.5n {vdd} 230.55n 0 250.5n 0 250.55n {vdd} 270.5n {vdd} 270.55n 0 290.5n 0 290.55n {vdd} 310.5n {vdd} 310.55n 0 330.5n 0 330.55n {vdd} 350.5n {vdd} 350.55n 0 430.5n 0 430.55n {vdd} 470.5n {vdd} 470.55n 0 510.5n 0 510.55n {vdd} 550.5n {vdd} 550.55n 0 590.5n 0 590.55n {vdd} 630.5n {vdd} 630.55n 0 670.5n 0 670.55n {vdd} 710.5n {vdd} 710.55n 0 750.5n 0 750.55n {vdd} 790.5n {vdd} 790.55n 0 830.5n 0 830.55n {vdd} 870.5n {vdd} 870.55n 0 910.5n 0 910.55n {vdd} 950.5n {vdd} 950.55n 0 990.5n 0 990.55n {vdd} 1360n {vdd})
+VD2 D2_SRC 0 pwl(0n 0 70.5n 0 70.55n {vdd} 90.5n {vdd} 90.55n 0 110.5n 0 110.55n {vdd} 130.5n {vdd} 130.55n 0 150.5n 0 150.55n {vdd} 170.5n {vdd} 170.55n 0 190.5n 0 190.55n {vdd} 210.5n {vdd} 210.55n 0 230.5n 0 230.55n {vdd} 250.5n {vdd} 250.55n 0 270.5n 0 270.55n {vdd} 290.5n {vdd} 290.55n 0 310.5n 0 310.55n {vdd} 330.5n {vdd} 330.55n 0 350.5n 0 350.55n {vdd} 430.5n {vdd} 430.55n 0 470.5n 0 470.55n {vdd} 510.5n {vdd} 510.55n 0 550.5n 0 550.55n {vdd} 590.5n {vdd} 590.55n 0 630.5n 0 630.55n {vdd} 670.5n {vdd} 670.55n 0 710.5n 0 710.55n {vdd} 750.5n {vdd} 750.55n 0 790.5n 0 790.55n {vdd} 830.5n {vdd} 830.55n 0 870.5n 0 870.55n {vdd} 910.5n {vdd} 910.55n 0 950.5n 0 950.55n {vdd} 990.5n {vdd} 990.55n 0 1360n 0)
+VD3 D3_SRC 0 pwl(0n 0 50.5n 0 50.55n {vdd} 70.5n {vdd} 70.55n 0 90.5n 0 90.55n {vdd} 110.5n {vdd} 110.55n 0 130.5n 0 130.55n {vdd} 150.5n {vdd} 150.55n 0 170.5n 0 170.55n {vdd} 190.5n {vdd} 190.55n 0 210.5n 0 210.55n {vdd} 230.5n {vdd} 230.55n 0 250.5n 0 250.55n {vdd} 270.5n {vdd} 270.55n 0 290.5n 0 290.55n {vdd} 310.5n {vdd} 310.55n 0 330.5n 0 330.55n {vdd} 350.5n {vdd} 350.55n 0 430.5n 0 430.55n {vdd} 470.5n {vdd} 470.55n 0 510.5n 0 510.55n {vdd} 550.5n {vdd} 550.55n 0 590.5n 0 590.55n {vdd} 630.5n {vdd} 630.55n 0 670.5n 0 670.55n {vdd} 710.5n {vdd} 710.55n 0 750.5n 0 750.55n {vdd} 790.5n {vdd} 790.55n 0 830.5n 0 830.55n {vdd} 870.5n {vdd} 870.55n 0 910.5n 0 910.55n {vdd} 950.5n {vdd} 950.55n 0 990.5n 0 990.55n {vdd} 1360n {vdd})
+VD4 D4_SRC 0 pwl(0n 0 70.5n 0 70.55n {vdd} 90.5n {vdd} 90.55n 0 110.5n 0 110.55n {vdd} 130.5n {vdd} 130.55n 0 150.5n 0 150.55n {vdd} 170.5n {vdd} 170.55n 0 190.5n 0 190.55n {vdd} 210.5n {vdd} 210.55n 0 230.5n 0 230.55n {vdd} 250.5n {vdd} 250.55n 0 270.5n 0 270.55n {vdd} 290.5n {vdd} 290.55n 0 310.5n 0 310.55n {vdd} 330.5n {vdd} 330.55n 0 350.5n 0 350.55n {vdd} 430.5n {vdd} 430.55n 0 470.5n 0 470.55n {vdd} 510.5n {vdd} 510.55n 0 550.5n 0 550.55n {vdd} 590.5n {vdd} 590.55n 0 630.5n 0 630.55n {vdd} 670.5n {vdd} 670.55n 0 710.5n 0 710.55n {vdd} 750.5n {vdd} 750.55n 0 790.5n 0 790.55n {vdd} 830.5n {vdd} 830.55n 0 870.5n 0 870.55n {vdd} 910.5n {vdd} 910.55n 0 950.5n 0 950.55n {vdd} 990.5n {vdd} 990.55n 0 1360n 0)
+VD5 D5_SRC 0 pwl(0n 0 50.5n 0 50.55n {vdd} 70.5n {vdd} 70.55n 0 90.5n 0 90.55n {vdd} 110.5n {vdd} 110.55n 0 130.5n 0 130.55n {vdd} 150.5n {vdd} 150.55n 0 170.5n 0 170.55n {vdd} 190.5n {vdd} 190.55n 0 210.5n 0 210.55n {vdd} 230.5n {vdd} 230.55n 0 250.5n 0 250.55n {vdd} 270.5n {vdd} 270.55n 0 290.5n 0 290.55n {vdd} 310.5n {vdd} 310.55n 0 330.5n 0 330.55n {vdd} 350.5n {vdd} 350.55n 0 430.5n 0 430.55n {vdd} 470.5n {vdd} 470.55n 0 510.5n 0 510.55n {vdd} 550.5n {vdd} 550.55n 0 590.5n 0 590.55n {vdd} 630.5n {vdd} 630.55n 0 670.5n 0 670.55n {vdd} 710.5n {vdd} 710.55n 0 750.5n 0 750.55n {vdd} 790.5n {vdd} 790.55n 0 830.5n 0 830.55n {vdd} 870.5n {vdd} 870.55n 0 910.5n 0 910.55n {vdd} 950.5n {vdd} 950.55n 0 990.5n 0 990.55n {vdd} 1360n {vdd})
+VD6 D6_SRC 0 pwl(0n 0 70.5n 0 70.55n {vdd} 90.5n {vdd} 90.55n 0 110.5n 0 110.55n {vdd} 130.5n {vdd} 130.55n 0 150.5n 0 150.55n {vdd} 170.5n {vdd} 170.55n 0 190.5n 0 190.55n {vdd} 210.5n {vdd} 210.55n 0 230.5n 0 230.55n {vdd} 250.5n {vdd} 250.55n 0 270.5n 0 270.55n {vdd} 290.5n {vdd} 290.55n 0 310.5n 0 310.55n {vdd} 330.5n {vdd} 330.55n 0 350.5n 0 350.55n {vdd} 430.5n {vdd} 430.55n 0 470.5n 0 470.55n {vdd} 510.5n {vdd} 510.55n 0 550.5n 0 550.55n {vdd} 590.5n {vdd} 590.55n 0 630.5n 0 630.55n {vdd} 670.5n {vdd} 670.55n 0 710.5n 0 710.55n {vdd} 750.5n {vdd} 750.55n 0 790.5n 0 790.55n {vdd} 830.5n {vdd} 830.55n 0 870.5n 0 870.55n {vdd} 910.5n {vdd} 910.55n 0 950.5n 0 950.55n {vdd} 990.5n {vdd} 990.55n 0 1360n 0)
+VD7 D7_SRC 0 pwl(0n 0 50.5n 0 50.55n {vdd} 70.5n {vdd} 70.55n 0 90.5n 0 90.55n {vdd} 110.5n {vdd} 110.55n 0 130.5n 0 130.55n {vdd} 150.5n {vdd} 150.55n 0 170.5n 0 170.55n {vdd} 190.5n {vdd} 190.55n 0 210.5n 0 210.55n {vdd} 230.5n {vdd} 230.55n 0 250.5n 0 250.55n {vdd} 270.5n {vdd} 270.55n 0 290.5n 0 290.55n {vdd} 310.5n {vdd} 310.55n 0 330.5n 0 330.55n {vdd} 350.5n {vdd} 350.55n 0 430.5n 0 430.55n {vdd} 470.5n {vdd} 470.55n 0 510.5n 0 510.55n {vdd} 550.5n {vdd} 550.55n 0 590.5n 0 590.55n {vdd} 630.5n {vdd} 630.55n 0 670.5n 0 670.55n {vdd} 710.5n {vdd} 710.55n 0 750.5n 0 750.55n {vdd} 790.5n {vdd} 790.55n 0 830.5n 0 830.55n {vdd} 870.5n {vdd} 870.55n 0 910.5n 0 910.55n {vdd} 950.5n {vdd} 950.55n 0 990.5n 0 990.55n {vdd} 1360n {vdd})
+VD8 D8_SRC 0 pwl(0n 0 70.5n 0 70.55n {vdd} 90.5n {vdd} 90.55n 0 110.5n 0 110.55n {vdd} 130.5n {vdd} 130.55n 0 150.5n 0 150.55n {vdd} 170.5n {vdd} 170.55n 0 190.5n 0 190.55n {vdd} 210.5n {vdd} 210.55n 0 230.5n 0 230.55n {vdd} 250.5n {vdd} 250.55n 0 270.5n 0 270.55n {vdd} 290.5n {vdd} 290.55n 0 310.5n 0 310.55n {vdd} 330.5n {vdd} 330.55n 0 350.5n 0 350.55n {vdd} 430.5n {vdd} 430.55n 0 470.5n 0 470.55n {vdd} 510.5n {vdd} 510.55n 0 550.5n 0 550.55n {vdd} 590.5n {vdd} 590.55n 0 630.5n 0 630.55n {vdd} 670.5n {vdd} 670.55n 0 710.5n 0 710.55n {vdd} 750.5n {vdd} 750.55n 0 790.5n 0 790.55n {vdd} 830.5n {vdd} 830.55n 0 870.5n 0 870.55n {vdd} 910.5n {vdd} 910.55n 0 950.5n 0 950.55n {vdd} 990.5n {vdd} 990.55n 0 1360n 0)
+VD9 D9_SRC 0 pwl(0n 0 50.5n 0 50.55n {vdd} 70.5n {vdd} 70.55n 0 90.5n 0 90.55n {vdd} 110.5n {vdd} 110.55n 0 130.5n 0 130.55n {vdd} 150.5n {vdd} 150.55n 0 170.5n 0 170.55n {vdd} 190.5n {vdd} 190.55n 0 210.5n 0 210.55n {vdd} 230.5n {vdd} 230.55n 0 250.5n 0 250.55n {vdd} 270.5n {vdd} 270.55n 0 290.5n 0 290.55n {vdd} 310.5n {vdd} 310.55n 0 330.5n 0 330.55n {vdd} 350.5n {vdd} 350.55n 0 430.5n 0 430.55n {vdd} 470.5n {vdd} 470.55n 0 510.5n 0 510.55n {vdd} 550.5n {vdd} 550.55n 0 590.5n 0 590.55n {vdd} 630.5n {vdd} 630.55n 0 670.5n 0 670.55n {vdd} 710.5n {vdd} 710.55n 0 750.5n 0 750.55n {vdd} 790.5n {vdd} 790.55n 0 830.5n 0 830.55n {vdd} 870.5n {vdd} 870.55n 0 910.5n 0 910.55n {vdd} 950.5n {vdd} 950.55n 0 990.5n 0 990.55n {vdd} 1360n {vdd})
+VD10 D10_SRC 0 pwl(0n 0 70.5n 0 70.55n {vdd} 90.5n {vdd} 90.55n 0 110.5n 0 110.55n {vdd} 130.5n {vdd} 130.55n 0 150.5n 0 150.55n {vdd} 170.5n {vdd} 170.55n 0 190.5n 0 190.55n {vdd} 210.5n {vdd} 210.55n 0 230.5n 0 230.55n {vdd} 250.5n {vdd} 250.55n 0 270.5n 0 270.55n {vdd} 290.5n {vdd} 290.55n 0 310.5n 0 310.55n {vdd} 330.5n {vdd} 330.55n 0 350.5n 0 350.55n {vdd} 430.5n {vdd} 430.55n 0 470.5n 0 470.55n {vdd} 510.5n {vdd} 510.55n 0 550.5n 0 550.55n {vdd} 590.5n {vdd} 590.55n 0 630.5n 0 630.55n {vdd} 670.5n {vdd} 670.55n 0 710.5n 0 710.55n {vdd} 750.5n {vdd} 750.55n 0 790.5n 0 790.55n {vdd} 830.5n {vdd} 830.55n 0 870.5n 0 870.55n {vdd} 910.5n {vdd} 910.55n 0 950.5n 0 950.55n {vdd} 990.5n {vdd} 990.55n 0 1360n 0)
+VD11 D11_SRC 0 pwl(0n 0 50.5n 0 50.55n {vdd} 70.5n {vdd} 70.55n 0 90.5n 0 90.55n {vdd} 110.5n {vdd} 110.55n 0 130.5n 0 130.55n {vdd} 150.5n {vdd} 150.55n 0 170.5n 0 170.55n {vdd} 190.5n {vdd} 190.55n 0 210.5n 0 210.55n {vdd} 230.5n {vdd} 230.55n 0 250.5n 0 250.55n {vdd} 270.5n {vdd} 270.55n 0 290.5n 0 290.55n {vdd} 310.5n {vdd} 310.55n 0 330.5n 0 330.55n {vdd} 350.5n {vdd} 350.55n 0 430.5n 0 430.55n {vdd} 470.5n {vdd} 470.55n 0 510.5n 0 510.55n {vdd} 550.5n {vdd} 550.55n 0 590.5n 0 590.55n {vdd} 630.5n {vdd} 630.55n 0 670.5n 0 670.55n {vdd} 710.5n {vdd} 710.55n 0 750.5n 0 750.55n {vdd} 790.5n {vdd} 790.55n 0 830.5n 0 830.55n {vdd} 870.5n {vdd} 870.55n 0 910.5n 0 910.55n {vdd} 950.5n {vdd} 950.55n 0 990.5n 0 990.55n {vdd} 1360n {vdd})
+VD12 D12_SRC 0 pwl(0n 0 70.5n 0 70.55n {vdd} 90.5n {vdd} 90.55n 0 110.5n 0 110.55n {vdd} 130.5n {vdd} 130.55n 0 150.5n 0 150.55n {vdd} 170.5n {vdd} 170.55n 0 190.5n 0 190.55n {vdd} 210.5n {vdd} 210.55n 0 230.5n 0 230.55n {vdd} 250.5n {vdd} 250.55n 0 270.5n 0 270.55n {vdd} 290.5n {vdd} 290.55n 0 310.5n 0 310.55n {vdd} 330.5n {vdd} 330.55n 0 350.5n 0 350.55n {vdd} 430.5n {vdd} 430.55n 0 470.5n 0 470.55n {vdd} 510.5n {vdd} 510.55n 0 550.5n 0 550.55n {vdd} 590.5n {vdd} 590.55n 0 630.5n 0 630.55n {vdd} 670.5n {vdd} 670.55n 0 710.5n 0 710.55n {vdd} 750.5n {vdd} 750.55n 0 790.5n 0 790.55n {vdd} 830.5n {vdd} 830.55n 0 870.5n 0 870.55n {vdd} 910.5n {vdd} 910.55n 0 950.5n 0 950.55n {vdd} 990.5n {vdd} 990.55n 0 1360n 0)
+VD13 D13_SRC 0 pwl(0n 0 50.5n 0 50.55n {vdd} 70.5n {vdd} 70.55n 0 90.5n 0 90.55n {vdd} 110.5n {vdd} 110.55n 0 130.5n 0 130.55n {vdd} 150.5n {vdd} 150.55n 0 170.5n 0 170.55n {vdd} 190.5n {vdd} 190.55n 0 210.5n 0 210.55n {vdd} 230.5n {vdd} 230.55n 0 250.5n 0 250.55n {vdd} 270.5n {vdd} 270.55n 0 290.5n 0 290.55n {vdd} 310.5n {vdd} 310.55n 0 330.5n 0 330.55n {vdd} 350.5n {vdd} 350.55n 0 430.5n 0 430.55n {vdd} 470.5n {vdd} 470.55n 0 510.5n 0 510.55n {vdd} 550.5n {vdd} 550.55n 0 590.5n 0 590.55n {vdd} 630.5n {vdd} 630.55n 0 670.5n 0 670.55n {vdd} 710.5n {vdd} 710.55n 0 750.5n 0 750.55n {vdd} 790.5n {vdd} 790.55n 0 830.5n 0 830.55n {vdd} 870.5n {vdd} 870.55n 0 910.5n 0 910.55n {vdd} 950.5n {vdd} 950.55n 0 990.5n 0 990.55n {vdd} 1360n {vdd})
+VD14 D14_SRC 0 pwl(0n 0 70.5n 0 70.55n {vdd} 90.5n {vdd} 90.55n 0 110.5n 0 110.55n {vdd} 130.5n {vdd} 130.55n 0 150.5n 0 150.55n {vdd} 170.5n {vdd} 170.55n 0 190.5n 0 190.55n {vdd} 210.5n {vdd} 210.55n 0 230.5n 0 230.55n {vdd} 250.5n {vdd} 250.55n 0 270.5n 0 270.55n {vdd} 290.5n {vdd} 290.55n 0 310.5n 0 310.55n {vdd} 330.5n {vdd} 330.55n 0 350.5n 0 350.55n {vdd} 430.5n {vdd} 430.55n 0 470.5n 0 470.55n {vdd} 510.5n {vdd} 510.55n 0 550.5n 0 550.55n {vdd} 590.5n {vdd} 590.55n 0 630.5n 0 630.55n {vdd} 670.5n {vdd} 670.55n 0 710.5n 0 710.55n {vdd} 750.5n {vdd} 750.55n 0 790.5n 0 790.55n {vdd} 830.5n {vdd} 830.55n 0 870.5n 0 870.55n {vdd} 910.5n {vdd} 910.55n 0 950.5n 0 950.55n {vdd} 990.5n {vdd} 990.55n 0 1360n 0)
+VD15 D15_SRC 0 pwl(0n 0 50.5n 0 50.55n {vdd} 70.5n {vdd} 70.55n 0 90.5n 0 90.55n {vdd} 110.5n {vdd} 110.55n 0 130.5n 0 130.55n {vdd} 150.5n {vdd} 150.55n 0 170.5n 0 170.55n {vdd} 190.5n {vdd} 190.55n 0 210.5n 0 210.55n {vdd} 230.5n {vdd} 230.55n 0 250.5n 0 250.55n {vdd} 270.5n {vdd} 270.55n 0 290.5n 0 290.55n {vdd} 310.5n {vdd} 310.55n 0 330.5n 0 330.55n {vdd} 350.5n {vdd} 350.55n 0 430.5n 0 430.55n {vdd} 470.5n {vdd} 470.55n 0 510.5n 0 510.55n {vdd} 550.5n {vdd} 550.55n 0 590.5n 0 590.55n {vdd} 630.5n {vdd} 630.55n 0 670.5n 0 670.55n {vdd} 710.5n {vdd} 710.55n 0 750.5n 0 750.55n {vdd} 790.5n {vdd} 790.55n 0 830.5n 0 830.55n {vdd} 870.5n {vdd} 870.55n 0 910.5n 0 910.55n {vdd} 950.5n {vdd} 950.55n 0 990.5n 0 990.55n {vdd} 1360n {vdd})
 
 * INPUT DRIVERS
-XICLK400 CLK400 CLK400_SRC VDRV 0 sg13g2_buf_2
-XICLK50 CLK50 CLK50_SRC VDRV 0 sg13g2_buf_2
 XIRST RST_N RST_SRC VDRV 0 sg13g2_buf_2
 XICE CE CE_SRC VDRV 0 sg13g2_buf_2
 XIWE WE WE_SRC VDRV 0 sg13g2_buf_2
@@ -101,8 +116,10 @@ XCQ15 Q15 0 cparasitic c=8f
 
 .option method=gear
 .control
+* ngspice drops trtol to 1 where XSPICE devices are present; keep the default of 7.
+set xtrtol=7
 save v(VDD) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
-tran 20p 1360n 0 50p
+tran 20p 1360n 0 1n
 rusage time
 let supply = v(VDD)[0]
 let errors = 0

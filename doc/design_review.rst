@@ -29,13 +29,13 @@ The plan was reviewed before design work. Each finding below gives the failing c
    * - DR-4
      - The function bench costs 28 to 55 min a corner.
      - blocks the CI time
-     - TSTEP and TMAX are set. A four-access run took 235 s at tt, about 34 s a cycle, so the 64-access bench would take about 38 min. The d_cosim sequencer is not built yet, and the macro bench stays out of CI until it is.
-     - the four-access timing run, signoff/pending
+     - TSTEP and TMAX are set. A four-access run on the transistor sequencer took 235 s at tt, about 34 s a cycle, so the macro bench runs the sequencer RTL through d_cosim with digital clocks, and keeps the usual trtol (see the design failures). The march then took 394 s of analysis at tt. The access, power and standby benches keep the transistor sequencer.
+     - the macro bench's rusage line in its run log
    * - DR-5
      - With the checkerboard alone, a decoder fault on A1 reads no error.
      - wrong main-function figure
      - March order in 64 accesses.
-     - macro bench (not in CI yet); the planted decoder fault is not written yet
+     - macro bench (function_tt, function_corners); the planted decoder fault is not written yet
    * - DR-6
      - The 31 real cells misstate the leakage per bit.
      - wrong stretch figure
@@ -61,3 +61,37 @@ The plan was reviewed before design work. Each finding below gives the failing c
      - costs margin
      - Target 1.4 ns on the schematic at sf and ss, 1.0 V, -40 C.
      - access bench (write_ns)
+
+Second review
+-------------
+
+A second reading of the plan found four more cases. Each was checked against the design as built by the shortest run that would show it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - SR-1
+     - A free-running counter released at the wrong offset never aligns, so every CLK50 edge clears the flag. An upset counter bit leaves the Johnson sequence for a closed loop of the eight unused states.
+     - blocks every access after such a reset or upset
+     - The counter already waits in S7 and S0 for the CLK50 sample, so it aligns from any release. Bit 2 now takes count[1] & (count[0] | count[2]), which leaves the Johnson states alone and returns every unused state to them within five steps.
+     - tests/sequencer_tb.sv: reset released at 40 offsets across a cycle (RTL and gates), and each unused state forced into the counter (RTL)
+   * - SR-2
+     - CLK50 stops after a flagged edge, the count reaches phase 0 on its own and raises the wordline for about 2.5 ns, so a word is overwritten.
+     - corrupts data
+     - Already handled: the counter waits in S0 until a CLK50 sample is high, and phase 0 is gated by CLK50 itself.
+     - tests/sequencer_tb.sv, stopped CLK50 and CLK50 stopped high
+   * - SR-3
+     - No bench runs the sense amplifier with mismatch, so an offset larger than the split passes every row.
+     - wrong data in one column of several hundred
+     - A fixed-seed mismatch bench of its own, and the row sense_margin in signoff/baolatch.toml.
+     - sensemargin bench, 30 samples at ss, -40 and 125 C
+   * - SR-4
+     - Critical charges recorded outside CI go stale when the cell is resized, while every row still passes.
+     - wrong model figure
+     - make qcrit is not written yet. The check (strikes just below and above each recorded charge at each corner in CI) is part of its pending entry.
+     - signoff/pending (qcrit)

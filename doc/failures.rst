@@ -20,3 +20,24 @@ Trailing star comments broke the netlist
 
 A size reason written after the device as ``* text`` is not a comment in ngspice, so its last word was read as a subcircuit name.
 Reasons after a device now start with ``;`` or ``$``.
+
+Active power far over its limit
+-------------------------------
+
+The first power run drew 483 uW at tt against 200 uW, 116 uW of it in the sequencer.
+The 2 um access devices discharge a bitline to the rail within the 2.5 ns wordline pulse (the access run split 1199 mV where 120 mV is needed), so every column swings one bitline fully on each read and each write.
+Not fixed yet. The levers are a shorter wordline pulse or a weaker read path, a counter that stops after phase 4, and a sequencer with fewer clocked bits.
+
+Counter locked out of its sequence
+----------------------------------
+
+A plain four-bit Johnson counter has a second closed loop through its eight unused states, so an upset counter bit stopped every access until the next reset.
+Forcing each unused state into the counter in the sequencer bench lost 77 checks.
+Bit 2 now takes count[1] & (count[0] | count[2]), which equals count[1] on the Johnson states and brings every unused state back within five steps.
+
+Macro bench over its time budget
+--------------------------------
+
+The march on the transistor sequencer cost about 34 s of CPU a cycle at tt, and with the sequencer RTL in d_cosim still 10 s a cycle (696 s for the march).
+Two causes remained: the analog CLK400 and CLK50 sources set breakpoints on every edge, and ngspice cuts trtol from 7 to 1 as soon as an XSPICE device is present.
+The clocks are now XSPICE oscillators that only the RTL reads, `set xtrtol=7` keeps the usual truncation tolerance, and inputs change at 10.5 ns, where precharge already sets the step.

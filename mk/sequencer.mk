@@ -15,7 +15,13 @@ build/sequencer/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv
 
 # Same bench on the synthesised gates, with the kit's zero-delay models.
 build/sequencer/sequencer_gates_tb.vvp: tests/sequencer_tb.sv build/sequencer/sequencer.v
-	iverilog -g2012 -gno-specify -o $@ tests/sequencer_tb.sv build/sequencer/sequencer.v \
+	iverilog -g2012 -gno-specify -DGATES -o $@ tests/sequencer_tb.sv build/sequencer/sequencer.v \
+		$(SEQUENCER_KIT_VERILOG)/sg13g2_stdcell.v $(SEQUENCER_KIT_VERILOG)/sg13g2_udp.v
+
+# RTL for d_cosim in the macro bench.
+build/sequencer/sequencer_cosim.vvp: benches/sequencer_cosim.sv rtl/sequencer.sv
+	mkdir -p build/sequencer
+	iverilog -g2012 -gno-specify -s sequencer_cosim -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv \
 		$(SEQUENCER_KIT_VERILOG)/sg13g2_stdcell.v $(SEQUENCER_KIT_VERILOG)/sg13g2_udp.v
 
 .PHONY: sequencer-test

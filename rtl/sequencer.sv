@@ -19,7 +19,10 @@ module sequencer (
     wire in_s7 = count[3] & ~count[2];
 
     // The counter waits in S7 while CLK50 is high and in S0 until CLK50 is seen high,
-    // so phase 0 always follows a low sample and ends on a high one.
+    // so phase 0 always follows a low sample and ends on a high one. Bit 2 takes
+    // count[1] & (count[0] | count[2]) in place of count[1], which is the same on the eight
+    // Johnson states and leads each of the eight others back to them within five steps, so an
+    // upset counter bit is not locked in until the next reset.
     wire hold = (in_s7 & sample) | (in_s0 & ~sample);
 
     always_ff @(negedge CLK400)
@@ -29,7 +32,7 @@ module sequencer (
         if (!RST_N)
             count <= 4'b1000;
         else if (!hold)
-            count <= {count[2:0], ~count[3]};
+            count <= {count[2], count[1] & (count[0] | count[2]), count[0], ~count[3]};
 
     // ACCESS STATE BEHIND THE CLOCK GATE
     logic gclk;

@@ -20,6 +20,9 @@ module sequencer_tb;
 
     int passed = 0;
     int failed = 0;
+    bit checking = 1'b1;
+    logic [3:0] upset_states [8] = '{4'b0010, 4'b0101, 4'b1011, 4'b0110,
+                                     4'b1101, 4'b1010, 4'b0100, 4'b1001};
 
     function automatic logic [3:0] table_row(access_t kind, int phase);
         // {PRE_B, WLEN, SAE, WEN}
@@ -46,11 +49,11 @@ module sequencer_tb;
         #0.5;
         phase = $rtoi(($realtime - edge_time) / 2.5);
         want = (phase >= 0 && phase < 8) ? table_row(expected, phase) : 4'b0000;
-        if (RST_N && {PRE_B, WLEN, SAE, WEN} !== want) begin
+        if (RST_N && checking && {PRE_B, WLEN, SAE, WEN} !== want) begin
             failed++;
             $display("FAIL at %0.2f ns: phase %0d of %s, {PRE_B,WLEN,SAE,WEN} = %b, expected %b",
                      $realtime, phase, expected.name(), {PRE_B, WLEN, SAE, WEN}, want);
-        end else if (RST_N) begin
+        end else if (RST_N && checking) begin
             passed++;
         end
     end
@@ -130,6 +133,40 @@ module sequencer_tb;
         cycle(1, 1, NONE);
         cycle(1, 0, READ);
         cycle(1, 1, WRITE);
+
+        // RESET RELEASED AT EVERY OFFSET
+        // RST_N rises 0.1 ns to 19.6 ns into a cycle with CE low, which is followed by one idle cycle.
+        for (int step = 0; step < 40; step++) begin
+            RST_N = 1'b0;
+            fork
+                cycle(0, 0, NONE);
+                #(0.1 + 0.5 * step) RST_N = 1'b1;
+            join
+            cycle(0, 0, NONE);
+            cycle(1, 0, READ);
+            cycle(1, 1, WRITE);
+            cycle(1, 0, READ);
+        end
+
+`ifndef GATES
+        // COUNTER UPSET
+        // Each of the eight states outside the Johnson sequence is forced into the counter during
+        // phase 5. Outputs are not checked for the two idle cycles that follow.
+        foreach (upset_states[index]) begin
+            cycle(1, 0, READ);
+            #12.5;
+            force dut.count = upset_states[index];
+            #0.5;
+            release dut.count;
+            checking = 1'b0;
+            #7.0;
+            cycle(0, 0, NONE);
+            cycle(0, 0, NONE);
+            checking = 1'b1;
+            cycle(1, 0, READ);
+            cycle(1, 1, WRITE);
+        end
+`endif
 
         #20.0;
         $display("%0d passed, %0d failed", passed, failed);

@@ -29,6 +29,10 @@ Every figure is from the schematic (no layout is drawn yet), simulated with `sig
 | snu_recovery | at most 2 ns | 0.035 to 0.130 ns | all five, -40 and 125 C | signoff run |
 | dnu_recovery | 0 cases lost | 0 (and 0 of the 8 other pairs) | all five, -40 and 125 C | signoff run |
 | standby_leakage (stretch) | at most 2 nA a bit | 240 nA a bit, not met | ff, 1.32 V, 125 C | signoff sim, standby |
+| read_access | at most 5 ns | 3.39 ns | tt, 27 C | signoff sim, access |
+| bitline_split | at least 120 mV | 1199 mV | tt, 27 C | signoff sim, access |
+| write_time | at most 2 ns | 0.51 ns | tt, 27 C | signoff sim, access |
+| active_power | at most 200 uW | 483 uW (sequencer 116 uW), not met | tt, 27 C | signoff sim, power |
 | function_tt | 0 errors | 0 errors in a four-access run on row 15; the 64-access march is not run in CI yet | tt | signoff sim on a shortened macro deck |
 
 Every other row of the specification is open; signoff/pending lists each with its reason.
