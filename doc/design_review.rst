@@ -15,7 +15,7 @@ The plan was reviewed before design work. Each finding below gives the failing c
      - Access devices on I1 and I2 leave a write of 1 over 0 with all eight holders off.
      - blocks write_time and the function rows
      - N5 from BLB to I1 and N6 from BL to I4, with N5 > P1, N6 > P4, P2 > N2 and P3 > N3.
-     - access bench (write_ns); the DC write-trip run at fs and sf is not written yet
+     - access bench (write_ns); writetrip bench and its row write_trip at sf and fs, -40 and 125 C. Both writes complete, but only once the bitline is within 37 mV of VSS at fs and -40 C, so the write driver's low level has little to spare.
    * - DR-2
      - A 30 fC strike lets disturbed nodes settle at ratio levels, so some cases flip.
      - blocks snu_recovery and dnu_recovery

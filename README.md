@@ -22,20 +22,28 @@ A sequencer on a 400 MHz phase clock times each access in eight phases of 2.5 ns
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), simulated with `signoff sim` or `signoff run` on the configuration signoff/baolatch.toml.
+Every figure is from the schematic (no layout is drawn yet) and comes from one `signoff run signoff/baolatch.toml` in a clean clone (commit cb18d80, with the write-trip bench added afterwards and run alone by `signoff sim` at sf and fs).
+Rows with `at` reach -40 and 125 C at each corner. The macro, access, power and standby benches run the whole top level.
+The macro bench runs the sequencer RTL in Icarus through d_cosim, with digital clocks that only the RTL reads, and the sequencer's outputs leave through kit buffers.
+The access, power and standby benches run the synthesised sequencer as transistors.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Worst figure | Where | Range |
 |---|---|---|---|---|
-| snu_recovery | at most 2 ns | 0.035 to 0.130 ns | all five, -40 and 125 C | signoff run |
-| dnu_recovery | 0 cases lost | 0 (and 0 of the 8 other pairs) | all five, -40 and 125 C | signoff run |
-| standby_leakage (stretch) | at most 2 nA a bit | 240 nA a bit, not met | ff, 1.32 V, 125 C | signoff sim, standby |
-| read_access | at most 5 ns | 3.39 ns | tt, 27 C | signoff sim, access |
-| bitline_split | at least 120 mV | 1199 mV | tt, 27 C | signoff sim, access |
-| write_time | at most 2 ns | 0.51 ns | tt, 27 C | signoff sim, access |
-| active_power | at most 200 uW | 483 uW (sequencer 116 uW), not met | tt, 27 C | signoff sim, power |
-| function_tt | 0 errors | 0 errors in a four-access run on row 15; the 64-access march is not run in CI yet | tt | signoff sim on a shortened macro deck |
+| function_tt | 0 errors | 0 | tt | |
+| function_corners | 0 errors | 0 | all five corners | 0 to 0 |
+| read_access | at most 5 ns | 4.31 ns | ss, -40 C | 3.09 to 4.31 ns |
+| bitline_split | at least 120 mV | 996 mV | fs, 125 C | 996 to 1318 mV |
+| write_time | at most 2 ns | 1.22 ns | sf, -40 C | 0.36 to 1.22 ns |
+| snu_recovery | at most 2 ns | 0.130 ns | ss, 125 C | 0.035 to 0.130 ns |
+| dnu_recovery | 0 cases lost | 0 (and 0 of the 8 other pairs) | all five | |
+| read_snm | at least 100 mV | 295 mV | ss, 125 C, sample 24 of 30 | 295 to 319 mV |
+| active_power | at most 200 uW | 502 uW, not met (sequencer 114 uW) | tt, 27 C | |
+| standby_leakage (stretch) | at most 2 nA a bit | 240 nA a bit, not met | ff, 1.32 V, 125 C | |
+| sense_margin (own row) | 0 wrong reads at a 120 mV split | 0 | ss, 30 samples | |
+| write_trip (own row) | 0 static writes failed | 0, trip at 37 mV | fs, -40 C | 37 to 106 mV |
 
-Every other row of the specification is open; signoff/pending lists each with its reason.
+The model, sequencer bench, reset test and flow rows are open, and signoff/pending lists each with its reason.
+The macro bench took 386 to 451 s of analysis a corner (its rusage line in the run log), and the whole CI run 16 min on this machine.
 
 The 20 upset cases at tt, 1.2 V, 27 C (`signoff sim signoff/baolatch.toml upset --corner tt --at temp=27`):
 
@@ -52,11 +60,11 @@ A recovery of 0 ps means that no node left the band of 10% of VDD around its sto
 
 ## Use
 
-`make` builds the sequencer netlist and runs the function bench at the typical corner.
+`make` builds the sequencer and runs the function bench (the march) at the typical corner.
 `make test` builds everything from source, runs our own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 CI runs `bash .ci/run`, which installs pytest and calls `make test`.
 
-The project needs these tools from the machine: ngspice, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, the IHP SG13G2 PDK under $PDK_ROOT and `signoff`.
+The project needs these tools from the machine: ngspice with its d_cosim library for Icarus (ivlng), Yosys with read_slang, Icarus Verilog, Python 3 with pytest, the IHP SG13G2 PDK under $PDK_ROOT and `signoff`.
 `signoff` is the sign-off command of this project. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
 
 ## Files
@@ -65,7 +73,7 @@ The project needs these tools from the machine: ngspice, Yosys with read_slang, 
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level baolatch.spice |
 | rtl/, synth/, scripts/ | the sequencer, its Yosys script and the netlist converter |
-| benches/ | ngspice decks; macro, access, power and standby are written by benches/make_decks.py |
+| benches/ | ngspice decks; macro, access, power, standby and rsnm are written by benches/make_decks.py |
 | benches/blocks/ | block benches used while sizing, outside CI |
-| tests/ | the sequencer's Icarus bench and the converter's tests |
+| tests/ | the sequencer's Icarus bench and the tests of the netlist converter and the deck writer |
 | doc/ | the design review table and the design failures |
