@@ -22,7 +22,7 @@ A sequencer on a 400 MHz phase clock times each access in eight phases of 2.5 ns
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet) and comes from one `signoff run signoff/baolatch.toml` in a clean clone (commit cb18d80, with the write-trip bench added afterwards and run alone by `signoff sim` at sf and fs).
+Every figure is from the schematic (no layout is drawn yet) and comes from the `signoff run signoff/baolatch.toml` of one CI run in a clean clone (commit 90ff24f).
 Rows with `at` reach -40 and 125 C at each corner. The macro, access, power and standby benches run the whole top level.
 The macro bench runs the sequencer RTL in Icarus through d_cosim, with digital clocks that only the RTL reads, and the sequencer's outputs leave through kit buffers.
 The access, power and standby benches run the synthesised sequencer as transistors.
@@ -43,7 +43,7 @@ The access, power and standby benches run the synthesised sequencer as transisto
 | write_trip (own row) | 0 static writes failed | 0, trip at 37 mV | fs, -40 C | 37 to 106 mV |
 
 The model, sequencer bench, reset test and flow rows are open, and signoff/pending lists each with its reason.
-The macro bench took 386 to 451 s of analysis a corner (its rusage line in the run log), and the whole CI run 16 min on this machine.
+The macro bench took 386 to 451 s of analysis a corner (its rusage line in the run log), and the whole CI run 18 min on this machine.
 
 The 20 upset cases at tt, 1.2 V, 27 C (`signoff sim signoff/baolatch.toml upset --corner tt --at temp=27`):
 
