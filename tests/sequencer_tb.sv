@@ -150,17 +150,18 @@ module sequencer_tb;
 
 `ifndef GATES
         // COUNTER UPSET
-        // Each of the eight states outside the Johnson sequence is forced into the counter during
-        // phase 5. Outputs are not checked for the two idle cycles that follow.
+        // Each of the eight states outside the Johnson sequence is forced into the counter in
+        // phase 5 of a read. Outputs are not checked for the two idle cycles that follow.
         foreach (upset_states[index]) begin
             cycle(1, 0, READ);
-            #12.5;
-            force dut.count = upset_states[index];
-            #0.5;
-            release dut.count;
             checking = 1'b0;
-            #7.0;
-            cycle(0, 0, NONE);
+            fork
+                cycle(0, 0, NONE);
+                begin
+                    #2.75 force dut.count = upset_states[index];
+                    #0.5 release dut.count;
+                end
+            join
             cycle(0, 0, NONE);
             checking = 1'b1;
             cycle(1, 0, READ);
