@@ -147,12 +147,16 @@ def function_deck():
     return lines
 
 
-def access_deck():
+def alternating():
+    """Write and read on row 15, every bit flipping at each write."""
     ones, zeros = [1] * 16, [0] * 16
-    accesses = [("w", 15, ones), ("r", 15, ones), ("w", 15, zeros), ("r", 15, zeros),
-                ("w", 15, ones), ("r", 15, ones)]
+    return [("w", 15, ones), ("r", 15, ones), ("w", 15, zeros), ("r", 15, zeros),
+            ("w", 15, ones), ("r", 15, ones)]
+
+
+def access_deck():
     lines = header("read access, bitline split and write time on the critical cell, row 15 of column 15")
-    stim, final = stimulus(accesses)
+    stim, final = stimulus(alternating())
     lines += stim + [""] + macro_instance() + [""]
     cell = "xdut.xcol15.xc15"
     lines += [".option method=gear", ".control",
@@ -183,11 +187,8 @@ def access_deck():
 
 
 def power_deck():
-    ones, zeros = [1] * 16, [0] * 16
-    accesses = [("w", 15, ones), ("r", 15, ones), ("w", 15, zeros), ("r", 15, zeros),
-                ("w", 15, ones), ("r", 15, ones)]
     lines = header("active power, alternating write and read on row 15 with every bit flipping")
-    stim, final = stimulus(accesses)
+    stim, final = stimulus(alternating())
     lines += stim + [""] + macro_instance() + [""]
     start, stop = FIRST + 2 * CYCLE, FIRST + 6 * CYCLE
     lines += [".option method=gear", ".control", "save v(VDD) i(VDD) i(v.xdut.vprobe_seq)",
