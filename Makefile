@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 all: function
 
 include mk/sequencer.mk
+include mk/layout.mk
 
 decks: benches/make_decks.py
 	python3 benches/make_decks.py benches
