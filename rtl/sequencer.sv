@@ -1,4 +1,4 @@
-// Phase sequencer of the baolatch macro, locked to CLK50 by a Johnson counter on CLK400.
+// Phase sequencer of the baolatch macro, a two-bit Gray count on CLK400 checked against CLK50.
 module sequencer (
     input  logic CLK400,
     input  logic CLK50,
@@ -11,70 +11,85 @@ module sequencer (
     output logic WEN
 );
 
-    // COUNTER AND CLK50 SAMPLER
-    logic [3:0] count;   // S0 = 0000, S1 = 0001 ... S4 = 1111 ... S7 = 1000
-    logic       sample;  // CLK50 at the CLK400 falling edge
+    // PHASE COUNT
+    logic [1:0] count;  // 00 01 11 10 in phases 0 to 3, and again in phases 4 to 7
+    logic late_sample;  // CLK50 in the middle of phase 3 or 7
+    logic edge_sample;  // CLK50 in the middle of phase 0 or 4
+    logic aligned;      // the last CLK50 edge fell where the count expected it
 
-    wire in_s0 = ~count[3] & ~count[0];
-    wire in_s7 = count[3] & ~count[2];
-
-    // The counter waits in S7 while CLK50 is high and in S0 until CLK50 is seen high,
-    // so phase 0 always follows a low sample and ends on a high one. Bit 2 takes
-    // count[1] & (count[0] | count[2]) in place of count[1], which is the same on the eight
-    // Johnson states and leads each of the eight others back to them within five steps, so an
-    // upset counter bit is not locked in until the next reset.
-    wire hold = (in_s7 & sample) | (in_s0 & ~sample);
-
-    always_ff @(negedge CLK400)
-        sample <= CLK50;
-
+    // The count waits in 00 while both samples are low, which is how it waits for a late or
+    // stopped CLK50. The first high sample then starts phase 1 of a realigned cycle.
     always_ff @(posedge CLK400 or negedge RST_N)
         if (!RST_N)
-            count <= 4'b1000;
-        else if (!hold)
-            count <= {count[2], count[1] & (count[0] | count[2]), count[0], ~count[3]};
+            count <= 2'b00;
+        else
+            count <= {count[0], ~count[1] & (count[0] | edge_sample | late_sample)};
 
-    // ACCESS STATE BEHIND THE CLOCK GATE
-    logic gclk;
-    logic aligned;  // the last phase 0 saw the CLK50 rising edge
-    logic active;   // this access was started
-    logic write;    // this access writes
+    // SAMPLERS
+    // Each sampler takes CLK50 at the CLK400 falling edge of two of the eight phases. The NOR can
+    // pass only falling edges, because the count changes while CLK400 is high.
+    wire count_1_n = ~count[1];
+    wire late_clock, edge_clock;
+    sg13g2_nor3_1 late_gate (.A(CLK400), .B(count[0]), .C(count_1_n), .Y(late_clock));
+    sg13g2_nor3_1 edge_gate (.A(CLK400), .B(count[0]), .C(count[1]), .Y(edge_clock));
 
-    sg13g2_lgcp_1 clock_gate (.GATE(in_s7 | in_s0), .CLK(CLK400), .GCLK(gclk));
+    always_ff @(posedge late_clock or negedge RST_N)
+        if (!RST_N)
+            late_sample <= 1'b0;
+        else
+            late_sample <= CLK50;
 
-    // The gate fires at the end of S7 (CE and WE are captured) and at the end of S0
-    // (the phase 0 sample confirms the access or clears it).
-    always_ff @(posedge gclk or negedge RST_N)
+    // In the middle of phases 0 and 4, CLK50 must differ from the late sample taken one phase
+    // earlier, or the edge came early or late. A rise seen while the count waits sets aligned
+    // again, but its own access is skipped, because active was taken at that rise.
+    always_ff @(posedge edge_clock or negedge RST_N)
         if (!RST_N) begin
-            aligned <= 1'b0;
-            active  <= 1'b0;
-            write   <= 1'b0;
-        end else if (count[3]) begin
-            aligned <= aligned & ~sample;
-            active  <= CE & aligned & ~sample;
-            write   <= WE;
+            edge_sample <= 1'b0;
+            aligned     <= 1'b0;
         end else begin
-            aligned <= sample;
-            active  <= active & aligned & sample;
+            edge_sample <= CLK50;
+            aligned     <= CLK50 ? ~(late_sample | edge_sample) : late_sample & aligned;
+        end
+
+    // ACCESS CAPTURE
+    logic active;  // this access was started at an aligned edge with CE high
+    logic write;   // this access writes
+
+    always_ff @(posedge CLK50 or negedge RST_N)
+        if (!RST_N) begin
+            active <= 1'b0;
+            write  <= 1'b0;
+        end else begin
+            active <= aligned & CE;
+            write  <= WE;
         end
 
     // OUTPUT DECODE
-    // Phase 0 is gated by CE, WE and CLK50 directly, because the registers settle only after
-    // the gated clock and a stopped or late CLK50 must not raise the wordline.
-    wire start     = in_s0 & CE & aligned & CLK50;
-    wire phase_0_2 = ~count[3] & ~count[2];
-    wire phase_1_2 = count[0] & ~count[2];
-    wire phase_1_3 = count[0] & ~count[3];
+    // Phase 0 is gated by CLK50, CE and WE directly, because active and write settle only after
+    // the edge. Opening lasts into phase 1, so no output dips at the phase 1 edge.
+    wire opening = ~late_sample & ((CE & aligned & ~edge_sample) | (active & count_1_n));
+    wire opening_write = opening & WE;
+    wire opened = CLK50 & opening;
+    wire run = active & aligned & edge_sample;
+    wire run_read = run & ~write;
+    wire run_write = run & write;
+    wire write_n = ~write;
 
-    // The phase 0 to 2 terms bridge the hand-over from start to the registered terms at the
-    // phase 1 edge, so that no output dips there. CE and WE in them mask the registers'
-    // late change at the phase 0 edge, and CLK50 in them masks a missing edge.
-    wire held       = active & CE & CLK50 & phase_0_2;
-    wire held_write = held & WE & write;
+    // The output gates are placed by hand to keep each edge after phase 0 within two gates of a
+    // count flop, and within 0.7 ns of CLK400 at ss.
+    wire precharge_open_n, precharge_run_n, wordline_hold_n, write_open_n, write_run_n, sense_n;
+    sg13g2_a22oi_1 precharge_open (.A1(CLK50), .A2(opening), .B1(run_write), .B2(count[1]), .Y(precharge_open_n));
+    sg13g2_nand2_1 precharge_run (.A(run), .B(count[0]), .Y(precharge_run_n));
+    sg13g2_nand2_2 precharge_driver (.A(precharge_open_n), .B(precharge_run_n), .Y(PRE_B));
 
-    assign PRE_B = start | held | (active & phase_1_2) | (active & write & phase_1_3);
-    assign WLEN  = start | held_write | (active & write & phase_1_2);
-    assign SAE   = active & ~write & phase_1_2;
-    assign WEN   = (start & WE) | held_write | (active & write & phase_1_3);
+    sg13g2_a21oi_1 wordline_hold (.A1(run_write), .A2(count[0]), .B1(opened), .Y(wordline_hold_n));
+    sg13g2_a21oi_1 wordline_driver (.A1(count[0]), .A2(write_n), .B1(wordline_hold_n), .Y(WLEN));
+
+    sg13g2_nand2_1 write_open (.A(CLK50), .B(opening_write), .Y(write_open_n));
+    sg13g2_a22oi_1 write_run (.A1(run_write), .A2(count[0]), .B1(run_write), .B2(count[1]), .Y(write_run_n));
+    sg13g2_nand2_1 write_driver (.A(write_open_n), .B(write_run_n), .Y(WEN));
+
+    sg13g2_nand2_1 sense_gate (.A(run_read), .B(count[0]), .Y(sense_n));
+    sg13g2_inv_2 sense_driver (.A(sense_n), .Y(SAE));
 
 endmodule

@@ -21,8 +21,10 @@ module sequencer_tb;
     int passed = 0;
     int failed = 0;
     bit checking = 1'b1;
-    logic [3:0] upset_states [8] = '{4'b0010, 4'b0101, 4'b1011, 4'b0110,
-                                     4'b1101, 4'b1010, 4'b0100, 4'b1001};
+    // {count, late_sample, edge_sample} forced in phase 5 of a read, where 4'b0110 is in sequence
+    logic [3:0] upset_states [15] = '{4'b0000, 4'b0001, 4'b0010, 4'b0011, 4'b0100, 4'b0101, 4'b0111,
+                                      4'b1000, 4'b1001, 4'b1010, 4'b1011, 4'b1100, 4'b1101, 4'b1110,
+                                      4'b1111};
 
     function automatic logic [3:0] table_row(access_t kind, int phase);
         // {PRE_B, WLEN, SAE, WEN}
@@ -150,16 +152,23 @@ module sequencer_tb;
 
 `ifndef GATES
         // COUNTER UPSET
-        // Each of the eight states outside the Johnson sequence is forced into the counter in
-        // phase 5 of a read. Outputs are not checked for the two idle cycles that follow.
+        // The two-bit count has no unused values, so every value of the count and its two CLK50
+        // samples but the one in sequence is forced in phase 5 of a read. Outputs are not checked
+        // for the two idle cycles that follow.
         foreach (upset_states[index]) begin
             cycle(1, 0, READ);
             checking = 1'b0;
             fork
                 cycle(0, 0, NONE);
                 begin
-                    #2.75 force dut.count = upset_states[index];
-                    #0.5 release dut.count;
+                    #2.75;
+                    force dut.count = upset_states[index][3:2];
+                    force dut.late_sample = upset_states[index][1];
+                    force dut.edge_sample = upset_states[index][0];
+                    #0.5;
+                    release dut.count;
+                    release dut.late_sample;
+                    release dut.edge_sample;
                 end
             join
             cycle(0, 0, NONE);

@@ -126,8 +126,9 @@ def test_port_order_must_match(tmp_path, cells):
 
 def test_kit_pin_order():
     kit = Path(v2s.os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    if not kit.exists():
-        pytest.skip("PDK_ROOT has no sg13g2_stdcell.spice")
+    assert kit.exists(), f"{kit} is missing, so the kit's pin order cannot be checked"
     pins = v2s.read_cell_pins(kit)
-    assert pins["sg13g2_lgcp_1"] == ["GCLK", "CLK", "GATE", "VDD", "VSS"]
+    assert pins["sg13g2_nor3_1"] == ["Y", "A", "B", "C", "VDD", "VSS"]
+    assert pins["sg13g2_a22oi_1"] == ["Y", "A1", "A2", "B1", "B2", "VDD", "VSS"]
     assert pins["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    assert pins["sg13g2_dfrbpq_2"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]

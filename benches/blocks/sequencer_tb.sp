@@ -25,9 +25,9 @@ XSEQ CLK400 CLK50 RST_N CE WE PRE_B WLEN SAE WEN VDD 0 sequencer
 
 * COLUMN DRIVER LOADS
 XLPRE PRE_B_COL PRE_B VIO 0 sg13g2_buf_16
-XLWL WLEN_COL WLEN VIO 0 sg13g2_buf_16
+XLWL WLEN_COL WLEN VIO 0 sg13g2_buf_4
 XLSAE SAE_COL SAE VIO 0 sg13g2_buf_16
-XLWEN WEN_COL WEN VIO 0 sg13g2_buf_16
+XLWEN WEN_COL WEN VIO 0 sg13g2_buf_8
 
 .control
 save CLK400 CLK50 PRE_B WLEN SAE WEN VDD i(VDD)
