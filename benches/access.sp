@@ -5,7 +5,9 @@ read access, bitline split and write time on the critical cell, row 15 of column
 .include cells/baolatch.spice
 
 * The bench's drivers and loads have a supply of their own, so VDD feeds the macro alone.
+* VDDD is the macro's sequencer supply, tied to the same level.
 VDD VDD 0 {vdd}
+VDDD VDDD 0 {vdd}
 VDRV VDRV 0 {vdd}
 
 * CLOCKS AND RESET
@@ -65,7 +67,7 @@ XID14 D14 D14_SRC VDRV 0 sg13g2_buf_2
 XID15 D15 D15_SRC VDRV 0 sg13g2_buf_2
 
 * MACRO AND OUTPUT LOADS
-XDUT CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 baolatch
+XDUT CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDDD 0 baolatch
 XLQ0 QL0 Q0 VDRV 0 sg13g2_inv_1
 XCQ0 Q0 0 cparasitic c=8f
 XLQ1 QL1 Q1 VDRV 0 sg13g2_inv_1
@@ -101,7 +103,7 @@ XCQ15 Q15 0 cparasitic c=8f
 
 .option method=gear
 .control
-save v(VDD) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) v(xdut.xcol15.xc15.i1) v(xdut.xcol15.xc15.i2) v(xdut.xcol15.xc15.i3) v(xdut.xcol15.xc15.i4)
+save v(VDD) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) v(xdut.xcol15.xc15_i1) v(xdut.xcol15.xc15_i2) v(xdut.xcol15.xc15_i3) v(xdut.xcol15.xc15_i4)
 tran 20p 200n 0 50p
 let supply = v(VDD)[0]
 meas tran clk_3 when v(CLK50)=0.5*supply rise=1 td=119n
@@ -115,16 +117,16 @@ meas tran sae_5 when v(xdut.sae_col)=0.5*supply rise=1 td=159n
 meas tran bl_5 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=159n
 meas tran blb_5 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=159n
 meas tran wl_2 when v(xdut.wl15)=0.5*supply rise=1 td=99n
-meas tran i1_2 when v(xdut.xcol15.xc15.i1)=0.1*supply fall=1 td=99n
-meas tran i3_2 when v(xdut.xcol15.xc15.i3)=0.1*supply fall=1 td=99n
-meas tran i2_2 when v(xdut.xcol15.xc15.i2)=0.9*supply rise=1 td=99n
-meas tran i4_2 when v(xdut.xcol15.xc15.i4)=0.9*supply rise=1 td=99n
+meas tran i1_2 when v(xdut.xcol15.xc15_i1)=0.1*supply fall=1 td=99n
+meas tran i3_2 when v(xdut.xcol15.xc15_i3)=0.1*supply fall=1 td=99n
+meas tran i2_2 when v(xdut.xcol15.xc15_i2)=0.9*supply rise=1 td=99n
+meas tran i4_2 when v(xdut.xcol15.xc15_i4)=0.9*supply rise=1 td=99n
 let flip_2 = max(max(i1_2, i3_2), max(i2_2, i4_2)) - wl_2
 meas tran wl_4 when v(xdut.wl15)=0.5*supply rise=1 td=139n
-meas tran i1_4 when v(xdut.xcol15.xc15.i1)=0.9*supply rise=1 td=139n
-meas tran i3_4 when v(xdut.xcol15.xc15.i3)=0.9*supply rise=1 td=139n
-meas tran i2_4 when v(xdut.xcol15.xc15.i2)=0.1*supply fall=1 td=139n
-meas tran i4_4 when v(xdut.xcol15.xc15.i4)=0.1*supply fall=1 td=139n
+meas tran i1_4 when v(xdut.xcol15.xc15_i1)=0.9*supply rise=1 td=139n
+meas tran i3_4 when v(xdut.xcol15.xc15_i3)=0.9*supply rise=1 td=139n
+meas tran i2_4 when v(xdut.xcol15.xc15_i2)=0.1*supply fall=1 td=139n
+meas tran i4_4 when v(xdut.xcol15.xc15_i4)=0.1*supply fall=1 td=139n
 let flip_4 = max(max(i1_4, i3_4), max(i2_4, i4_4)) - wl_4
 let read_ns = max(q_3 - clk_3, q_5 - clk_5)*1e9
 let split_mv = min(abs(bl_3 - blb_3), abs(bl_5 - blb_5))*1e3

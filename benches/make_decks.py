@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Writes the whole-macro benches (macro.sp, access.sp, power.sp, standby.sp) from their access lists,
-and the read noise margin bench (rsnm.sp) from the cell's netlist."""
+the upset benches (upset.sp, upsetmc.sp) and the row write bench (rowwrite.sp) from their cases, and the
+read noise margin bench (rsnm.sp) from the cell's netlist."""
+import os
 import sys
 from pathlib import Path
 
@@ -11,6 +13,7 @@ HOLD_END = 10.5  # ns after the CLK50 edge, just past the end of phase 3
 SAMPLE = 15.0    # ns after the CLK50 edge at which Q is read
 RESET_END = 25.0 # ns, RST_N rises inside the first CLK50 cycle
 FIRST = 60.0     # ns, first access edge; the edge at 40 ns is the idle cycle
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INPUTS = ["CE", "WE", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)]
 
 
@@ -86,7 +89,7 @@ def stimulus(accesses, clocks_stop=None, setup=SETUP, digital_clocks=False):
 
 def macro_instance():
     pins = ("CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 " + " ".join(f"D{i}" for i in range(16)) + " "
-            + " ".join(f"Q{i}" for i in range(16)) + " VDD 0")
+            + " ".join(f"Q{i}" for i in range(16)) + " VDD VDDD 0")
     lines = ["* MACRO AND OUTPUT LOADS", f"XDUT {pins} baolatch"]
     for bit in range(16):
         lines.append(f"XLQ{bit} QL{bit} Q{bit} VDRV 0 sg13g2_inv_1")
@@ -118,7 +121,8 @@ def header(title, cosim=False):
     return [title, f"* Written by benches/make_decks.py; edit that script, not this deck.", ""] + sequencer + [
             ".include cells/baolatch.spice", "",
             "* The bench's drivers and loads have a supply of their own, so VDD feeds the macro alone.",
-            "VDD VDD 0 {vdd}", "VDRV VDRV 0 {vdd}", ""]
+            "* VDDD is the macro's sequencer supply, tied to the same level.",
+            "VDD VDD 0 {vdd}", "VDDD VDDD 0 {vdd}", "VDRV VDRV 0 {vdd}", ""]
 
 
 def function_deck():
@@ -158,10 +162,11 @@ def access_deck():
     lines = header("read access, bitline split and write time on the critical cell, row 15 of column 15")
     stim, final = stimulus(alternating())
     lines += stim + [""] + macro_instance() + [""]
-    cell = "xdut.xcol15.xc15"
+    # The column is simulated from its extracted, flat netlist, where the cell's nodes are xc15_i1 and so on.
+    cell = "xdut.xcol15.xc15_"
     lines += [".option method=gear", ".control",
               f"save v(VDD) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) "
-              f"v({cell}.i1) v({cell}.i2) v({cell}.i3) v({cell}.i4)",
+              f"v({cell}i1) v({cell}i2) v({cell}i3) v({cell}i4)",
               f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]"]
     # Reads 3 and 5 follow writes of the other value, so Q must move at both.
     for index, edge in ((3, "fall"), (5, "rise")):
@@ -177,7 +182,7 @@ def access_deck():
         low, high = ("0.1*supply", "0.9*supply") if first == "fall" else ("0.9*supply", "0.1*supply")
         lines.append(f"meas tran wl_{index} when v(xdut.wl15)=0.5*supply rise=1 td={start:g}n")
         for node, edge, level in (("i1", first, low), ("i3", first, low), ("i2", second, high), ("i4", second, high)):
-            lines.append(f"meas tran {node}_{index} when v({cell}.{node})={level} {edge}=1 td={start:g}n")
+            lines.append(f"meas tran {node}_{index} when v({cell}{node})={level} {edge}=1 td={start:g}n")
         lines.append(f"let flip_{index} = max(max(i1_{index}, i3_{index}), max(i2_{index}, i4_{index})) - wl_{index}")
     lines += ["let read_ns = max(q_3 - clk_3, q_5 - clk_5)*1e9",
               "let split_mv = min(abs(bl_3 - blb_3), abs(bl_5 - blb_5))*1e3",
@@ -186,20 +191,115 @@ def access_deck():
     return lines
 
 
-def power_deck():
+# SUPPLY CHARGE BY BLOCK
+def subcircuits(text):
+    """The subcircuits of a SPICE text: name -> (ports, device and instance lines)."""
+    found, current = {}, None
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split("$")[0].strip()
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "xX":
+            found[current][1].append([word.lower() for word in words])
+    return found
+
+
+def supply_pmos(text, cell, port="vdd"):
+    """Paths below CELL of every PMOS whose source is CELL's PORT, through the subcircuits of TEXT."""
+    library = subcircuits(text)
+    if cell.lower() not in library:
+        raise ValueError(f"no subcircuit {cell} in the text")
+
+    def walk(name, supply_nets):
+        paths = []
+        for words in library[name][1]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes[-1]
+            if model == "sg13_lv_pmos":
+                if nodes[2] in supply_nets:
+                    paths.append(words[0])
+            elif model in library:
+                ports = library[model][0]
+                if len(ports) != len(nodes) - 1:
+                    raise ValueError(f"{words[0]} in {name} has {len(nodes) - 1} nodes for {len(ports)} ports of {model}")
+                inner = {ports[index] for index, node in enumerate(nodes[:-1]) if node in supply_nets}
+                paths += [f"{words[0]}.{path}" for path in walk(model, inner)]
+        return paths
+
+    return walk(cell.lower(), {port.lower()})
+
+
+def power_deck(cells_text, kit_text):
     lines = header("active power, alternating write and read on row 15 with every bit flipping")
     stim, final = stimulus(alternating())
     lines += stim + [""] + macro_instance() + [""]
     start, stop = FIRST + 2 * CYCLE, FIRST + 6 * CYCLE
-    lines += [".option method=gear", ".control", "save v(VDD) i(VDD) i(v.xdut.vprobe_seq)",
+    groups = supply_groups(cells_text, kit_text)
+    probes = {group: [f"@n.xdut.{path}.nsg13_lv_pmos[ids]" for path in paths] for group, paths in groups.items()}
+    lines += [".option method=gear", ".control",
+              "save v(VDD) i(VDD) i(VDDD) " + " ".join(probe for group in probes.values() for probe in group),
               f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]",
               "* Two writes and two reads, after the first write and read have set every node.",
               f"meas tran supply_current avg i(VDD) from={start:g}n to={stop:g}n",
-              f"meas tran sequencer_current avg i(v.xdut.vprobe_seq) from={start:g}n to={stop:g}n",
-              "let active_uw = -supply_current*supply*1e6",
-              "let sequencer_uw = sequencer_current*supply*1e6",
-              "print active_uw sequencer_uw", ".endc", ".end"]
+              f"meas tran sequencer_current avg i(VDDD) from={start:g}n to={stop:g}n",
+              "let active_uw = -(supply_current + sequencer_current)*supply*1e6",
+              "let sequencer_uw = -sequencer_current*supply*1e6", "",
+              "* CHARGE BY BLOCK",
+              "* Each block's charge from VDD is the channel current of its PMOS devices whose source is VDD.",
+              "* The cells are extracted, so theirs is in the rest, what VDD gives beyond the listed blocks. The rest",
+              "* also takes back the charge that returns to VDD through gate and well capacitance, so in a read,",
+              "* where the cells draw almost nothing, it is negative."]
+    for group, group_probes in probes.items():
+        lines.append(f"let {group}_current = 0*time")
+        lines += [f"let {group}_current = {group}_current + {probe}" for probe in group_probes]
+    lines.append("let vdd_current = -i(VDD)")
+    for kind, first in (("write", 2), ("read", 3)):
+        for name in ["vdd"] + list(probes):
+            parts = []
+            for index in (first, first + 2):
+                begin, end = FIRST + index * CYCLE, FIRST + (index + 1) * CYCLE
+                lines.append(f"meas tran {kind}_{name}_{index} integ {name}_current from={begin:g}n to={end:g}n")
+                parts.append(f"{kind}_{name}_{index}")
+            lines.append(f"let {kind}_{name}_pc = ({' + '.join(parts)})/2*1e12")
+        listed = " + ".join(f"{kind}_{name}_pc" for name in probes)
+        lines.append(f"let {kind}_rest_pc = {kind}_vdd_pc - ({listed})")
+    figures = ["active_uw", "sequencer_uw"] + [f"{kind}_{name}_pc" for kind in ("write", "read")
+                                                for name in ["vdd"] + list(probes) + ["rest"]]
+    lines += ["print " + " ".join(figures), ".endc", ".end"]
     return lines
+
+
+POWER_GROUPS = {"rowsupply": "rail", "decoder": "decoder", "precharge": "precharge", "writedrv": "drivers",
+                "senseamp": "senseamps"}
+
+
+def supply_groups(cells_text, kit_text):
+    """The macro's PMOS devices on VDD, sorted into the power bench's blocks."""
+    library = subcircuits(cells_text + "\n" + kit_text)
+    models = {words[0]: [word for word in words if "=" not in word][-1] for words in library["baolatch"][1]}
+    groups = {name: [] for name in ("rail", "drivers", "precharge", "senseamps", "control", "decoder")}
+    for path in supply_pmos(cells_text + "\n" + kit_text, "baolatch"):
+        instance = path.split(".")[0]
+        model = models[instance]
+        if model in ("rhbd10t", "bitcol"):
+            continue
+        if model.startswith("sg13g2_"):
+            group = "control"
+        elif model not in POWER_GROUPS:
+            raise ValueError(f"no power group for {instance} ({model})")
+        else:
+            group = POWER_GROUPS[model]
+        # The header carries the rail; the rest of rowsupply times its window with the decoder.
+        if model == "rowsupply" and not path.endswith(".xph"):
+            group = "decoder"
+        groups[group].append(path)
+    return groups
 
 
 def standby_deck():
@@ -210,7 +310,7 @@ def standby_deck():
               "XWLOFF WL_OFF LOW VDRV 0 sg13g2_buf_1", "VLOW LOW 0 0"]
     for state in (0, 1):
         lines += [f"VCELL{state} VCELL{state} 0 {{vdd}}",
-                  f"XCELL{state} BL{state} BLB{state} WL_OFF VCELL{state} 0 rhbd10t",
+                  f"XCELL{state} BL{state} BLB{state} WL_OFF VCELL{state} VCELL{state} 0 rhbd10t",
                   f"XPRE{state} BL{state} BLB{state} LOW VCELL{state} precharge"]
     high, low = "{vdd}", "0"
     lines.append(f".ic v(xcell1.i1)={high} v(xcell1.i2)={low} v(xcell1.i3)={high} v(xcell1.i4)={low}")
@@ -239,7 +339,7 @@ def standby_deck():
 def noisy_cell(cell_text, stored):
     """The cell with a source in series with each storage gate, pushing it away from its level."""
     levels = {"I1": stored, "I3": stored, "I2": 1 - stored, "I4": 1 - stored}
-    lines = [f".subckt rhbd10t_noise_{stored} BL BLB WL VDD VSS NOISE"]
+    lines = [f".subckt rhbd10t_noise_{stored} BL BLB WL VDDC VDD VSS NOISE"]
     for raw in cell_text.splitlines():
         line = raw.split(";")[0].split("$")[0].strip()
         if not line.upper().startswith("X"):
@@ -265,8 +365,9 @@ def rsnm_deck(cell_text):
              "* The two data values are held by two cells, each with a mismatch draw of its own."]
     lines += noisy_cell(cell_text, 1) + noisy_cell(cell_text, 0)
     lines += ["", "VDD VDD 0 {vdd}", "VNOISE NOISE 0 0",
-              "XONE VDD VDD VDD VDD 0 NOISE rhbd10t_noise_1",
-              "XZERO VDD VDD VDD VDD 0 NOISE rhbd10t_noise_0",
+              "* The row header is on in a read, so the rail sits at VDD.",
+              "XONE VDD VDD VDD VDD VDD 0 NOISE rhbd10t_noise_1",
+              "XZERO VDD VDD VDD VDD VDD 0 NOISE rhbd10t_noise_0",
               ".nodeset v(xone.i1)={vdd} v(xone.i3)={vdd} v(xone.i2)=0 v(xone.i4)=0",
               ".nodeset v(xzero.i1)=0 v(xzero.i3)=0 v(xzero.i2)={vdd} v(xzero.i4)={vdd}", "",
               ".control", "save v(VDD) v(xone.i1) v(xzero.i1)",
@@ -283,14 +384,199 @@ def rsnm_deck(cell_text):
               "print snm_mv", ".endc", ".end"]
     return lines
 
+# UPSET CASES
+# (name, stored, {node: charge in fC}); a strike drains a node that stores 1 and charges one that stores 0.
+def upset_cases():
+    cases = []
+    levels = {1: {1: 1, 2: 0, 3: 1, 4: 0}, 0: {1: 0, 2: 1, 3: 0, 4: 1}}
+
+    def sign(stored, node):
+        return 1 if levels[stored][node] else -1
+
+    for stored in (1, 0):
+        for node in (1, 2, 3, 4):
+            cases.append(("single", stored, {node: 30 * sign(stored, node)}))
+    protected = [(1, (1, 4)), (1, (2, 3)), (0, (1, 2)), (0, (3, 4))]
+    for charge, kind in ((15, "protected"), (18, "protected18")):
+        for stored, pair in protected:
+            cases.append((kind, stored, {node: charge * sign(stored, node) for node in pair}))
+    others = [(1, (1, 2)), (1, (1, 3)), (1, (2, 4)), (1, (3, 4)), (0, (1, 3)), (0, (1, 4)), (0, (2, 3)), (0, (2, 4))]
+    for stored, pair in others:
+        cases.append(("other", stored, {node: 15 * sign(stored, node) for node in pair}))
+    return cases
+
+
+def upset_deck(judged_only=False):
+    """Every case for 20 ns after its strike, or only the twelve judged cases for 2.2 ns (the mismatch run)."""
+    cases = upset_cases()
+    if judged_only:
+        cases = [case for case in cases if case[0] in ("single", "protected")]
+    title = "upset recovery of the rhbd10t cell on its row rail, 2 ps / 50 ps double-exponential strikes"
+    if judged_only:
+        title = "upset recovery within 2 ns under mismatch, single nodes at 30 fC and protected pairs at 15 fC"
+    lines = [title,
+             "* Written by benches/make_decks.py; edit that script, not this deck.", "",
+             ".param tstrike=3n",
+             ".func strike(q) {q*1e-15/48e-12*(exp(-(time-tstrike)/50e-12)-exp(-(time-tstrike)/2e-12))}", "",
+             "* One row a case: the struck cell on a precharged bitline pair with an idle write driver, and the",
+             "* row's other 15 cells and its header on the same rail. The other cells' bitlines sit at VDD.",
+             ".subckt strikerow VDD VSS PRE_B WEN WL D q1=0 q2=0 q3=0 q4=0",
+             "XCELL BL BLB WL VDDC VDD VSS rhbd10t",
+             "XPRE BL BLB PRE_B VDD precharge",
+             "XWD BL BLB D WEN VDD VSS writedrv",
+             "XCBL BL VSS cparasitic c=30f",
+             "XCBLB BLB VSS cparasitic c=30f",
+             "XRS WL WEN VDDC VDD VSS rowsupply",
+             "XCVDDC VDDC VSS cparasitic c=19.2f"]
+    lines += [f"XL{index} VDD VDD WL VDDC VDD VSS rhbd10t" for index in range(1, 16)]
+    lines += [f"BS{node} XCELL.I{node} VSS I = time > tstrike ? strike(q{node}) : 0" for node in (1, 2, 3, 4)]
+    lines += [".ends strikerow", "",
+              "* SUPPLY AND IDLE CONTROLS",
+              "VDD VDD 0 {vdd}", "VLOW LOW 0 0",
+              "XBPRE PRE_B LOW VDD 0 sg13g2_buf_4", "XBWEN WEN LOW VDD 0 sg13g2_buf_4",
+              "XBWL WL LOW VDD 0 sg13g2_buf_4", "XBD D LOW VDD 0 sg13g2_buf_4", "",
+              "* CASES"]
+    for index, (kind, stored, charges) in enumerate(cases):
+        params = " ".join(f"q{node}={charge}" for node, charge in sorted(charges.items()))
+        lines.append(f"X{index} VDD 0 PRE_B WEN WL D strikerow {params}  ; {kind}, stored {stored}")
+    lines += ["", "* STORED DATA", "* A stored 1 is I1 = I3 = 1 and I2 = I4 = 0. Every cell of a row holds the struck cell's value."]
+    for index, (kind, stored, charges) in enumerate(cases):
+        high, low = ("{vdd}", "0") if stored else ("0", "{vdd}")
+        lines.append(f".ic v(x{index}.vddc)={{vdd}} v(x{index}.bl)={{vdd}} v(x{index}.blb)={{vdd}}")
+        for cell in ["xcell"] + [f"xl{load}" for load in range(1, 16)]:
+            lines.append(f".ic v(x{index}.{cell}.i1)={high} v(x{index}.{cell}.i2)={low} "
+                         f"v(x{index}.{cell}.i3)={high} v(x{index}.{cell}.i4)={low}")
+    saves = " ".join(f"v(x{index}.xcell.i{node}) v(x{index}.xl1.i1)" if node == 1 else f"v(x{index}.xcell.i{node})"
+                     for index in range(len(cases)) for node in (1, 2, 3, 4))
+    # The operating point of 400 cells held by .ic cost minutes, so the run starts from the initial
+    # conditions and the strike waits 3 ns for the bitlines and drivers to settle.
+    lines += ["", ".option method=gear", ".control", f"save v(VDD) {saves}",
+              f"tran 1p {5.2 if judged_only else 23}n 0 20p uic", "let supply = v(VDD)[length(v(VDD))-1]",
+              "let tstrike = 3n", "",
+              "* RECOVERY PER CASE",
+              "* A case is out of band while any node of the struck cell is more than 10% of VDD from its stored",
+              "* level. Its recovery time is the last time it was out of band, and it is lost when it is still out",
+              "* at the end, 20 ns after the strike, or when a neighbour on the rail has lost its state.",
+              "let snu_worst = 0", "let dnu_worst = 0", "let dnu_count = 0", "let dnu18_count = 0",
+              "let other_count = 0"]
+    for index, (kind, stored, charges) in enumerate(cases):
+        odd = 1 - stored
+        cell = f"x{index}.xcell"
+        lines += [f"let out = abs(v({cell}.i1) - {stored}*supply) gt 0.1*supply",
+                  f"let out = out or (abs(v({cell}.i2) - {odd}*supply) gt 0.1*supply)",
+                  f"let out = out or (abs(v({cell}.i3) - {stored}*supply) gt 0.1*supply)",
+                  f"let out = out or (abs(v({cell}.i4) - {odd}*supply) gt 0.1*supply)",
+                  f"let neighbour = abs(v(x{index}.xl1.i1) - {stored}*supply) gt 0.1*supply",
+                  "let before = vecmax((out or neighbour)*(time gt tstrike-0.5n)*(time lt tstrike))",
+                  "let lost = out[length(out)-1] or neighbour[length(out)-1]",
+                  "let recovery = vecmax(out*time) - tstrike",
+                  "if recovery < 0", "  let recovery = 0", "end",
+                  "if before > 0",
+                  f"  echo case {index} was not in its stored state before the strike",
+                  "  let lost = 1", "  let recovery = 20n", "end",
+                  "let recovery_ps = recovery*1e12",
+                  f"let recovery_{index} = recovery",
+                  f"echo case {index} {kind} stored {stored} recovery_ps $&recovery_ps lost $&lost"]
+        if kind == "single":
+            lines.append("let snu_worst = max(snu_worst, recovery)")
+        elif kind == "protected":
+            lines += ["let dnu_count = dnu_count + lost", "let dnu_worst = max(dnu_worst, recovery)"]
+        elif kind == "protected18":
+            lines.append("let dnu18_count = dnu18_count + lost")
+        else:
+            lines.append("let other_count = other_count + lost")
+    if judged_only:
+        lines += ["", "* A case still out of band 2 ns after its strike counts, whether or not it would recover later.",
+                  "let late_cases = 0"]
+        lines += [f"let late_cases = late_cases + (recovery_{index} gt 2n)" for index in range(len(cases))]
+        lines.append("let worst = 0")
+        lines += [f"let worst = max(worst, recovery_{index})" for index in range(len(cases))]
+        lines.append("let worst_ns = worst*1e9")
+        lines += ["print late_cases worst_ns", ".endc", ".end"]
+        return lines
+    lines += ["", "let snu_ns = snu_worst*1e9", "let dnu_lost = dnu_count", "let dnu_ns = dnu_worst*1e9",
+              "let dnu18_lost = dnu18_count", "let other_pairs_lost = other_count",
+              "print snu_ns dnu_lost dnu_ns dnu18_lost other_pairs_lost", ".endc", ".end"]
+    return lines
+
+
+def rowwrite_deck():
+    lines = ["write of a whole row on its rail, every bit flipping, both data values",
+             "* Written by benches/make_decks.py; edit that script, not this deck.", "",
+             "* Each block's supply has its own source, so the bench can split the write charge by path.",
+             "VDD VDD 0 {vdd}", "VROW VROW 0 {vdd}", "VWD VWD 0 {vdd}", "VPC VPC 0 {vdd}", "VDRV VDRV 0 {vdd}", "",
+             "* CONTROLS",
+             "* Writes start at 2 ns and 22 ns. PRE_B and WEN rise at the phase 0 edge, WL about 0.4 ns later",
+             "* as from the decoder, and WL stays high for phases 0 to 2.",
+             "VPRE PRE_SRC 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd} 32n {vdd} 32.05n 0)",
+             "VWEN WEN_SRC 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd} 32n {vdd} 32.05n 0)",
+             "VWL WL_SRC 0 pwl(0 0 2.4n 0 2.45n {vdd} 9.9n {vdd} 9.95n 0 22.4n 0 22.45n {vdd} 29.9n {vdd} 29.95n 0)",
+             "VD D_SRC 0 pwl(0 0 20n 0 20.05n {vdd})",
+             "XBPRE PRE_B PRE_SRC VDRV 0 sg13g2_buf_16", "XBWEN WEN WEN_SRC VDRV 0 sg13g2_buf_8",
+             "XBWL WL WL_SRC VDRV 0 sg13g2_buf_8", "XBD D D_SRC VDRV 0 sg13g2_buf_4",
+             "XCPRE PRE_B 0 cparasitic c=19.2f", "XCWEN WEN 0 cparasitic c=19.2f", "XCWL WL 0 cparasitic c=17f", "",
+             "* ROW SUPPLY", "XRS WL WEN VDDC VROW 0 rowsupply", "", "* COLUMNS"]
+    for column in range(16):
+        lines += [f"XC{column} BL{column} BLB{column} WL VDDC VDD 0 rhbd10t",
+                  f"XPRE{column} BL{column} BLB{column} PRE_B VPC precharge",
+                  f"XWD{column} BL{column} BLB{column} D WEN VWD 0 writedrv",
+                  f"XL{column} BL{column} BLB{column} 0 unselected"]
+    lines += ["", "* UNSELECTED CELLS OF A COLUMN", ".subckt unselected BL BLB VSS",
+              "XN5 BLB VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=15.3p as=15.3p pd=100.2u ps=100.2u ; 15 x N5, storage side at VSS",
+              "XN6 BL VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=15.3p as=15.3p pd=100.2u ps=100.2u ; 15 x N6",
+              "XCBL BL VSS cparasitic c=19f ; extracted wiring of the drawn column",
+              "XCBLB BLB VSS cparasitic c=21f", ".ends unselected", "", "* EVERY CELL STARTS AT 1"]
+    lines += [f".ic v(xc{column}.i1)={{vdd}} v(xc{column}.i2)=0 v(xc{column}.i3)={{vdd}} v(xc{column}.i4)=0"
+              for column in range(16)]
+    nodes = " ".join(f"v(xc{column}.i{node})" for column in range(16) for node in (1, 2, 3, 4))
+    lines += ["", ".option method=gear", ".control",
+              f"save v(VDD) v(WL) v(VDDC) i(VDD) i(VROW) i(VWD) i(VPC) i(VDRV) {nodes}",
+              "tran 5p 32.5n 0 20p", "let supply = v(VDD)[0]",
+              "meas tran wl_0 when v(WL)=0.5*supply rise=1",
+              "meas tran wl_1 when v(WL)=0.5*supply rise=2", "",
+              "* WRITE TIME PER CELL",
+              "* A write is done from the last time a node was outside its new band, 10% of VDD from the rail.",
+              "* One still outside when WL has fallen counts as 10 ns.",
+              "let write_worst = 0", "let slow_writes = 0"]
+    for column in range(16):
+        cell = f"xc{column}"
+        for index, (stored, begin, end) in enumerate(((0, "wl_0", 12e-9), (1, "wl_1", 32e-9))):
+            high, low = (("gt", "lt") if stored else ("lt", "gt"))
+            lines += [f"let new = (v({cell}.i1) {high} {0.9 if stored else 0.1}*supply)"
+                      f" and (v({cell}.i3) {high} {0.9 if stored else 0.1}*supply)"
+                      f" and (v({cell}.i2) {low} {0.1 if stored else 0.9}*supply)"
+                      f" and (v({cell}.i4) {low} {0.1 if stored else 0.9}*supply)",
+                      f"let window = (time gt {begin}) and (time lt {end:g})",
+                      f"let flip = vecmax((1 - new)*window*time) - {begin}",
+                      f"if vecmax(window*(1 - new)*(time gt {end:g}-1n)) > 0",
+                      "  let flip = 10n", "end",
+                      "let write_worst = max(write_worst, flip)",
+                      "let slow_writes = slow_writes + (flip gt 2n)"]
+    lines += ["let write_ns = write_worst*1e9", "",
+              "* WRITE CHARGE BY PATH, WRITE OF 0",
+              "meas tran q_rail integ i(VROW) from=2n to=12n",
+              "meas tran q_cells integ i(VDD) from=2n to=12n",
+              "meas tran q_drivers integ i(VWD) from=2n to=12n",
+              "meas tran q_restore integ i(VPC) from=12n to=22n",
+              "let rail_pc = -q_rail*1e12", "let cells_pc = -q_cells*1e12",
+              "let drivers_pc = -q_drivers*1e12", "let restore_pc = -q_restore*1e12",
+              "print write_ns slow_writes rail_pc cells_pc drivers_pc restore_pc", ".endc", ".end"]
+    return lines
+
 
 def main(folder):
     folder = Path(folder)
+    root = Path(__file__).resolve().parent.parent
     (folder / "macro.sp").write_text("\n".join(function_deck()) + "\n")
     (folder / "access.sp").write_text("\n".join(access_deck()) + "\n")
-    (folder / "power.sp").write_text("\n".join(power_deck()) + "\n")
+    cells = "\n".join(path.read_text() for path in sorted((root / "cells").glob("*.spice")))
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS).read_text()
+    (folder / "power.sp").write_text("\n".join(power_deck(cells, kit)) + "\n")
     (folder / "standby.sp").write_text("\n".join(standby_deck()) + "\n")
-    cell = (Path(__file__).resolve().parent.parent / "cells" / "rhbd10t.spice").read_text()
+    (folder / "upset.sp").write_text("\n".join(upset_deck()) + "\n")
+    (folder / "upsetmc.sp").write_text("\n".join(upset_deck(judged_only=True)) + "\n")
+    (folder / "rowwrite.sp").write_text("\n".join(rowwrite_deck()) + "\n")
+    cell = (root / "cells" / "rhbd10t.spice").read_text()
     (folder / "rsnm.sp").write_text("\n".join(rsnm_deck(cell)) + "\n")
 
 

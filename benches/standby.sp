@@ -5,7 +5,9 @@ standby leakage per bit, clocks stopped after reset and one idle cycle
 .include cells/baolatch.spice
 
 * The bench's drivers and loads have a supply of their own, so VDD feeds the macro alone.
+* VDDD is the macro's sequencer supply, tied to the same level.
 VDD VDD 0 {vdd}
+VDDD VDDD 0 {vdd}
 VDRV VDRV 0 {vdd}
 
 * CLOCKS AND RESET
@@ -65,7 +67,7 @@ XID14 D14 D14_SRC VDRV 0 sg13g2_buf_2
 XID15 D15 D15_SRC VDRV 0 sg13g2_buf_2
 
 * MACRO AND OUTPUT LOADS
-XDUT CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 baolatch
+XDUT CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDDD 0 baolatch
 XLQ0 QL0 Q0 VDRV 0 sg13g2_inv_1
 XCQ0 Q0 0 cparasitic c=8f
 XLQ1 QL1 Q1 VDRV 0 sg13g2_inv_1
@@ -103,10 +105,10 @@ XCQ15 Q15 0 cparasitic c=8f
 XWLOFF WL_OFF LOW VDRV 0 sg13g2_buf_1
 VLOW LOW 0 0
 VCELL0 VCELL0 0 {vdd}
-XCELL0 BL0 BLB0 WL_OFF VCELL0 0 rhbd10t
+XCELL0 BL0 BLB0 WL_OFF VCELL0 VCELL0 0 rhbd10t
 XPRE0 BL0 BLB0 LOW VCELL0 precharge
 VCELL1 VCELL1 0 {vdd}
-XCELL1 BL1 BLB1 WL_OFF VCELL1 0 rhbd10t
+XCELL1 BL1 BLB1 WL_OFF VCELL1 VCELL1 0 rhbd10t
 XPRE1 BL1 BLB1 LOW VCELL1 precharge
 .ic v(xcell1.i1)={vdd} v(xcell1.i2)=0 v(xcell1.i3)={vdd} v(xcell1.i4)=0
 .ic v(xcell0.i1)=0 v(xcell0.i2)={vdd} v(xcell0.i3)=0 v(xcell0.i4)={vdd}

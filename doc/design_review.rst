@@ -15,12 +15,12 @@ The plan was reviewed before design work. Each finding below gives the failing c
      - Access devices on I1 and I2 leave a write of 1 over 0 with all eight holders off.
      - blocks write_time and the function rows
      - N5 from BLB to I1 and N6 from BL to I4, with N5 > P1, N6 > P4, P2 > N2 and P3 > N3.
-     - access bench (write_ns); writetrip bench and its row write_trip at sf and fs, -40 and 125 C. Both writes complete, but only once the bitline is within 37 mV of VSS at fs and -40 C, so the write driver's low level has little to spare.
+     - access bench (write_ns); row write bench (row_write: a whole row on its rail, 30 samples at ss, sf and fs, -40 C). The static write-trip row of the first cut (37 mV to spare at fs, -40 C) was dropped, because the row header makes a static trip meaningless (design failures).
    * - DR-2
      - A 30 fC strike lets disturbed nodes settle at ratio levels, so some cases flip.
      - blocks snu_recovery and dnu_recovery
      - Cell hardened by drive, sized on the bare cell first (P 4 um, N 1.5 um).
-     - upset bench at every corner, cold and hot; make qcrit is not written yet
+     - upset bench at every corner, cold and hot, now on the extracted cell on its row rail; make qcrit is not written yet
    * - DR-3
      - Ten flip-flops on CLK400 exceed the power budget.
      - blocks active_power
@@ -95,3 +95,46 @@ A second reading of the plan found four more cases. Each was checked against the
      - wrong model figure
      - make qcrit is not written yet. The check (strikes just below and above each recorded charge at each corner in CI) is part of its pending entry.
      - signoff/pending (qcrit)
+
+Review of the write assist
+--------------------------
+
+The revision after the first landing (a row write assist, a shorter read swing, a lower-power sequencer and a supply pin of its own for the sequencer) was reviewed in the same way. Each finding below is covered by the bench or run named, on the extracted cell and column unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RV-1
+     - With all four PMOS on the row rail, the drained rail leaves the write of the inverse checkerboard half flipped at ss, 1.0 V, -40 C.
+     - blocks write_time and the function rows
+     - Only P1 and P4 sit on VDDC, and P2 and P3 stay on VDD. The write of 1 also needs P1 with N5 to beat N1 once the header is back, which is why P1 stays at 4 um. Once the header is back, N6 must also beat P4 (and N5 beat P1), so N5 and N6 are 3 um, which the row write under mismatch at fs, -40 C needed (see the design failures).
+     - row write bench (row_write: 16 cells flipping both ways on one rail, 30 samples at ss, sf and fs, -40 C); access bench (write_time)
+   * - RV-2
+     - A header gated by row select and WEN stays off for the whole wordline, so write_ns becomes the header's return time.
+     - blocks write_time
+     - rowsupply turns the header off only from WL rising with WEN high until three inverters have passed WL (their two timed edges are 0.4 um NMOS pull-downs, so the window stretches where N5 and N6 are slow), a window of a few hundred picoseconds, so the header is back long before WL falls.
+     - access bench (write_time); row write bench; macro bench (the march's inverse writes)
+   * - RV-3
+     - The keeper and N6 or N5 keep a bitline fight through the flip, 2 to 3 pC a write.
+     - blocks active_power
+     - Not removed. Smaller access devices slowed the flip and raised the charge (design failures), so N5 and N6 were not cut (they are 3 um). The power bench prints the write charge by path (rail, write drivers, precharge, sense amplifiers, control lines, decoder, and by difference the rest, which holds the cells).
+     - power bench (write_*_pc); active_power is not met and is listed in signoff/pending
+   * - RV-4
+     - The read charge stays near its share even with a 250 mV split, because most of it is not bitline swing.
+     - blocks active_power
+     - The power bench prints the read charge by block. The sense amplifier was resized for a small split (its bitline load from 5.1 to 1.6 fF, its charge from 91 to 36 fC a read in its block bench at tt), with sense_margin still 0 wrong reads. The 250 mV split was not reached, because a self-timed read wordline that short did not raise row 15's wordline at ss (design failures), so the bitlines still swing fully.
+     - power bench (read_*_pc); sensemargin bench (sense_margin); access bench (bitline_split)
+   * - RV-5
+     - A ripple divider's decode glitches after a read, and the sequencer's share is below the floor of a glitch-free counter.
+     - blocks active_power, corrupts reads for the ripple variant
+     - The four-bit Johnson counter and its clock gate were replaced. A two-bit Gray count on CLK400 runs through all eight phases, and two flip-flops sample CLK50 at the CLK400 falling edge, one in the middle of phases 3 and 7 and one in phases 0 and 4, each clocked through a NOR of CLK400 and the count. An edge is aligned when CLK50 changed between those two samples. With CLK50 low the count waits in phase 0 and realigns on the next rise, whose own access is skipped. CE and WE are captured at the CLK50 rise, and phase 0 is raised by CLK50 itself. Every output comes from the Gray count within two gates. The sequencer block bench read 73.4 uW at tt against 113 uW, so the 45 uW share is not met: the misaligned and stopped CLK50 cases need a count that runs through the idle phases (33 uW of the 73).
+     - power bench (sequencer_uw); tests/sequencer_tb.sv on RTL and gates
+
+Two more cases were added to the upset bench for the revision. Every case now strikes a cell on its row rail with the header and the row's other 15 cells as load, so a strike that sags the rail is seen. The four protected pairs are also struck at 18 fC a node, and their worst recovery time is a row of its own (dnu_recovery_ns, at most 2 ns).
+
+DR-3, DR-8, SR-1 and SR-2 describe the first cut's Johnson counter. The Gray count of RV-5 keeps the behaviour they ask for, which tests/sequencer_tb.sv checks on the RTL and on the gates: reset released at 40 offsets, misaligned, stopped and stuck-high CLK50, and every out-of-sequence state of the count and the two samplers forced in phase 5 of a read.

@@ -26,7 +26,7 @@ Active power far over its limit
 
 The first power run drew 483 uW at tt against 200 uW, 116 uW of it in the sequencer.
 The 2 um access devices discharge a bitline to the rail within the 2.5 ns wordline pulse (the access run split 1199 mV where 120 mV is needed), so every column swings one bitline fully on each read and each write.
-Not fixed yet. The levers are a shorter wordline pulse or a weaker read path, a counter that stops after phase 4, and a sequencer with fewer clocked bits.
+The revision cut the write and read charge (see the notes below), and the row is still not met. The recorded attempts are listed under "Active power attempts".
 
 Counter locked out of its sequence
 ----------------------------------
@@ -41,3 +41,99 @@ Macro bench over its time budget
 The march on the transistor sequencer cost about 34 s of CPU a cycle at tt, and with the sequencer RTL in d_cosim still 10 s a cycle (696 s for the march).
 Two causes remained: the analog CLK400 and CLK50 sources set breakpoints on every edge, and ngspice cuts trtol from 7 to 1 as soon as an XSPICE device is present.
 The clocks are now XSPICE oscillators that only the RTL reads, `set xtrtol=7` keeps the usual truncation tolerance, and inputs change at 10.5 ns, where precharge already sets the step.
+
+Static write trip with 37 mV to spare
+-------------------------------------
+
+The first cut's static write (bitline swept to VSS, wordline at VDD, matched devices) completed at fs and -40 C only once the bitline was within 37 mV of VSS, so the write driver's low level had almost no margin.
+The row header now starves P1 and P4 while N5 or N6 pulls their node down, which makes a static trip meaningless.
+The write is judged instead by the row write bench: a whole row flipping on one rail in both directions, 30 fixed-seed samples at ss, sf and fs, 1.0 V, -40 C (row row_write).
+
+Small access devices made the write dearer
+------------------------------------------
+
+With N5 and N6 cut from 2 um to 0.6 um, the row write bench at tt drew 3.1 pC from the cells' VDD for one write of 0 against 1.4 pC at 2 um, and took 0.61 ns against 0.35 ns.
+I1 fell slowly, so P2 fought N2 and P3 fought N3 for longer, and the high bitline lent less help to I4 through N6.
+We kept N5 and N6 at 2 um, where the flip is shortest, and later widened them to 3 um for the write under mismatch (below).
+
+Header window lengthened the flip at tt
+---------------------------------------
+
+In the row write bench at tt the header's window (0.35 ns with 0.4 um delay inverters) cut the rail's charge but held P4 on a drained rail, so I4 rose and I3 fell only after the header came back.
+The write took 0.57 ns against 0.43 ns with the header held on, and the sum of the supplies was no lower.
+A shorter window (0.2 um delay inverters, N5 and N6 at 2 um) cost the same as the header held on (write of 0 at tt: 0.35 ns and 5.5 pC with the window, 5.4 pC without). The window's two timed edges are now 0.4 um NMOS pull-downs behind fast PMOS, so it lasts about as long as N5 or N6 takes to pull its node down and stretches at the corners where they are slow.
+Its use is the write margin at the skewed corners, not the charge.
+
+Wide holders stalled the write of 1 on the rail
+-----------------------------------------------
+
+With P1 and P2 at 6 um and N5 and N6 at 1 um, the write of 1 at fs, 125 C, 1.0 V stalled for 4.3 ns.
+After the window the 16 cells' P1 devices all fought N1 (gated by I2, which the wide P2 held high), and their current dropped the rail to 0.63 V through a 40 um header, so P1 lost.
+An 80 um header still left 2.3 ns.
+The write of 1 needs P1 with N5 to beat N1, so N5 and N6 went back to 2 um and P1 stays at 4 um.
+
+Protected pair <I1,I2> storing 0 on the extracted cell
+------------------------------------------------------
+
+Once the upset bench struck the extracted cell on its row rail, <I1,I2> storing 0 was lost at ss, 1.0 V, -40 C at 15 fC, with P2 at 4 um.
+The strike lifts I1 and drains I2 together, and each is the other's holder's gate (N1 gated by I2, P2 gated by I1), so both holders turn off and the cell ends with every device off.
+P2 at 6 um holds I2 long enough that N1 stays on, and the case recovers in 0.11 ns at ss, cold and hot.
+At 18 fC the same case is still lost at ss, -40 C. P2 at 8 um recovers it in 0.09 ns, but it holds I2 high through the write of 1 for longer, and raised that write's charge from 6.1 to 8.8 pC in the row write bench at tt (schematic cell, N5 and N6 at 2 um), so we kept 6 um and list the 18 fC row as unmet.
+
+Write of 1 stalled under mismatch at fs, -40 C
+----------------------------------------------
+
+The first row write run with mismatch (30 samples at fs, 1.0 V, -40 C, N5 and N6 at 2 um) lost the write of 1 in half of the samples, all 16 cells at once.
+In one cell the header's return let P4 (4 um, fast) pull I4 back against N6 (2 um, slow) before I1 had risen, so its P4 drained the shared rail through N6 into the low bitline (0.62 mA through the header), and every cell's I1 then sat at the sagging rail, 0.87 V.
+A longer window (0.7 um delay devices) did not help, because the race is decided when the rail comes back.
+With N2 at 2 um and N5 and N6 at 3 um, so that N6 beats P4 even at full rail, the same 30 samples wrote every cell within 1.20 ns.
+
+Read wordline pulse could not cut the split safely
+--------------------------------------------------
+
+A self-timed cut of the read wordline (a delay of two long-channel inverters gating WLEN when WEN is low) was tried so that the split at ss would be near 250 mV.
+With 0.5 um delay devices the wordline of row 15 never passed 0.34 V at ss, -40 C. With 0.7 um it made a 0.5 ns pulse that split only 100 mV at ss while tt still split 1199 mV. With 1 um ss split 1010 mV and the bitlines were fully discharged at every corner.
+The cell's read current changes too much over the corners for one delay, so the pulse was left out and the read wordline stays the sequencer's phase 0.
+The sense amplifier was still resized for a small split (16 amplifiers now take 0.58 pC a read where they took 1.46 pC).
+
+Probes on the extracted column
+------------------------------
+
+With bitcol extracted inside the macro, ``v(xdut.xcol15.xc15.i1)`` is not found, because the extracted column is flat and its nets are named ``xc15_i1``.
+The access bench probes ``xdut.xcol15.xc15_i1`` and so on.
+A cell instantiated directly in a deck (the upset and row write benches) keeps its node names.
+
+Active power attempts
+---------------------
+
+Every figure here is from the power bench at tt, 1.2 V, 27 C (alternating write and read on row 15, every bit flipping, sequencer included), with the drawn column extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Active power
+     - Sequencer
+   * - 1
+     - first cut: no row header, sense amplifier sized for a 1 V split, Johnson counter
+     - 502 uW
+     - 114 uW
+   * - 2
+     - row header, resized sense amplifier, P2 at 8 um, N5 and N6 at 2 um, Johnson counter
+     - 401 uW
+     - 114 uW
+   * - 3
+     - as 2 with P2 at 6 um, N2 at 2 um, N5 and N6 at 3 um, and the Gray-count sequencer
+     - 370 uW
+     - 74 uW
+
+Attempts 2 and 3 were `signoff sim` and `signoff run` of the working tree. The charge of attempt 3 a 40 ns pair was 7.0 pC for the write (precharge restore 2.05, write drivers 1.67, rail header 0.89, control lines 0.55, decoder 0.54 and 1.24 for the rest, which holds the cells), 3.0 pC for the read (precharge restore 1.37, sense amplifiers 0.80, control lines 0.55, decoder 0.54) and 2.5 pC for the sequencer, against 6.7 pC for the whole limit.
+
+The row is not met, and the three attempts show why it is out of reach for this architecture:
+
+- Each write and each read swings one bitline of every column fully (about 55 fF at 1.2 V, 1.1 pC over 16 columns), because the cell's read current discharges the bitline within the wordline at every corner and a read wordline short enough to stop that did not raise row 15's wordline at ss.
+- Each flip of this cell runs through stage fights (P2 against N2 and P3 against N3 until I3 or I1 has turned, and P1 or P4 against its access device until the header window), and the devices are as wide as the upset rows need.
+- The sequencer's count runs through the idle phases so that a misaligned or stopped CLK50 is caught, which costs 33 uW of its 74 uW.
+
+Meeting 200 uW would need a read whose swing is clamped or sensed by a self-timed replica, a cell that writes without internal fights (the four-access 12T variant is the candidate), and a sequencer clocked only around an access.

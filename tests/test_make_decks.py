@@ -81,3 +81,67 @@ def test_garbled_cell_fails():
         make_decks.noisy_cell(CELL.replace("XP1 I1 I4", "XP1 I1 VDD"), 1)
     with pytest.raises(ValueError):
         make_decks.noisy_cell("", 1)
+
+
+# SUPPLY CHARGE BY BLOCK
+NESTED = """
+.subckt inner A Y SUP VSS
+XP Y A SUP SUP sg13_lv_pmos w=1u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends inner
+.subckt top A Y VDD VLOCAL VSS
+XHEAD VLOCAL A VDD VDD sg13_lv_pmos w=2u l=0.13u
+XONE A Y VDD VSS inner
+XTWO A Y VLOCAL VSS inner
+XFLIP Y A VSS VDD sg13_lv_pmos w=1u l=0.13u ; source on VSS, never counted
+.ends top
+"""
+
+
+def test_supply_pmos_follows_the_port_through_subcircuits():
+    assert make_decks.supply_pmos(NESTED, "top") == ["xhead", "xone.xp"]
+    assert make_decks.supply_pmos(NESTED, "top", port="VLOCAL") == ["xtwo.xp"]
+
+
+def test_supply_pmos_refuses_a_missing_or_miswired_cell():
+    with pytest.raises(ValueError):
+        make_decks.supply_pmos(NESTED, "nocell")
+    with pytest.raises(ValueError):
+        make_decks.supply_pmos(NESTED.replace("XONE A Y VDD VSS inner", "XONE A Y VDD inner"), "top")
+
+
+def test_power_groups_cover_the_macro():
+    cells = "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
+    kit = (Path(make_decks.os.environ.get("PDK_ROOT", "/opt/pdk")) / make_decks.KIT_CELLS)
+    if not kit.exists():
+        pytest.fail(f"the kit's cell netlist is missing: {kit}")
+    groups = make_decks.supply_groups(cells, kit.read_text())
+    assert len(groups["rail"]) == 16 and all(path.endswith(".xph") for path in groups["rail"])
+    assert len(groups["precharge"]) == 32
+    assert all(path.startswith("xsa") for path in groups["senseamps"])
+    assert not any(path.startswith(("xcol", "xr15")) for group in groups.values() for path in group)
+
+
+# UPSET CASES
+def test_upset_cases_strike_away_from_the_stored_level():
+    cases = make_decks.upset_cases()
+    assert len(cases) == 24
+    assert cases[0] == ("single", 1, {1: 30})      # I1 holds 1, so it is drained
+    assert cases[4] == ("single", 0, {1: -30})     # I1 holds 0, so it is charged
+    protected = [case for case in cases if case[0] == "protected"]
+    assert protected[2] == ("protected", 0, {1: -15, 2: 15})
+    assert [case[2] for case in cases if case[0] == "protected18"][0] == {1: 18, 4: -18}
+
+
+def test_mismatch_upset_deck_keeps_only_the_judged_cases():
+    lines = make_decks.upset_deck(judged_only=True)
+    cases = [line for line in lines if line.startswith("X") and "strikerow" in line]
+    assert len(cases) == 12
+    assert any(line.startswith("print late_cases") for line in lines)
+    assert not any("dnu18" in line for line in lines if line.startswith("print"))
+
+
+def test_rowwrite_deck_judges_every_cell_in_both_directions():
+    lines = make_decks.rowwrite_deck()
+    assert sum(line.startswith("let flip") for line in lines) == 32
+    assert sum(line.startswith("XC") and line.endswith("rhbd10t") for line in lines) == 16

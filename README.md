@@ -61,10 +61,11 @@ A recovery of 0 ps means that no node left the band of 10% of VDD around its sto
 ## Use
 
 `make` builds the sequencer and runs the function bench (the march) at the typical corner.
+`make layout` draws the bit cell and the 16-cell column (build/gds/rhbd10t.gds and bitcol.gds) with layout/bitcol.py.
 `make test` builds everything from source, runs our own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 CI runs `bash .ci/run`, which installs pytest and calls `make test`.
 
-The project needs these tools from the machine: ngspice with its d_cosim library for Icarus (ivlng), Yosys with read_slang, Icarus Verilog, Python 3 with pytest, the IHP SG13G2 PDK under $PDK_ROOT and `signoff`.
+The project needs these tools from the machine: ngspice with its d_cosim library for Icarus (ivlng), Yosys with read_slang, Icarus Verilog, Python 3 with pytest, the klayout Python module ($PYTHON_EXE), the IHP SG13G2 PDK under $PDK_ROOT and `signoff`.
 `signoff` is the sign-off command of this project. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
 
 ## Files
@@ -72,8 +73,10 @@ The project needs these tools from the machine: ngspice with its d_cosim library
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level baolatch.spice |
+| layout/ | layout/bitcol.py, which draws the cell and the column with klayout.db (doc/bitcol_cell.png and doc/bitcol_column.png are drawn from its GDS) |
 | rtl/, synth/, scripts/ | the sequencer, its Yosys script and the netlist converter |
-| benches/ | ngspice decks; macro, access, power, standby and rsnm are written by benches/make_decks.py |
+| benches/ | ngspice decks; macro, access, power, standby, upset, upsetmc, rowwrite and rsnm are written by benches/make_decks.py |
 | benches/blocks/ | block benches used while sizing, outside CI |
-| tests/ | the sequencer's Icarus bench and the tests of the netlist converter and the deck writer |
-| doc/ | the design review table and the design failures |
+| signoff/ | baolatch.toml (the macro, kind models, with the drawn column extracted), bitcol.toml (the drawn column, kind analog), the locked limits and the pending list |
+| tests/ | the sequencer's Icarus bench, the tests of the netlist converter and the deck writer, and the planted faults in tests/faults/ |
+| doc/ | the design review table, the design failures and the crossing runs |
