@@ -128,7 +128,7 @@ Every figure here is from the power bench at tt, 1.2 V, 27 C (alternating write 
      - 370 uW
      - 74 uW
 
-Attempts 2 and 3 were `signoff sim` and `signoff run` of the working tree. The charge of attempt 3 a 40 ns pair was 7.0 pC for the write (precharge restore 2.05, write drivers 1.67, rail header 0.89, control lines 0.55, decoder 0.54 and 1.24 for the rest, which holds the cells), 3.0 pC for the read (precharge restore 1.37, sense amplifiers 0.80, control lines 0.55, decoder 0.54) and 2.5 pC for the sequencer, against 6.7 pC for the whole limit.
+Attempt 2 was a `signoff sim` of the working tree, and attempt 3 is the clean-clone run of commit eec4d72 that the README names. The charge of attempt 3 a 40 ns pair was 7.0 pC for the write (precharge restore 2.05, write drivers 1.67, rail header 0.89, control lines 0.55, decoder 0.54 and 1.24 for the rest, which holds the cells), 3.0 pC for the read (precharge restore 1.37, sense amplifiers 0.80, control lines 0.55, decoder 0.54) and 2.5 pC for the sequencer, against 6.7 pC for the whole limit.
 
 The row is not met, and the three attempts show why it is out of reach for this architecture:
 

@@ -20,43 +20,70 @@ A sequencer on a 400 MHz phase clock times each access in eight phases of 2.5 ns
                                              v Q[15:0]
 ```
 
+## Design
+
+The cell keeps I1 = I3 = 1 and I2 = I4 = 0 for a stored 1. N5 (BLB to I1) and N6 (BL to I4) are its only access devices, so both writes finish through the cell's own feedback.
+The holders that the access devices fight, P1 and P4, take their supply from a row rail VDDC. One rowsupply block a row turns its PMOS header off when that row's wordline rises in a write, for a window set by three inverters, about as long as N5 or N6 takes to pull its node down, and on again long before the wordline falls.
+Reads and unselected rows keep the header on. P2 and P3 stay on VDD, because they finish every flip.
+The cell (57.6 um2) and the 16-cell column are drawn by layout/bitcol.py, and every bench that holds the column or a lone cell simulates their extracted netlists (capacitance only).
+The sequencer has its own supply pin VDDD, tied to VDD outside the macro, so that a bench can read its current.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK50 | input | access clock, an access starts at its rising edge |
+| CLK400 | input | phase clock, eight cycles a CLK50 cycle, rising edges aligned with CLK50's |
+| RST_N | input | sequencer reset, active low; one idle CLK50 cycle is needed after it |
+| CE, WE | input | access enable, and 1 to write or 0 to read |
+| A[3:0], D[15:0] | input | word address and write data, stable from 1.0 ns before the CLK50 edge to 10 ns after it |
+| Q[15:0] | output | read data, held until the next read |
+| VDD, VDDD, VSS | supply | 1.0 to 1.32 V; VDDD feeds the sequencer and is tied to VDD |
+
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet) and comes from the `signoff run signoff/baolatch.toml` of one CI run in a clean clone (commit 90ff24f).
+Every figure below comes from one `bash .ci/run` in a clean clone of commit eec4d72 (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`), which passed in 32 min 26 s on this machine with SIGNOFF OPEN for the macro and SIGNOFF PASS for the column.
+The cell and the column are simulated from their extracted netlists (capacitance only) wherever a bench holds them, and every other block from its schematic.
 Rows with `at` reach -40 and 125 C at each corner. The macro, access, power and standby benches run the whole top level.
-The macro bench runs the sequencer RTL in Icarus through d_cosim, with digital clocks that only the RTL reads, and the sequencer's outputs leave through kit buffers.
-The access, power and standby benches run the synthesised sequencer as transistors.
+The macro bench runs the sequencer RTL in Icarus through d_cosim, and the access, power and standby benches run the synthesised sequencer as transistors.
 
 | Row | Limit | Worst figure | Where | Range |
 |---|---|---|---|---|
 | function_tt | 0 errors | 0 | tt | |
 | function_corners | 0 errors | 0 | all five corners | 0 to 0 |
-| read_access | at most 5 ns | 4.31 ns | ss, -40 C | 3.09 to 4.31 ns |
-| bitline_split | at least 120 mV | 996 mV | fs, 125 C | 996 to 1318 mV |
-| write_time | at most 2 ns | 1.22 ns | sf, -40 C | 0.36 to 1.22 ns |
-| snu_recovery | at most 2 ns | 0.130 ns | ss, 125 C | 0.035 to 0.130 ns |
-| dnu_recovery | 0 cases lost | 0 (and 0 of the 8 other pairs) | all five | |
-| read_snm | at least 100 mV | 295 mV | ss, 125 C, sample 24 of 30 | 295 to 319 mV |
-| active_power | at most 200 uW | 502 uW, not met (sequencer 114 uW) | tt, 27 C | |
-| standby_leakage (stretch) | at most 2 nA a bit | 240 nA a bit, not met | ff, 1.32 V, 125 C | |
-| sense_margin (own row) | 0 wrong reads at a 120 mV split | 0 | ss, 30 samples | |
-| write_trip (own row) | 0 static writes failed | 0, trip at 37 mV | fs, -40 C | 37 to 106 mV |
+| read_access | at most 5 ns | 3.96 ns | ss, -40 C | 2.95 to 3.96 ns |
+| bitline_split | at least 120 mV | 1000 mV | fs, 125 C | 1000 to 1320 mV |
+| write_time | at most 2 ns | 0.86 ns | ss, -40 C | 0.24 to 0.86 ns |
+| snu_recovery | at most 2 ns | 0.115 ns | ss, 125 C | 0.023 to 0.115 ns |
+| dnu_recovery | 0 cases lost | 0 | all five | |
+| read_snm | at least 100 mV | 280 mV | ss, 125 C, sample 24 of 30 | 280 to 307 mV |
+| active_power | at most 200 uW | 370 uW, not met (sequencer 74 uW) | tt, 27 C | |
+| standby_leakage (stretch) | at most 2 nA a bit | 324 nA a bit, not met | ff, 1.32 V, 125 C | |
+| sense_margin (own row) | 0 wrong reads at a 120 mV split | 0 | ss, 30 samples, cold and hot | |
+| dnu_recovery_ns (own row) | at most 2 ns | 0.112 ns | ss, -40 C | 0 to 0.112 ns |
+| dnu_18fc (own row) | 0 cases lost at 18 fC | 1, not met (<I1,I2> storing 0) | ss, -40 C | 0 to 1 |
+| upset_mismatch (own row) | 0 cases late by 2 ns | 0, worst recovery 0.29 ns | ss, 30 samples, cold and hot | |
+| row_write (own row) | 0 cell writes over 2 ns | 0, worst write 1.10 ns | fs, -40 C, 30 samples | worst 0.64 ns at ss, 0.41 ns at sf |
+| column_split (column, own row) | at least 120 mV | 994 mV | fs, 125 C | 994 to 1322 mV |
 
+The column passed DRC with zero errors in the kit's KLayout deck and matched its schematic in LVS (cell 57.6 um2, column 920.8 um2).
+Both planted faults were caught: the decoder alias (tests/faults/decoder_alias.patch) failed function_tt, and the misplaced gate contact in the column (tests/faults/bitcol_gate_node.patch) failed LVS.
 The model, sequencer bench, reset test and flow rows are open, and signoff/pending lists each with its reason.
-The macro bench took 386 to 451 s of analysis a corner (its rusage line in the run log), and the whole CI run 18 min on this machine.
+Of the 8 unprotected pair cases, one (<I3,I4> storing 1, 15 fC) was lost at ss, -40 C; they are printed, not judged.
+The macro bench took 552 to 678 s of analysis a corner.
 
-The 20 upset cases at tt, 1.2 V, 27 C (`signoff sim signoff/baolatch.toml upset --corner tt --at temp=27`):
+The power bench splits the charge of one write and one read at tt (pC, from the PMOS channel currents of each block; the rest holds the cells and the charge that returns to VDD through gate and well capacitance):
 
-| Case | Stored | Nodes struck | Charge | Recovery | Lost |
-|---|---|---|---|---|---|
-| single | 1 | I1 / I2 / I3 / I4 | 30 fC | 60 / 55 / 60 / 60 ps | no |
-| single | 0 | I1 / I2 / I3 / I4 | 30 fC | 60 / 60 / 55 / 60 ps | no |
-| protected | 1 | <I1,I4> / <I2,I3> | 15 fC each | 0 / 25 ps | no |
-| protected | 0 | <I1,I2> / <I3,I4> | 15 fC each | 0 / 0 ps | no |
-| other | 1 | <I1,I2> <I1,I3> <I2,I4> <I3,I4> | 15 fC each | 0 ps | no |
-| other | 0 | <I1,I3> <I1,I4> <I2,I3> <I2,I4> | 15 fC each | 0, 0, 25, 0 ps | no |
+| Block | Write | Read |
+|---|---|---|
+| precharge restore | 2.05 | 1.37 |
+| write drivers | 1.67 | 0.17 |
+| row header (rail) | 0.89 | 0.11 |
+| sense amplifiers, latches and outputs | 0.06 | 0.80 |
+| control-line buffers | 0.55 | 0.55 |
+| decoder and row supplies' logic | 0.54 | 0.54 |
+| rest | 1.24 | -0.57 |
+| all of VDD | 7.00 | 2.96 |
 
-A recovery of 0 ps means that no node left the band of 10% of VDD around its stored level.
+The sequencer adds 74 uW from VDDD. The design failures explain why the row is out of reach for this architecture.
 
 ## Use
 
