@@ -210,9 +210,8 @@ def subcircuits(text):
     return found
 
 
-def supply_pmos(text, cell, port="vdd"):
-    """Paths below CELL of every PMOS whose source is CELL's PORT, through the subcircuits of TEXT."""
-    library = subcircuits(text)
+def supply_pmos(library, cell, port="vdd"):
+    """Paths below CELL of every PMOS whose source is CELL's PORT, through a library from subcircuits()."""
     if cell.lower() not in library:
         raise ValueError(f"no subcircuit {cell} in the text")
 
@@ -284,7 +283,7 @@ def supply_groups(cells_text, kit_text):
     library = subcircuits(cells_text + "\n" + kit_text)
     models = {words[0]: [word for word in words if "=" not in word][-1] for words in library["baolatch"][1]}
     groups = {name: [] for name in ("rail", "drivers", "precharge", "senseamps", "control", "decoder")}
-    for path in supply_pmos(cells_text + "\n" + kit_text, "baolatch"):
+    for path in supply_pmos(library, "baolatch"):
         instance = path.split(".")[0]
         model = models[instance]
         if model in ("rhbd10t", "bitcol"):
@@ -383,6 +382,7 @@ def rsnm_deck(cell_text):
               "if $started = 0", "  let snm_mv = 0", "end",
               "print snm_mv", ".endc", ".end"]
     return lines
+
 
 # UPSET CASES
 # (name, stored, {node: charge in fC}); a strike drains a node that stores 1 and charges one that stores 0.
@@ -540,7 +540,7 @@ def rowwrite_deck():
               "let write_worst = 0", "let slow_writes = 0"]
     for column in range(16):
         cell = f"xc{column}"
-        for index, (stored, begin, end) in enumerate(((0, "wl_0", 12e-9), (1, "wl_1", 32e-9))):
+        for stored, begin, end in ((0, "wl_0", 12e-9), (1, "wl_1", 32e-9)):
             high, low = (("gt", "lt") if stored else ("lt", "gt"))
             lines += [f"let new = (v({cell}.i1) {high} {0.9 if stored else 0.1}*supply)"
                       f" and (v({cell}.i3) {high} {0.9 if stored else 0.1}*supply)"

@@ -17,7 +17,7 @@ XPNE OFF_B WEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0 as=0.102p pd=0 ps=1.28u 
 XPND OFF_B WL_D_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0 as=0.204p pd=0 ps=1.88u ; ends the window, so twice XPNW
 XNNW OFF_B WL MID1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; WL arrives last, so next to the output
 XNNE MID1 WEN MID2 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0 as=0.204p pd=0 ps=1.88u ; stack of three into one inverter gate
-XNND MID2 WL_D_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0 as=0.204p pd=0 ps=1.88u
+XNND MID2 WL_D_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0 as=0.204p pd=0 ps=1.88u ; as XNNE
 
 * HEADER DRIVER
 XPG OFF OFF_B VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; turns the header off within about 50 ps of OFF_B

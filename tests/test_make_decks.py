@@ -99,15 +99,17 @@ XFLIP Y A VSS VDD sg13_lv_pmos w=1u l=0.13u ; source on VSS, never counted
 
 
 def test_supply_pmos_follows_the_port_through_subcircuits():
-    assert make_decks.supply_pmos(NESTED, "top") == ["xhead", "xone.xp"]
-    assert make_decks.supply_pmos(NESTED, "top", port="VLOCAL") == ["xtwo.xp"]
+    library = make_decks.subcircuits(NESTED)
+    assert make_decks.supply_pmos(library, "top") == ["xhead", "xone.xp"]
+    assert make_decks.supply_pmos(library, "top", port="VLOCAL") == ["xtwo.xp"]
 
 
 def test_supply_pmos_refuses_a_missing_or_miswired_cell():
     with pytest.raises(ValueError):
-        make_decks.supply_pmos(NESTED, "nocell")
+        make_decks.supply_pmos(make_decks.subcircuits(NESTED), "nocell")
     with pytest.raises(ValueError):
-        make_decks.supply_pmos(NESTED.replace("XONE A Y VDD VSS inner", "XONE A Y VDD inner"), "top")
+        miswired = NESTED.replace("XONE A Y VDD VSS inner", "XONE A Y VDD inner")
+        make_decks.supply_pmos(make_decks.subcircuits(miswired), "top")
 
 
 def test_power_groups_cover_the_macro():
