@@ -11,33 +11,33 @@ VDDD VDDD 0 {vdd}
 VDRV VDRV 0 {vdd}
 
 * CLOCKS AND RESET
-VCLK400 CLK400_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 1.2n 2.5n 80)
-VCLK50 CLK50_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 9.95n 20n 10)
+VCLK400 CLK400_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 1.2n 2.5n 72)
+VCLK50 CLK50_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 9.95n 20n 9)
 VRST RST_SRC 0 pwl(0 0 25.0n 0 25.05n {vdd})
 
 * INPUTS
-VCE CE_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 172n {vdd} 172.05n 0 200n 0)
-VWE WE_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112n {vdd} 112.05n 0 132n 0 132.05n {vdd} 152n {vdd} 152.05n 0 200n 0)
-VA0 A0_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 200n {vdd})
-VA1 A1_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 200n {vdd})
-VA2 A2_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 200n {vdd})
-VA3 A3_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 200n {vdd})
-VD0 D0_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD1 D1_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD2 D2_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD3 D3_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD4 D4_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD5 D5_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD6 D6_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD7 D7_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD8 D8_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD9 D9_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD10 D10_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD11 D11_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD12 D12_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD13 D13_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD14 D14_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
-VD15 D15_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 200n {vdd})
+VCE CE_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 172n {vdd} 172.05n 0 180n 0)
+VWE WE_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112n {vdd} 112.05n 0 132n 0 132.05n {vdd} 152n {vdd} 152.05n 0 180n 0)
+VA0 A0_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 180n {vdd})
+VA1 A1_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 180n {vdd})
+VA2 A2_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 180n {vdd})
+VA3 A3_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 180n {vdd})
+VD0 D0_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD1 D1_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD2 D2_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD3 D3_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD4 D4_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD5 D5_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD6 D6_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD7 D7_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD8 D8_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD9 D9_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD10 D10_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD11 D11_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD12 D12_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD13 D13_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD14 D14_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
+VD15 D15_SRC 0 pwl(0n 0 52n 0 52.05n {vdd} 92n {vdd} 92.05n 0 132n 0 132.05n {vdd} 180n {vdd})
 
 * INPUT DRIVERS
 XICLK400 CLK400 CLK400_SRC VDRV 0 sg13g2_buf_2
@@ -101,10 +101,10 @@ XCQ14 Q14 0 cparasitic c=8f
 XLQ15 QL15 Q15 VDRV 0 sg13g2_inv_1
 XCQ15 Q15 0 cparasitic c=8f
 
-.option method=gear
+.option method=gear klu
 .control
 save v(VDD) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) v(xdut.xcol15.xc15_i1) v(xdut.xcol15.xc15_i2) v(xdut.xcol15.xc15_i3) v(xdut.xcol15.xc15_i4)
-tran 20p 200n 0 50p
+tran 20p 180n 0 1n
 let supply = v(VDD)[0]
 meas tran clk_3 when v(CLK50)=0.5*supply rise=1 td=119n
 meas tran q_3 when v(Q15)=0.5*supply fall=1 td=119n

@@ -15,6 +15,14 @@ RESET_END = 25.0 # ns, RST_N rises inside the first CLK50 cycle
 FIRST = 60.0     # ns, first access edge; the edge at 40 ns is the idle cycle
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INPUTS = ["CE", "WE", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)]
+# The row benches resolve a flip or a recovery by the truncation error alone. At the default tolerances
+# the strike that turns every device off (protected <I1,I2> storing 0, ss, -40 C) recovered in 0.11 to
+# 2.7 ns as the step limit changed. With these tolerances and a 50 ps limit it came within 40 ps of runs
+# with a 5 ps limit (within 100 ps in one mismatch sample), and the row write within 5 ps.
+TIGHT_GEAR = ".option method=gear reltol=1e-4 trtol=1"
+# The whole-macro benches solve with KLU. On 300 ns of the march it took 2342 time points against the
+# default solver's 2356, with the same reads, and 13% less time.
+KLU_GEAR = ".option method=gear klu"
 
 
 def checkerboard(row, inverse=False):
@@ -46,8 +54,9 @@ def pwl(changes, final):
     return f"pwl({text})"
 
 
-def stimulus(accesses, clocks_stop=None, setup=SETUP, digital_clocks=False):
-    final = FIRST + CYCLE * len(accesses) + CYCLE
+def stimulus(accesses, clocks_stop=None, setup=SETUP, digital_clocks=False, tail=CYCLE):
+    """Sources and input drivers for the accesses, and the run's end, tail after the last cycle ends."""
+    final = FIRST + CYCLE * len(accesses) + tail
     waves = {name: [(0.0, 0)] for name in INPUTS}
     data = [0] * 16
     for index, (kind, row, word) in enumerate(accesses):
@@ -132,7 +141,7 @@ def function_deck():
     # time steps. Inputs change just after the hold window, where precharge already sets the step.
     stim, final = stimulus(accesses, setup=CYCLE - HOLD_END, digital_clocks=True)
     lines += stim + [""] + macro_instance() + [""]
-    lines += [".option method=gear", ".control",
+    lines += [KLU_GEAR, ".control",
               "* ngspice drops trtol to 1 where XSPICE devices are present; keep the default of 7.",
               "set xtrtol=7",
               "save v(VDD) " + " ".join(f"v(Q{i})" for i in range(16)),
@@ -160,14 +169,15 @@ def alternating():
 
 def access_deck():
     lines = header("read access, bitline split and write time on the critical cell, row 15 of column 15")
-    stim, final = stimulus(alternating())
+    # The run ends with the last read's cycle, whose output is settled by phase 3.
+    stim, final = stimulus(alternating(), tail=0)
     lines += stim + [""] + macro_instance() + [""]
     # The column is simulated from its extracted, flat netlist, where the cell's nodes are xc15_i1 and so on.
     cell = "xdut.xcol15.xc15_"
-    lines += [".option method=gear", ".control",
+    lines += [KLU_GEAR, ".control",
               f"save v(VDD) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) "
               f"v({cell}i1) v({cell}i2) v({cell}i3) v({cell}i4)",
-              f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]"]
+              f"tran 20p {final:g}n 0 1n", "let supply = v(VDD)[0]"]
     # Reads 3 and 5 follow writes of the other value, so Q must move at both.
     for index, edge in ((3, "fall"), (5, "rise")):
         start = FIRST + index * CYCLE - 1
@@ -236,14 +246,15 @@ def supply_pmos(library, cell, port="vdd"):
 
 def power_deck(cells_text, kit_text):
     lines = header("active power, alternating write and read on row 15 with every bit flipping")
-    stim, final = stimulus(alternating())
+    stim, final = stimulus(alternating(), tail=0)
     lines += stim + [""] + macro_instance() + [""]
     start, stop = FIRST + 2 * CYCLE, FIRST + 6 * CYCLE
     groups = supply_groups(cells_text, kit_text)
     probes = {group: [f"@n.xdut.{path}.nsg13_lv_pmos[ids]" for path in paths] for group, paths in groups.items()}
-    lines += [".option method=gear", ".control",
+    lines += [KLU_GEAR, ".control",
               "save v(VDD) i(VDD) i(VDDD) " + " ".join(probe for group in probes.values() for probe in group),
               f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]",
+              "* The 50 ps step limit keeps the charge sums; at 1 ns active_uw read 2% lower.",
               "* Two writes and two reads, after the first write and read have set every node.",
               f"meas tran supply_current avg i(VDD) from={start:g}n to={stop:g}n",
               f"meas tran sequencer_current avg i(VDDD) from={start:g}n to={stop:g}n",
@@ -417,7 +428,10 @@ def upset_deck(judged_only=False):
     lines = [title,
              "* Written by benches/make_decks.py; edit that script, not this deck.", "",
              ".param tstrike=3n",
-             ".func strike(q) {q*1e-15/48e-12*(exp(-(time-tstrike)/50e-12)-exp(-(time-tstrike)/2e-12))}", "",
+             ".func strike(q) {q*1e-15/48e-12*(exp(-(time-tstrike)/50e-12)-exp(-(time-tstrike)/2e-12))}",
+             "* The strike sources set no breakpoint of their own. This source's corner puts a time point at the",
+             "* strike's start, so the first step into the 2 ps rise is short and the whole charge is injected.",
+             "VMARK MARK 0 pwl(0 0 {tstrike} 0 {tstrike+1p} 1)", "RMARK MARK 0 1meg", "",
              "* One row a case: the struck cell on a precharged bitline pair with an idle write driver, and the",
              "* row's other 15 cells and its header on the same rail. The other cells' bitlines sit at VDD.",
              ".subckt strikerow VDD VSS PRE_B WEN WL D q1=0 q2=0 q3=0 q4=0",
@@ -450,13 +464,14 @@ def upset_deck(judged_only=False):
                      for index in range(len(cases)) for node in (1, 2, 3, 4))
     # The operating point of 400 cells held by .ic cost minutes, so the run starts from the initial
     # conditions and the strike waits 3 ns for the bitlines and drivers to settle.
-    lines += ["", ".option method=gear", ".control", f"save v(VDD) {saves}",
-              f"tran 1p {5.2 if judged_only else 23}n 0 20p uic", "let supply = v(VDD)[length(v(VDD))-1]",
+    lines += ["", TIGHT_GEAR, ".control", f"save v(VDD) {saves}",
+              f"tran 1p {5.2 if judged_only else 23}n 0 50p uic", "let supply = v(VDD)[length(v(VDD))-1]",
               "let tstrike = 3n", "",
               "* RECOVERY PER CASE",
               "* A case is out of band while any node of the struck cell is more than 10% of VDD from its stored",
               "* level. Its recovery time is the last time it was out of band, and it is lost when it is still out",
-              "* at the end, 20 ns after the strike, or when a neighbour on the rail has lost its state.",
+              "* at the end, 20 ns after the strike (one access period), or when a neighbour on the rail has",
+              "* lost its state.",
               "let snu_worst = 0", "let dnu_worst = 0", "let dnu_count = 0", "let dnu18_count = 0",
               "let other_count = 0"]
     for index, (kind, stored, charges) in enumerate(cases):
@@ -529,9 +544,9 @@ def rowwrite_deck():
     lines += [f".ic v(xc{column}.i1)={{vdd}} v(xc{column}.i2)=0 v(xc{column}.i3)={{vdd}} v(xc{column}.i4)=0"
               for column in range(16)]
     nodes = " ".join(f"v(xc{column}.i{node})" for column in range(16) for node in (1, 2, 3, 4))
-    lines += ["", ".option method=gear", ".control",
+    lines += ["", TIGHT_GEAR, ".control",
               f"save v(VDD) v(WL) v(VDDC) i(VDD) i(VROW) i(VWD) i(VPC) i(VDRV) {nodes}",
-              "tran 5p 32.5n 0 20p", "let supply = v(VDD)[0]",
+              "tran 5p 32.5n 0 50p", "let supply = v(VDD)[0]",
               "meas tran wl_0 when v(WL)=0.5*supply rise=1",
               "meas tran wl_1 when v(WL)=0.5*supply rise=2", "",
               "* WRITE TIME PER CELL",

@@ -3,6 +3,10 @@ upset recovery within 2 ns under mismatch, single nodes at 30 fC and protected p
 
 .param tstrike=3n
 .func strike(q) {q*1e-15/48e-12*(exp(-(time-tstrike)/50e-12)-exp(-(time-tstrike)/2e-12))}
+* The strike sources set no breakpoint of their own. This source's corner puts a time point at the
+* strike's start, so the first step into the 2 ps rise is short and the whole charge is injected.
+VMARK MARK 0 pwl(0 0 {tstrike} 0 {tstrike+1p} 1)
+RMARK MARK 0 1meg
 
 * One row a case: the struck cell on a precharged bitline pair with an idle write driver, and the
 * row's other 15 cells and its header on the same rail. The other cells' bitlines sit at VDD.
@@ -264,17 +268,18 @@ X11 VDD 0 PRE_B WEN WL D strikerow q3=-15 q4=15  ; protected, stored 0
 .ic v(x11.xl14.i1)=0 v(x11.xl14.i2)={vdd} v(x11.xl14.i3)=0 v(x11.xl14.i4)={vdd}
 .ic v(x11.xl15.i1)=0 v(x11.xl15.i2)={vdd} v(x11.xl15.i3)=0 v(x11.xl15.i4)={vdd}
 
-.option method=gear
+.option method=gear reltol=1e-4 trtol=1
 .control
 save v(VDD) v(x0.xcell.i1) v(x0.xl1.i1) v(x0.xcell.i2) v(x0.xcell.i3) v(x0.xcell.i4) v(x1.xcell.i1) v(x1.xl1.i1) v(x1.xcell.i2) v(x1.xcell.i3) v(x1.xcell.i4) v(x2.xcell.i1) v(x2.xl1.i1) v(x2.xcell.i2) v(x2.xcell.i3) v(x2.xcell.i4) v(x3.xcell.i1) v(x3.xl1.i1) v(x3.xcell.i2) v(x3.xcell.i3) v(x3.xcell.i4) v(x4.xcell.i1) v(x4.xl1.i1) v(x4.xcell.i2) v(x4.xcell.i3) v(x4.xcell.i4) v(x5.xcell.i1) v(x5.xl1.i1) v(x5.xcell.i2) v(x5.xcell.i3) v(x5.xcell.i4) v(x6.xcell.i1) v(x6.xl1.i1) v(x6.xcell.i2) v(x6.xcell.i3) v(x6.xcell.i4) v(x7.xcell.i1) v(x7.xl1.i1) v(x7.xcell.i2) v(x7.xcell.i3) v(x7.xcell.i4) v(x8.xcell.i1) v(x8.xl1.i1) v(x8.xcell.i2) v(x8.xcell.i3) v(x8.xcell.i4) v(x9.xcell.i1) v(x9.xl1.i1) v(x9.xcell.i2) v(x9.xcell.i3) v(x9.xcell.i4) v(x10.xcell.i1) v(x10.xl1.i1) v(x10.xcell.i2) v(x10.xcell.i3) v(x10.xcell.i4) v(x11.xcell.i1) v(x11.xl1.i1) v(x11.xcell.i2) v(x11.xcell.i3) v(x11.xcell.i4)
-tran 1p 5.2n 0 20p uic
+tran 1p 5.2n 0 50p uic
 let supply = v(VDD)[length(v(VDD))-1]
 let tstrike = 3n
 
 * RECOVERY PER CASE
 * A case is out of band while any node of the struck cell is more than 10% of VDD from its stored
 * level. Its recovery time is the last time it was out of band, and it is lost when it is still out
-* at the end, 20 ns after the strike, or when a neighbour on the rail has lost its state.
+* at the end, 20 ns after the strike (one access period), or when a neighbour on the rail has
+* lost its state.
 let snu_worst = 0
 let dnu_worst = 0
 let dnu_count = 0

@@ -137,3 +137,29 @@ The row is not met, and the three attempts show why it is out of reach for this 
 - The sequencer's count runs through the idle phases so that a misaligned or stopped CLK50 is caught, which costs 33 uW of its 74 uW.
 
 Meeting 200 uW would need a read whose swing is clamped or sensed by a self-timed replica, a cell that writes without internal fights (the four-access 12T variant is the candidate), and a sequencer clocked only around an access.
+
+Upset bench under-resolved its strike
+-------------------------------------
+
+The strike currents are behavioural sources, which set no breakpoint, and the upset benches ran at the default tolerances with a 20 ps step limit.
+Rerunning the upset bench at ss, 1.0 V, -40 C showed that the protected pair <I1,I2> storing 0 (the case that turns every device off) recovered in 0.11 ns as committed, in 2.7 ns with a time point forced at the strike's start, and in 0.31 to 9.1 ns at other step limits, tolerances and methods, while runs with a 5 ps step limit gave 0.27 ns (default tolerances) and 0.28 ns (reltol 1e-4), with or without the forced time point.
+The same case in one mismatch sample of the mismatch upset bench read 0.15 ns as committed and 0.50 ns at a 5 ps step limit.
+The case sits near a point where every device is off, so its timing depends on how the first picoseconds of the strike are integrated.
+The benches now force a time point at the strike's start and run at reltol 1e-4 and trtol 1 with a 50 ps step limit, which came within 40 ps of the 5 ps runs on the full deck and 100 ps on the mismatch sample, at a quarter of the 5 ps runs' time.
+The row write bench takes the same tolerances: its write at fs, -40 C, mismatch sample 1 read 0.93 ns as committed, 0.96 ns at a 5 ps limit and 0.96 ns now.
+The 0.11 ns and 0.09 ns figures in "Protected pair <I1,I2> storing 0 on the extracted cell" came from the old bench; the figures from the new one are in the README's results.
+
+Trapezoidal integration flipped an unselected cell
+--------------------------------------------------
+
+To cut the march's time, it was run with method=trap, which took 24% fewer time points at tt.
+At ss, 1.0 V it read 5 wrong bits: the row 0 cell of column 15 fell from 1 to 0 inside one 0.63 ns step while row 1 was written, with its wordline at 0 V, and stayed there.
+Gear integration at the same corner keeps the cell at its level through the whole march, so the flip is the method's, not the circuit's.
+The whole-macro benches stay on gear and take KLU as their solver, which gives the same time points.
+
+CI over 30 minutes
+------------------
+
+The clean-clone CI took 32 min: the spec stage is CPU-bound (about 184 CPU-minutes over 8 cores: access 55, march 46, row write 28, mismatch upset 25, upset 22) and the planted decoder fault then reruns the march at tt alone for 9.5 min.
+The access bench now ends with its last read's cycle and takes a 1 ns step limit (its three figures moved by under 2 ps and 0.3 mV at tt), the upset bench runs at tighter tolerances with a 50 ps step limit instead of 20 ps (above), and the whole-macro benches solve with KLU.
+The power bench keeps its 50 ps limit, because at 1 ns its active_uw read 2% lower.
