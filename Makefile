@@ -6,6 +6,8 @@ all: function
 
 include mk/sequencer.mk
 include mk/layout.mk
+include mk/logic.mk
+include mk/flow.mk
 
 decks: benches/make_decks.py
 	python3 benches/make_decks.py benches

@@ -104,7 +104,7 @@ XCQ15 Q15 0 cparasitic c=8f
 .option method=gear klu
 .control
 save v(VDD) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) v(xdut.xcol15.xc15_i1) v(xdut.xcol15.xc15_i2) v(xdut.xcol15.xc15_i3) v(xdut.xcol15.xc15_i4)
-tran 20p 180n 0 1n
+tran 20p 180n 0 50p
 let supply = v(VDD)[0]
 meas tran clk_3 when v(CLK50)=0.5*supply rise=1 td=119n
 meas tran q_3 when v(Q15)=0.5*supply fall=1 td=119n

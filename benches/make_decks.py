@@ -177,7 +177,7 @@ def access_deck():
     lines += [KLU_GEAR, ".control",
               f"save v(VDD) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) "
               f"v({cell}i1) v({cell}i2) v({cell}i3) v({cell}i4)",
-              f"tran 20p {final:g}n 0 1n", "let supply = v(VDD)[0]"]
+              f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]"]
     # Reads 3 and 5 follow writes of the other value, so Q must move at both.
     for index, edge in ((3, "fall"), (5, "rise")):
         start = FIRST + index * CYCLE - 1

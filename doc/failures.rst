@@ -78,7 +78,8 @@ Protected pair <I1,I2> storing 0 on the extracted cell
 Once the upset bench struck the extracted cell on its row rail, <I1,I2> storing 0 was lost at ss, 1.0 V, -40 C at 15 fC, with P2 at 4 um.
 The strike lifts I1 and drains I2 together, and each is the other's holder's gate (N1 gated by I2, P2 gated by I1), so both holders turn off and the cell ends with every device off.
 P2 at 6 um holds I2 long enough that N1 stays on, and the case recovers in 0.11 ns at ss, cold and hot.
-At 18 fC the same case is still lost at ss, -40 C. P2 at 8 um recovers it in 0.09 ns, but it holds I2 high through the write of 1 for longer, and raised that write's charge from 6.1 to 8.8 pC in the row write bench at tt (schematic cell, N5 and N6 at 2 um), so we kept 6 um and list the 18 fC row as unmet.
+At 18 fC the same case is still lost at ss, -40 C. P2 at 8 um recovers it in 0.09 ns, but it holds I2 high through the write of 1 for longer, and raised that write's charge from 6.1 to 8.8 pC in the row write bench at tt (schematic cell, N5 and N6 at 2 um), so we kept 6 um and listed the 18 fC row as unmet.
+P2 is now 8 um after all (see "Mismatch upsets late once the strike was resolved"), and the 18 fC case recovers at ss, cold and hot, in 0.10 ns; active power rose from 370 to 383 uW at tt.
 
 Write of 1 stalled under mismatch at fs, -40 C
 ----------------------------------------------
@@ -161,5 +162,22 @@ CI over 30 minutes
 ------------------
 
 The clean-clone CI took 32 min: the spec stage is CPU-bound (about 184 CPU-minutes over 8 cores: access 55, march 46, row write 28, mismatch upset 25, upset 22) and the planted decoder fault then reruns the march at tt alone for 9.5 min.
-The access bench now ends with its last read's cycle and takes a 1 ns step limit (its three figures moved by under 2 ps and 0.3 mV at tt), the upset bench runs at tighter tolerances with a 50 ps step limit instead of 20 ps (above), and the whole-macro benches solve with KLU.
+The access and power benches now end with their last access cycle, the upset bench runs at tighter tolerances with a 50 ps step limit instead of 20 ps (above), and the whole-macro benches solve with KLU.
+A 1 ns step limit on the access bench moved its figures at tt by under 2 ps, but at ss, -40 C the gate-level sequencer skipped the write at 100 ns in that run and every measure failed, so the access bench keeps its 50 ps limit.
 The power bench keeps its 50 ps limit, because at 1 ns its active_uw read 2% lower.
+
+Late CLK50 left runts on the routed sequencer
+---------------------------------------------
+
+The gate-level case of the routed sequencer with the flow's delays, CLK50 one CLK400 period late, showed three runts at each Liberty corner: PRE_B after a read, PRE_B and WEN after a write, 0.13 to 0.30 ns wide.
+The count had waited in 00, so its inverted top bit was high, and active still held the last access until the late edge cleared it, so the hold term of opening (active and the inverted count bit) was high as CLK50 rose.
+The same overlap reaches WLEN through the gate that makes opened, where Icarus filters it as narrower than a gate delay.
+The zero-delay sequencer bench samples 0.5 ns after each CLK400 edge and did not see it.
+The hold term now takes aligned too, which the waiting phase 0 has already cleared, and the case shows no runt.
+
+Mismatch upsets late once the strike was resolved
+-------------------------------------------------
+
+With the strike resolved (above), the mismatch upset bench at ss, 1.0 V, -40 C found <I1,I2> storing 0 at 15 fC not back within 2.2 ns in 3 of 30 samples (13, 26 and 27), with P2 at 6 um on the extracted cell.
+This is the case that turns every device off, and only P2, gated by the struck I1, pulls I2 back.
+P2 at 8 um (attempt 2 for this case; attempt 1 was 6 um) brought all 30 samples back within 0.15 ns on the schematic cell, and the drawn cell grew from 57.6 to 63.6 um2 to hold it.

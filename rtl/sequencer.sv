@@ -66,8 +66,10 @@ module sequencer (
 
     // OUTPUT DECODE
     // Phase 0 is gated by CLK50, CE and WE directly, because active and write settle only after
-    // the edge. Opening lasts into phase 1, so no output dips at the phase 1 edge.
-    wire opening = ~late_sample & ((CE & aligned & ~edge_sample) | (active & count_1_n));
+    // the edge. Opening lasts into phase 1, so no output dips at the phase 1 edge. Its hold term
+    // takes aligned too: when CLK50 comes late, the count waits in 00 and active still holds the
+    // last access until the late edge clears it, which gave runts on PRE_B, WEN and WLEN.
+    wire opening = ~late_sample & ((CE & aligned & ~edge_sample) | (active & aligned & count_1_n));
     wire opening_write = opening & WE;
     wire opened = CLK50 & opening;
     wire run = active & aligned & edge_sample;
