@@ -6,8 +6,10 @@ all: function
 
 include mk/sequencer.mk
 include mk/layout.mk
+include mk/qcrit.mk
 include mk/logic.mk
 include mk/flow.mk
+include mk/model.mk
 
 decks: benches/make_decks.py
 	python3 benches/make_decks.py benches
@@ -15,7 +17,7 @@ decks: benches/make_decks.py
 function: build/sequencer/sequencer_cosim.vvp decks
 	signoff sim signoff/baolatch.toml macro --corner tt
 
-own-tests: sequencer-test deck-test
+own-tests: sequencer-test deck-test model-test
 
 deck-test:
 	python3 -m pytest -q tests/test_make_decks.py

@@ -13,7 +13,7 @@ XP3 I3 GXP3 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 EXN3 GXN3 I2 NOISE 0 1
 XN3 I3 GXN3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 EXP2 GXP2 I1 NOISE 0 -1
-XP2 I2 GXP2 VDD VDD sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XP2 I2 GXP2 VDD VDD sg13_lv_pmos w=7u l=0.13u ad=2.38p as=2.38p pd=14.7u ps=14.7u
 EXN2 GXN2 I3 NOISE 0 -1
 XN2 I2 GXN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 EXP4 GXP4 I1 NOISE 0 -1
@@ -33,7 +33,7 @@ XP3 I3 GXP3 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 EXN3 GXN3 I2 NOISE 0 -1
 XN3 I3 GXN3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 EXP2 GXP2 I1 NOISE 0 1
-XP2 I2 GXP2 VDD VDD sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XP2 I2 GXP2 VDD VDD sg13_lv_pmos w=7u l=0.13u ad=2.38p as=2.38p pd=14.7u ps=14.7u
 EXN2 GXN2 I3 NOISE 0 1
 XN2 I2 GXN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 EXP4 GXP4 I1 NOISE 0 1

@@ -20,7 +20,7 @@ The plan was reviewed before design work. Each finding below gives the failing c
      - A 30 fC strike lets disturbed nodes settle at ratio levels, so some cases flip.
      - blocks snu_recovery and dnu_recovery
      - Cell hardened by drive, sized on the bare cell first (P 4 um, N 1.5 um).
-     - upset bench at every corner, cold and hot, now on the extracted cell on its row rail; make qcrit is not written yet
+     - upset bench at every corner, cold and hot, on the extracted cell on its row rail; make qcrit's table of critical charges at every corner, checked in CI by the qcrit bench
    * - DR-3
      - Ten flip-flops on CLK400 exceed the power budget.
      - blocks active_power
@@ -35,7 +35,7 @@ The plan was reviewed before design work. Each finding below gives the failing c
      - With the checkerboard alone, a decoder fault on A1 reads no error.
      - wrong main-function figure
      - March order in 64 accesses.
-     - macro bench (function_tt, function_corners); the planted decoder fault is not written yet
+     - macro bench (function_tt, function_corners); the planted decoder alias fails function_tt
    * - DR-6
      - The 31 real cells misstate the leakage per bit.
      - wrong stretch figure
@@ -93,8 +93,8 @@ A second reading of the plan found four more cases. Each was checked against the
    * - SR-4
      - Critical charges recorded outside CI go stale when the cell is resized, while every row still passes.
      - wrong model figure
-     - make qcrit is not written yet. The check (strikes just below and above each recorded charge at each corner in CI) is part of its pending entry.
-     - signoff/pending (qcrit)
+     - make qcrit writes the table outside CI, and the qcrit bench strikes every single node and protected pair 1 fC below and above its recorded charge at every corner. A table made with P2 at 6 um disagreed in 5 to 7 strikes at every corner with the cell at 8 um, until make qcrit was run again.
+     - qcrit bench (qcrit_agreement)
 
 Review of the write assist
 --------------------------
@@ -138,3 +138,27 @@ The revision after the first landing (a row write assist, a shorter read swing, 
 Two more cases were added to the upset bench for the revision. Every case now strikes a cell on its row rail with the header and the row's other 15 cells as load, so a strike that sags the rail is seen. The four protected pairs are also struck at 18 fC a node, and their worst recovery time is a row of its own (dnu_recovery_ns, at most 2 ns).
 
 DR-3, DR-8, SR-1 and SR-2 describe the first cut's Johnson counter. The Gray count of RV-5 keeps the behaviour they ask for, which tests/sequencer_tb.sv checks on the RTL and on the gates: reset released at 40 offsets, misaligned, stopped and stuck-high CLK50, and every out-of-sequence state of the count and the two samplers forced in phase 5 of a read.
+
+Sign-off of the logic and the model
+-----------------------------------
+
+The flow, the reset test, the sequencer bench around the model and the model bench found two more cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - LM-1
+     - CLK50 one CLK400 period late leaves runts on PRE_B and WEN (and, narrower, on WLEN) of the routed sequencer, because opening holds through active while the count waits.
+     - can write a row at a late edge
+     - The hold term of opening takes aligned too.
+     - flow bench (late_clk50_runts, late_clk50_levels on the routed netlist with the flow's slow and fast delays); sequencer bench
+   * - LM-2
+     - At ss, -40 C and 1.0 V the CLK50 sample reaches the count flop 0.45 ns before its clock edge, and a transient with a 1 ns step limit let the count slip a phase.
+     - drops reads in the benches that run the sequencer's gates
+     - Every deck that holds the sequencer's gates keeps a 50 ps step limit. The flow's slack rows cover only the stock 1.08 V, 125 C slow Liberty.
+     - access bench and model bench at ss, -40 C

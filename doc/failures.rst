@@ -79,7 +79,7 @@ Once the upset bench struck the extracted cell on its row rail, <I1,I2> storing 
 The strike lifts I1 and drains I2 together, and each is the other's holder's gate (N1 gated by I2, P2 gated by I1), so both holders turn off and the cell ends with every device off.
 P2 at 6 um holds I2 long enough that N1 stays on, and the case recovers in 0.11 ns at ss, cold and hot.
 At 18 fC the same case is still lost at ss, -40 C. P2 at 8 um recovers it in 0.09 ns, but it holds I2 high through the write of 1 for longer, and raised that write's charge from 6.1 to 8.8 pC in the row write bench at tt (schematic cell, N5 and N6 at 2 um), so we kept 6 um and listed the 18 fC row as unmet.
-P2 is now 8 um after all (see "Mismatch upsets late once the strike was resolved"), and the 18 fC case recovers at ss, cold and hot, in 0.10 ns; active power rose from 370 to 383 uW at tt.
+P2 is now 7 um (see "Mismatch upsets late once the strike was resolved"); 8 um recovers the 18 fC case at ss, cold and hot, in 0.10 ns, but slows the row write past 2 ns at fs, -40 C.
 
 Write of 1 stalled under mismatch at fs, -40 C
 ----------------------------------------------
@@ -180,4 +180,7 @@ Mismatch upsets late once the strike was resolved
 
 With the strike resolved (above), the mismatch upset bench at ss, 1.0 V, -40 C found <I1,I2> storing 0 at 15 fC not back within 2.2 ns in 3 of 30 samples (13, 26 and 27), with P2 at 6 um on the extracted cell.
 This is the case that turns every device off, and only P2, gated by the struck I1, pulls I2 back.
-P2 at 8 um (attempt 2 for this case; attempt 1 was 6 um) brought all 30 samples back within 0.15 ns on the schematic cell, and the drawn cell grew from 57.6 to 63.6 um2 to hold it.
+P2 at 8 um brought all 30 samples back within 0.15 ns on the schematic cell, recovered the 18 fC case at ss, cold and hot, and grew the drawn cell from 57.6 to 63.6 um2.
+But on the extracted cell it held I2 against N2 long enough in the row write of 1 that one cell of sample 30 at fs, -40 C took 2.07 ns, over the 2 ns of the row_write row, and active power rose from 370 to 383 uW.
+N2 at 2.5 and 3 um did not help on the schematic cell, where even 2 um stalled whole rows at fs, -40 C in 17 of 30 samples, as in "Write of 1 stalled under mismatch at fs, -40 C".
+P2 at 7 um (cell 60.6 um2) keeps all 60 mismatch upset samples back within 0.15 ns and every row write within 1.47 ns (fs, -40 C) on the extracted cell, and loses the 18 fC case at ss, -40 C again, so that row stays pending with P2 at 4, 6, 7 and 8 um as its attempts.

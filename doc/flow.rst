@@ -91,7 +91,7 @@ A missing or unparsed report, an unconstrained endpoint, an SDF line that Icarus
 Results
 -------
 
-One run of the ``flow`` target (67 s on one core, 19 s of it in the flow's own steps) gave the figures below.
+One run of ``flow/run.py`` (71 s on one core) on the sequencer with the opening hold gated by aligned gave the figures below.
 The routed block holds 74 cells in 927 um2, 27 of them sg13g2_buf_2 that the clock tree added, because it balances the NOR-gated sampler clocks against the count and CLK50 registers.
 
 .. list-table::
@@ -101,17 +101,17 @@ The routed block holds 74 cells in 927 um2, 27 of them sg13g2_buf_2 that the clo
      - Slow
      - Fast
    * - worst setup or hold slack
-     - 0.172 ns (a sampler to the count, half a period)
-     - 0.145 ns (hold at a clock gate)
+     - 0.163 ns (a sampler to the count, half a period)
+     - 0.143 ns (hold at a clock gate)
    * - hold of the count at the clock gates
-     - 0.338 ns
-     - 0.145 ns
+     - 0.336 ns
+     - 0.143 ns
    * - output 0.7 ns budget (not judged)
-     - -1.018 ns
+     - -1.020 ns
      - -0.016 ns
    * - late CLK50 runts
-     - 3
-     - 3
+     - 0
+     - 0
 
 Violations were 0 (routing DRC, antenna nets, KLayout DRC, max slew, capacitance and fanout), and the late CLK50 case read no wrong level at any phase check.
 
@@ -122,7 +122,7 @@ Each NOR passes CLK400 while CLK400 is low, so a count bit must not move before 
 OpenSTA infers this check once gated clock checks are enabled, but it measures the hold from the CLK400 rise one period before the launching rise, which adds 2.5 ns to the slack.
 ``flow/timing.tcl`` therefore takes the hold at the gates as the count path's own delay less the clock's arrival at the A input, from the same min path, and folds it into the corner's worst hold.
 ``build/flow/clock_gate_slow.rpt`` and ``clock_gate_fast.rpt`` hold the flow's paths and end with the corrected figure.
-The fast corner is the tighter one, at 0.145 ns.
+The fast corner is the tighter one, at 0.143 ns.
 
 Late CLK50
 ----------
@@ -131,11 +131,12 @@ Late CLK50
 After aligned reads and writes, CLK50 arrives one CLK400 period late, once after a read and once after a write, and each late cycle is followed by accesses.
 Outputs are checked 2.0 ns after every CLK400 rise, and every output edge is counted. An output that makes more edges than the expected phase levels need has a runt.
 
-The case shows a runt on PRE_B after the read and on PRE_B and WEN after the write, 0.28 to 0.30 ns wide at the slow corner and 0.13 to 0.14 ns at the fast one.
+Before the fix below, the case showed a runt on PRE_B after the read and on PRE_B and WEN after the write, 0.28 to 0.30 ns wide at the slow corner and 0.13 to 0.14 ns at the fast one.
 The count has waited one period in 00, so ``count_1_n`` is already high, and ``active`` still holds the access before.
 ``opening`` is then high through ``active & count_1_n`` when CLK50 rises, so CLK50 passes to the phase 0 gates until the CLK50 register clears ``active``.
 The wordline path meets the same overlap one gate earlier, at the gate that makes ``opened``, and Icarus swallows it there because it is narrower than that gate's delay.
 The zero-delay benches cannot see it, because the pulse has no width there and every check falls 0.5 ns after a CLK400 rise.
+The hold term of ``opening`` now takes ``aligned`` too, which the waiting phase 0 has already cleared, and the case shows no runt at either corner.
 
 Left out
 --------

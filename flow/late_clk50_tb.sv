@@ -22,7 +22,7 @@ module late_clk50_tb;
     end
 
     // EXPECTED ACCESS
-    typedef enum {NONE, READ, WRITE} access_t;
+    `include "phase_table.svh"
     access_t expected = NONE;
     realtime edge_time = -100.0;
     string case_name = "reset";
@@ -34,22 +34,6 @@ module late_clk50_tb;
     int expected_changes [4] = '{0, 0, 0, 0};
     int seen_changes [4] = '{0, 0, 0, 0};
 
-    function automatic logic [3:0] table_row(access_t kind, int phase);
-        // {PRE_B, WLEN, SAE, WEN}
-        if (kind == READ)
-            case (phase)
-                0: return 4'b1100;
-                1, 2: return 4'b1010;
-                default: return 4'b0000;
-            endcase
-        if (kind == WRITE)
-            case (phase)
-                0, 1, 2: return 4'b1101;
-                3: return 4'b1001;
-                default: return 4'b0000;
-            endcase
-        return 4'b0000;
-    endfunction
 
     // CHECK EVERY PHASE
     // Outputs are read 2.0 ns after each CLK400 rise, because the slow delays take most of a

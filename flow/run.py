@@ -193,7 +193,7 @@ def late_clk50(work, out):
     kit = environment("PDK_ROOT") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
     program = out / "late_clk50.vvp"
     # -T max takes the late delay of each (early::late) pair that OpenSTA writes.
-    run([tool("iverilog"), "-g2012", "-gspecify", "-ginterconnect", "-T", "max",
+    run([tool("iverilog"), "-g2012", "-gspecify", "-ginterconnect", "-T", "max", "-I", str(ROOT / "tests"),
          "-o", str(program), str(ROOT / "flow" / "late_clk50_tb.sv"),
          str(results / "6_final.v"), str(kit / "sg13g2_stdcell.v"), str(kit / "sg13g2_udp.v")],
         out / "late_clk50_compile.log", cwd=out)

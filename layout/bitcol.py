@@ -8,7 +8,7 @@ import klayout.db as db
 # DEVICE WIDTHS
 # Gate widths in um, copied from cells/rhbd10t.spice. Every gate is 0.13 um long.
 WIDTH = {
-    "P1": 4.0, "P2": 8.0, "P3": 4.0, "P4": 4.0,
+    "P1": 4.0, "P2": 7.0, "P3": 4.0, "P4": 4.0,
     "N1": 1.5, "N2": 2.0, "N3": 1.5, "N4": 1.5,
     "N5": 3.0, "N6": 3.0,
 }

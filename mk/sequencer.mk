@@ -8,14 +8,14 @@ build/sequencer/sequencer.v: rtl/sequencer.sv synth/sequencer.tcl
 build/sequencer/sequencer.spice: build/sequencer/sequencer.v scripts/verilog_to_spice.py
 	python3 scripts/verilog_to_spice.py $< $@ --ports "$(SEQUENCER_PORTS)"
 
-build/sequencer/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv
+build/sequencer/sequencer_tb.vvp: tests/sequencer_tb.sv tests/phase_table.svh rtl/sequencer.sv
 	mkdir -p build/sequencer
-	iverilog -g2012 -gno-specify -o $@ tests/sequencer_tb.sv rtl/sequencer.sv \
+	iverilog -g2012 -gno-specify -Itests -o $@ tests/sequencer_tb.sv rtl/sequencer.sv \
 		$(SEQUENCER_KIT_VERILOG)/sg13g2_stdcell.v $(SEQUENCER_KIT_VERILOG)/sg13g2_udp.v
 
 # Same bench on the synthesised gates, with the kit's zero-delay models.
-build/sequencer/sequencer_gates_tb.vvp: tests/sequencer_tb.sv build/sequencer/sequencer.v
-	iverilog -g2012 -gno-specify -DGATES -o $@ tests/sequencer_tb.sv build/sequencer/sequencer.v \
+build/sequencer/sequencer_gates_tb.vvp: tests/sequencer_tb.sv tests/phase_table.svh build/sequencer/sequencer.v
+	iverilog -g2012 -gno-specify -Itests -DGATES -o $@ tests/sequencer_tb.sv build/sequencer/sequencer.v \
 		$(SEQUENCER_KIT_VERILOG)/sg13g2_stdcell.v $(SEQUENCER_KIT_VERILOG)/sg13g2_udp.v
 
 # RTL for d_cosim in the macro bench.

@@ -14,7 +14,7 @@ module sequencer_tb;
     always #1.25 CLK400 = ~CLK400;
 
     // EXPECTED ACCESS
-    typedef enum {NONE, READ, WRITE} access_t;
+    `include "phase_table.svh"
     access_t expected = NONE;
     realtime edge_time = -100.0;
 
@@ -26,22 +26,6 @@ module sequencer_tb;
                                       4'b1000, 4'b1001, 4'b1010, 4'b1011, 4'b1100, 4'b1101, 4'b1110,
                                       4'b1111};
 
-    function automatic logic [3:0] table_row(access_t kind, int phase);
-        // {PRE_B, WLEN, SAE, WEN}
-        if (kind == READ)
-            case (phase)
-                0: return 4'b1100;
-                1, 2: return 4'b1010;
-                default: return 4'b0000;
-            endcase
-        if (kind == WRITE)
-            case (phase)
-                0, 1, 2: return 4'b1101;
-                3: return 4'b1001;
-                default: return 4'b0000;
-            endcase
-        return 4'b0000;
-    endfunction
 
     // CHECK EVERY PHASE
     // Outputs are read 0.5 ns after each CLK400 rising edge, once they have settled.

@@ -25,7 +25,7 @@ A sequencer on a 400 MHz phase clock times each access in eight phases of 2.5 ns
 The cell keeps I1 = I3 = 1 and I2 = I4 = 0 for a stored 1. N5 (BLB to I1) and N6 (BL to I4) are its only access devices, so both writes finish through the cell's own feedback.
 The holders that the access devices fight, P1 and P4, take their supply from a row rail VDDC. One rowsupply block a row turns its PMOS header off when that row's wordline rises in a write, for a window set by three inverters, about as long as N5 or N6 takes to pull its node down, and on again long before the wordline falls.
 Reads and unselected rows keep the header on. P2 and P3 stay on VDD, because they finish every flip.
-The cell (57.6 um2) and the 16-cell column are drawn by layout/bitcol.py, and every bench that holds the column or a lone cell simulates their extracted netlists (capacitance only).
+The cell (60.6 um2) and the 16-cell column are drawn by layout/bitcol.py, and every bench that holds the column or a lone cell simulates their extracted netlists (capacitance only).
 The sequencer has its own supply pin VDDD, tied to VDD outside the macro, so that a bench can read its current.
 
 | Port | Direction | Description |
@@ -89,11 +89,30 @@ The sequencer adds 74 uW from VDDD. The design failures explain why the row is o
 
 `make` builds the sequencer and runs the function bench (the march) at the typical corner.
 `make layout` draws the bit cell and the 16-cell column (build/gds/rhbd10t.gds and bitcol.gds) with layout/bitcol.py.
+`make qcrit` searches the critical charge of every node and pair at every corner and rewrites qcrit/qcrit.csv, outside CI (about 10 min on 5 cores); it must be run again whenever the cell changes, and the qcrit bench in CI fails when the table no longer fits the cell.
+`make flow` runs the sequencer's OpenROAD flow, and `make seqbench` and `make resettest` its logic benches.
 `make test` builds everything from source, runs our own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 CI runs `bash .ci/run`, which installs pytest and calls `make test`.
 
-The project needs these tools from the machine: ngspice with its d_cosim library for Icarus (ivlng), Yosys with read_slang, Icarus Verilog, Python 3 with pytest, the klayout Python module ($PYTHON_EXE), the IHP SG13G2 PDK under $PDK_ROOT and `signoff`.
+The project needs these tools from the machine: ngspice with its d_cosim library for Icarus (ivlng), Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, KLayout, Python 3 with pytest, the klayout Python module ($PYTHON_EXE), the IHP SG13G2 PDK under $PDK_ROOT and `signoff`.
 `signoff` is the sign-off command of this project. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
+
+## Model
+
+rtl/baolatch_model.sv is a timed model of the macro for chip simulations, with the macro's ports and an upset port (UPSET, UPSET_WORD, UPSET_BIT, UPSET_NODES and the real UPSET_FC in fC).
+It runs rtl/sequencer.sv for its phases, so both files and the kit's cell models (the sequencer places a few sg13g2_stdcell gates by hand) are compiled with it:
+
+```
+iverilog -g2012 -gno-specify -o sim.vvp top.sv rtl/baolatch_model.sv rtl/sequencer.sv \
+    $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+    $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+vvp sim.vvp +corner=ss +timing=timing.txt +qcrit=qcrit/qcrit.csv
+```
+
+The timing file holds the delays that the model bench measures on transistors at one corner. A run of `signoff sim signoff/baolatch.toml model --corner ss` leaves it as build/signoff/baolatch/spec/model/ss/timing.txt (the corner's folder name may carry its temperature).
+Without +timing every delay is zero, which serves logic simulation.
+qcrit/qcrit.csv is the critical-charge table that `make qcrit` writes; a strike above a case's charge flips the bit, or makes it X where the strike leaves every device off.
+doc/model.rst lists the timing parameters, the upset rules and every input check, each of which stops nothing but reports `$error` with the port and the time.
 
 ## Files
 
@@ -101,9 +120,11 @@ The project needs these tools from the machine: ngspice with its d_cosim library
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level baolatch.spice |
 | layout/ | layout/bitcol.py, which draws the cell and the column with klayout.db (doc/bitcol_cell.png and doc/bitcol_column.png are drawn from its GDS) |
-| rtl/, synth/, scripts/ | the sequencer, its Yosys script and the netlist converter |
-| benches/ | ngspice decks; macro, access, power, standby, upset, upsetmc, rowwrite and rsnm are written by benches/make_decks.py |
+| rtl/, synth/, scripts/ | the sequencer, the macro model, the sequencer's Yosys script and the netlist converter |
+| flow/ | the sequencer's OpenROAD flow and its late-CLK50 gate-level case (doc/flow.rst) |
+| qcrit/ | the critical-charge search that `make qcrit` runs, and the table it writes (doc/qcrit.rst) |
+| benches/ | ngspice decks; macro, access, power, standby, upset, upsetmc, rowwrite and rsnm are written by benches/make_decks.py; benches/model/ is the model bench (doc/model.rst) and benches/qcrit_check.py the critical-charge check |
 | benches/blocks/ | block benches used while sizing, outside CI |
 | signoff/ | baolatch.toml (the macro, kind models, with the drawn column extracted), bitcol.toml (the drawn column, kind analog), the locked limits and the pending list |
-| tests/ | the sequencer's Icarus bench, the tests of the netlist converter and the deck writer, and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design failures and the crossing runs |
+| tests/ | the sequencer's Icarus bench, its reset test and its bench around the model, the tests of the netlist converter and the deck writer, hand-written test inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the datasheet and its plots (drawn by doc/plots.py), the design review table, the design failures, the crossing runs and the notes on the model, the flow and the critical charge |
