@@ -137,6 +137,8 @@ The row is not met, and the three attempts show why it is out of reach for this 
 - Each flip of this cell runs through stage fights (P2 against N2 and P3 against N3 until I3 or I1 has turned, and P1 or P4 against its access device until the header window), and the devices are as wide as the upset rows need.
 - The sequencer's count runs through the idle phases so that a misaligned or stopped CLK50 is caught, which costs 33 uW of its 74 uW.
 
+With P2 at 7 um (see "Mismatch upsets late once the strike was resolved") active power reads 382 uW in the clean-clone run of commit 7f1cfea.
+
 Meeting 200 uW would need a read whose swing is clamped or sensed by a self-timed replica, a cell that writes without internal fights (the four-access 12T variant is the candidate), and a sequencer clocked only around an access.
 
 Upset bench under-resolved its strike
@@ -165,6 +167,9 @@ The clean-clone CI took 32 min: the spec stage is CPU-bound (about 184 CPU-minut
 The access and power benches now end with their last access cycle, the upset bench runs at tighter tolerances with a 50 ps step limit instead of 20 ps (above), and the whole-macro benches solve with KLU.
 A 1 ns step limit on the access bench moved its figures at tt by under 2 ps, but at ss, -40 C the gate-level sequencer skipped the write at 100 ns in that run and every measure failed, so the access bench keeps its 50 ps limit.
 The power bench keeps its 50 ps limit, because at 1 ns its active_uw read 2% lower.
+With the model, qcrit, flow and logic benches added and P2 at 7 um, the clean-clone CI of commit 7f1cfea took 37 min 6 s: 27.5 min of spec (about 215 CPU-minutes, with access 52, march 50, row write 40, mismatch upset 27, upset 17, model 15 and qcrit 7) and 9.2 min of faults, where the decoder alias reruns the march at tt.
+The same decks, the cell aside, ran up to 50% slower per run than in the clean-clone run of commit 0adf1cf a few hours before (row write 40 against 26 CPU-minutes, march 50 against 39), so the machine's speed varies from run to run.
+The largest cut left is the access bench: the model bench's reduced access circuit (one column, with the other columns' inputs as gate loads) read within 5 ps of the whole macro at four corners in about a quarter of its time, so the plan's reduced access circuit would save about 40 CPU-minutes. It is not done yet, and CI stays over 30 minutes.
 
 Late CLK50 left runts on the routed sequencer
 ---------------------------------------------

@@ -40,50 +40,44 @@ The sequencer has its own supply pin VDDD, tied to VDD outside the macro, so tha
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone of commit eec4d72 (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`), which passed in 32 min 26 s on this machine with SIGNOFF OPEN for the macro and SIGNOFF PASS for the column.
-The cell and the column are simulated from their extracted netlists (capacitance only) wherever a bench holds them, and every other block from its schematic.
-Rows with `at` reach -40 and 125 C at each corner. The macro, access, power and standby benches run the whole top level.
-The macro bench runs the sequencer RTL in Icarus through d_cosim, and the access, power and standby benches run the synthesised sequencer as transistors.
+Every figure below comes from one `bash .ci/run` in a clean clone of commit 7f1cfea (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`), which exited 0 in 37 min 6 s on this machine, over the 30 minutes that CI should take, with SIGNOFF OPEN for the macro (active_power and dnu_18fc are in signoff/pending) and SIGNOFF PASS for the column.
+Transistor figures come from the schematic of every block but the bit cell and the 16-cell column, which are simulated from their extracted layout (capacitance only) wherever a bench holds them; signoff's table calls all of them schematic.
+Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch rows use 30 fixed-seed samples.
 
-| Row | Limit | Worst figure | Where | Range |
-|---|---|---|---|---|
-| function_tt | 0 errors | 0 | tt | |
-| function_corners | 0 errors | 0 | all five corners | 0 to 0 |
-| read_access | at most 5 ns | 3.96 ns | ss, -40 C | 2.95 to 3.96 ns |
-| bitline_split | at least 120 mV | 1000 mV | fs, 125 C | 1000 to 1320 mV |
-| write_time | at most 2 ns | 0.86 ns | ss, -40 C | 0.24 to 0.86 ns |
-| snu_recovery | at most 2 ns | 0.115 ns | ss, 125 C | 0.023 to 0.115 ns |
-| dnu_recovery | 0 cases lost | 0 | all five | |
-| read_snm | at least 100 mV | 280 mV | ss, 125 C, sample 24 of 30 | 280 to 307 mV |
-| active_power | at most 200 uW | 370 uW, not met (sequencer 74 uW) | tt, 27 C | |
-| standby_leakage (stretch) | at most 2 nA a bit | 324 nA a bit, not met | ff, 1.32 V, 125 C | |
-| sense_margin (own row) | 0 wrong reads at a 120 mV split | 0 | ss, 30 samples, cold and hot | |
-| dnu_recovery_ns (own row) | at most 2 ns | 0.112 ns | ss, -40 C | 0 to 0.112 ns |
-| dnu_18fc (own row) | 0 cases lost at 18 fC | 1, not met (<I1,I2> storing 0) | ss, -40 C | 0 to 1 |
-| upset_mismatch (own row) | 0 cases late by 2 ns | 0, worst recovery 0.29 ns | ss, 30 samples, cold and hot | |
-| row_write (own row) | 0 cell writes over 2 ns | 0, worst write 1.10 ns | fs, -40 C, 30 samples | worst 0.64 ns at ss, 0.41 ns at sf |
-| column_split (column, own row) | at least 120 mV | 994 mV | fs, 125 C | 994 to 1322 mV |
+| Row | Limit | Worst figure | Where | Range | Source |
+|---|---|---|---|---|---|
+| function_tt | 0 bits | 0 | tt | | transistors, march with the sequencer RTL |
+| function_corners | 0 bits | 0 | every corner | | transistors, march with the sequencer RTL |
+| read_access | at most 5 ns | 3.96 ns | ss, -40 C | 2.95 to 3.96 ns, cold and hot | transistors, whole macro |
+| bitline_split | at least 120 mV | 1000 mV | fs, 125 C | 1000 to 1320 mV | transistors, whole macro |
+| write_time | at most 2 ns | 0.89 ns | ss, -40 C | 0.27 to 0.89 ns | transistors, whole macro |
+| snu_recovery | at most 2 ns | 0.134 ns | ss, 125 C | 0.037 to 0.134 ns | transistors, cell on its row rail |
+| dnu_recovery | 0 cases lost at 15 fC | 0 | every corner, cold and hot | | transistors, cell on its row rail |
+| read_snm | at least 100 mV | 280 mV | ss, 125 C, mismatch | 280 to 308 mV | transistors, lone cell |
+| active_power | at most 200 uW | 382 uW, not met | tt | sequencer 74 uW of it | transistors, whole macro |
+| standby_leakage (stretch) | at most 2 nA a bit | 329 nA a bit, not met | ff, 1.32 V, 125 C | | transistors, whole macro |
+| model_agreement | at most 10 % | 0.42 % | sf | 0.19 to 0.42 % | model against its own transistor reference |
+| sequencer_bench | 0 checks failed | 0 (298 passed) | | | sequencer RTL in the model |
+| reset_test | 0 unknown outputs | 0 | | | sequencer RTL and synthesised gates |
+| flow_violations | 0 | 0 | | | routed sequencer |
+| slack_slow | at least 0 ns | 0.163 ns | slow Liberty, 5% derate | | routed sequencer |
+| slack_fast | at least 0 ns | 0.143 ns | fast Liberty, 5% derate | | routed sequencer |
+| sense_margin (own) | 0 wrong reads at 120 mV | 0 | ss, mismatch, cold and hot | | transistors, sense amplifier |
+| dnu_recovery_ns (own) | at most 2 ns | 0.115 ns | ss, -40 C | | transistors, cell on its row rail |
+| dnu_18fc (own) | 0 cases lost at 18 fC | 1, not met | ss, -40 C | 0 elsewhere | transistors, cell on its row rail |
+| upset_mismatch (own) | 0 cases over 2 ns | 0, worst 0.148 ns | ss, mismatch, cold and hot | | transistors, cell on its row rail |
+| row_write (own) | 0 writes over 2 ns | 0, worst 1.47 ns | fs, -40 C, mismatch | worst 0.66 ns at ss, 0.44 ns at sf | transistors, 16 cells on one rail |
+| qcrit_agreement (own) | 0 strikes | 0 | every corner | | transistors, cell on its row rail |
+| model_read_access (own) | at most 5 ns | 3.96 ns | ss | 3.00 to 3.96 ns | model |
+| late_clk50_runts (own) | 0 runts | 0 | slow and fast delays | | routed sequencer, gate level |
+| late_clk50_levels (own) | 0 errors | 0 | slow and fast delays | | routed sequencer, gate level |
+| column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV, cold and hot | transistors, extracted column alone |
 
-The column passed DRC with zero errors in the kit's KLayout deck and matched its schematic in LVS (cell 57.6 um2, column 920.8 um2).
-Both planted faults were caught: the decoder alias (tests/faults/decoder_alias.patch) failed function_tt, and the misplaced gate contact in the column (tests/faults/bitcol_gate_node.patch) failed LVS.
-The model, sequencer bench, reset test and flow rows are open, and signoff/pending lists each with its reason.
-Of the 8 unprotected pair cases, one (<I3,I4> storing 1, 15 fC) was lost at ss, -40 C; they are printed, not judged.
-The macro bench took 552 to 678 s of analysis a corner.
+The model bench's transistor reference, the plan's reduced access circuit with one column, read 2.99 (ff), 3.51 (fs), 3.56 (sf), 3.96 (ss) and 3.17 ns (tt). That is within 5 ps of the whole macro's access bench at the same temperature at ff, fs, sf and ss, and between its -40 and 125 C figures at tt.
+The drawn column has no DRC error in the kit's KLayout deck and matches its schematic in LVS (cell 60.6 um2, column 969.0 um2).
+Four planted faults are caught: a decoder alias fails function_tt, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, and a gate contact on the wrong node of the column fails LVS.
 
-The power bench splits the charge of one write and one read at tt (pC, from the PMOS channel currents of each block; the rest holds the cells and the charge that returns to VDD through gate and well capacitance):
-
-| Block | Write | Read |
-|---|---|---|
-| precharge restore | 2.05 | 1.37 |
-| write drivers | 1.67 | 0.17 |
-| row header (rail) | 0.89 | 0.11 |
-| sense amplifiers, latches and outputs | 0.06 | 0.80 |
-| control-line buffers | 0.55 | 0.55 |
-| decoder and row supplies' logic | 0.54 | 0.54 |
-| rest | 1.24 | -0.57 |
-| all of VDD | 7.00 | 2.96 |
-
-The sequencer adds 74 uW from VDDD. The design failures explain why the row is out of reach for this architecture.
+The datasheet (doc/datasheet.md) adds the power by block, the critical charges and the known limits.
 
 ## Use
 

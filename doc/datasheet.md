@@ -61,19 +61,80 @@ A CLK50 edge that does not fall on the expected CLK400 edge, or a stopped CLK50,
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `bash .ci/run` in a clean clone of commit 7f1cfea (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`).
+Transistor figures come from the schematic of every block but the bit cell and the 16-cell column, which are simulated from their extracted layout (capacitance only) wherever a bench holds them; signoff's table calls all of them schematic.
+Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch rows use 30 fixed-seed samples.
+
+| Row | Limit | Worst figure | Where | Range | Source |
+|---|---|---|---|---|---|
+| function_tt | 0 bits | 0 | tt | | transistors, march with the sequencer RTL |
+| function_corners | 0 bits | 0 | every corner | | transistors, march with the sequencer RTL |
+| read_access | at most 5 ns | 3.96 ns | ss, -40 C | 2.95 to 3.96 ns, cold and hot | transistors, whole macro |
+| bitline_split | at least 120 mV | 1000 mV | fs, 125 C | 1000 to 1320 mV | transistors, whole macro |
+| write_time | at most 2 ns | 0.89 ns | ss, -40 C | 0.27 to 0.89 ns | transistors, whole macro |
+| snu_recovery | at most 2 ns | 0.134 ns | ss, 125 C | 0.037 to 0.134 ns | transistors, cell on its row rail |
+| dnu_recovery | 0 cases lost at 15 fC | 0 | every corner, cold and hot | | transistors, cell on its row rail |
+| read_snm | at least 100 mV | 280 mV | ss, 125 C, mismatch | 280 to 308 mV | transistors, lone cell |
+| active_power | at most 200 uW | 382 uW, not met | tt | sequencer 74 uW of it | transistors, whole macro |
+| standby_leakage (stretch) | at most 2 nA a bit | 329 nA a bit, not met | ff, 1.32 V, 125 C | | transistors, whole macro |
+| model_agreement | at most 10 % | 0.42 % | sf | 0.19 to 0.42 % | model against its own transistor reference |
+| sequencer_bench | 0 checks failed | 0 (298 passed) | | | sequencer RTL in the model |
+| reset_test | 0 unknown outputs | 0 | | | sequencer RTL and synthesised gates |
+| flow_violations | 0 | 0 | | | routed sequencer |
+| slack_slow | at least 0 ns | 0.163 ns | slow Liberty, 5% derate | | routed sequencer |
+| slack_fast | at least 0 ns | 0.143 ns | fast Liberty, 5% derate | | routed sequencer |
+| sense_margin (own) | 0 wrong reads at 120 mV | 0 | ss, mismatch, cold and hot | | transistors, sense amplifier |
+| dnu_recovery_ns (own) | at most 2 ns | 0.115 ns | ss, -40 C | | transistors, cell on its row rail |
+| dnu_18fc (own) | 0 cases lost at 18 fC | 1, not met | ss, -40 C | 0 elsewhere | transistors, cell on its row rail |
+| upset_mismatch (own) | 0 cases over 2 ns | 0, worst 0.148 ns | ss, mismatch, cold and hot | | transistors, cell on its row rail |
+| row_write (own) | 0 writes over 2 ns | 0, worst 1.47 ns | fs, -40 C, mismatch | worst 0.66 ns at ss, 0.44 ns at sf | transistors, 16 cells on one rail |
+| qcrit_agreement (own) | 0 strikes | 0 | every corner | | transistors, cell on its row rail |
+| model_read_access (own) | at most 5 ns | 3.96 ns | ss | 3.00 to 3.96 ns | model |
+| late_clk50_runts (own) | 0 runts | 0 | slow and fast delays | | routed sequencer, gate level |
+| late_clk50_levels (own) | 0 errors | 0 | slow and fast delays | | routed sequencer, gate level |
+| column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV, cold and hot | transistors, extracted column alone |
+
+The model bench's transistor reference, the plan's reduced access circuit with one column, read 2.99 (ff), 3.51 (fs), 3.56 (sf), 3.96 (ss) and 3.17 ns (tt). That is within 5 ps of the whole macro's access bench at the same temperature at ff, fs, sf and ss, and between its -40 and 125 C figures at tt.
+The drawn column has no DRC error in the kit's KLayout deck and matches its schematic in LVS (cell 60.6 um2, column 969.0 um2).
+Four planted faults are caught: a decoder alias fails function_tt, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, and a gate contact on the wrong node of the column fails LVS.
 
 ## Power
 
-POWER_TABLE
+The power bench alternates a write and a read on row 15 with every bit flipping, at tt, 1.2 V and 27 C, and splits each access's charge from VDD by the PMOS channel currents of each block (pC, the mean of two accesses).
+The rest holds the cells and the charge that returns to VDD through gate and well capacitance, which is why it is negative in a read.
+
+| Block | Write | Read |
+|---|---|---|
+| precharge restore | 2.05 | 1.37 |
+| write drivers | 1.73 | 0.17 |
+| row header (rail) | 0.93 | 0.11 |
+| sense amplifiers, latches and outputs | 0.06 | 0.80 |
+| control-line buffers | 0.55 | 0.54 |
+| decoder and row supplies' logic | 0.54 | 0.53 |
+| rest | 1.50 | -0.57 |
+| all of VDD | 7.37 | 2.96 |
+
+The sequencer draws 74 uW from VDDD, and the whole macro 382 uW.
 
 ## Critical charge
 
-QCRIT_TABLE
+The critical charge is the least charge a struck node (2 ps rise, 50 ps fall) that upsets the cell on its row rail, found by `make qcrit` at each corner's own supply and temperature on the extracted cell (qcrit/qcrit.csv holds all 20 cases a corner, and doc/qcrit.rst the method).
+A case marked x ends with its nodes between the states, which the model reports as an unknown bit.
+The qcrit bench of the sign-off run strikes each single node and protected pair 1 fC below and above its recorded charge at every corner and found no disagreement.
+
+| Corner | Lowest protected pair | Lowest single node | Lowest of all |
+|---|---|---|---|
+| tt, 1.2 V, 27 C | 34.5 fC, <I1,I2> storing 0 (x) | 57.5 fC, I3 storing 0 | 26.5 fC, <I3,I4> storing 1 (x) |
+| ss, 1.0 V, -40 C | 17.5 fC, <I1,I2> storing 0 (x) | 35 fC, I3 storing 0 | 13.5 fC, <I3,I4> storing 1 (x) |
+| ff, 1.32 V, 125 C | 49.5 fC, <I1,I2> storing 0 (x) | 85.5 fC, I3 storing 0 | 38.5 fC, <I3,I4> storing 1 (x) |
+| sf, 1.0 V, -40 C | 21.5 fC, <I1,I2> storing 0 (x) | 47 fC, I3 storing 0 | 17 fC, <I3,I4> storing 1 (x) |
+| fs, 1.0 V, 125 C | 23.5 fC, <I1,I2> storing 0 (x) | 39 fC, I3 storing 0 | 18.5 fC, <I3,I4> storing 1 (x) |
+
+I1 and I2 storing 0, and I3 and I4 storing 1, held at 128 fC, the top of the search, at every corner.
 
 ## Plots
 
-The plots are drawn by doc/plots.py from the values.csv of the sign-off run named above.
+The plots are drawn by doc/plots.py from build/signoff/baolatch/spec/values.csv of the sign-off run named above (transistors, with the cell and column extracted).
 
 ![Read access over corner and temperature](read_access.png)
 
@@ -85,4 +146,11 @@ signoff keeps the figures of each run but not its waveforms, so the bitline, wri
 
 ## Known limits
 
-LIMITS
+- Active power is 382 uW at tt against the 200 uW limit. Every write and read swings one bitline of each column fully, each flip runs through the cell's stage fights with devices as wide as the upset rows need, and the sequencer's count runs through the idle phases to catch a late or stopped CLK50. The design failures give the three recorded attempts ("Active power attempts").
+- <I1,I2> storing 0 at 18 fC a node is lost at ss, -40 C (critical charge 17.5 fC), so the 18 fC margin row is not met there. The specification's 15 fC is met at every corner. P2 at 8 um recovers the case but slows a row write past 2 ns at fs, -40 C.
+- The unprotected pair <I3,I4> storing 1 upsets from 13.5 fC at ss, -40 C. Unprotected pairs are reported and not required.
+- Standby leakage is 329 nA a bit at ff, 1.32 V, 125 C, against the 2 nA stretch goal.
+- The model's read access is judged against the transistors at each corner's own temperature and supply. Its write time is modelled but not judged, and it models no power.
+- The sequencer's slack is judged with the stock slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty only. At ss, 1.0 V, -40 C the CLK50 sample reaches the count flop 0.45 ns before its clock edge, which the transistor benches cover. The flow's own routed netlist misses the 0.7 ns output budget by about 1 ns at the slow Liberty because of its clock tree, while the transistor benches run the Yosys netlist without one.
+- The crossings (ss at -40 C and 1.0 V, ff at 125 C and 1.0 V, and MOS against capacitor corners) were run once outside CI with P2 at 6 um, before it was widened to 7 um, and doc/crossings.rst gives their results.
+- The four-access-transistor 12T variant is not built.
