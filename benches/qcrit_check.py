@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Strikes each single node and protected pair just below and just above its critical charge in the table."""
 import argparse
 import os
 import sys
@@ -38,7 +37,7 @@ def plan(rows, corner, temp):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Strikes each single node and protected pair just below and just above its critical charge in the table.")
     parser.add_argument("--table", default=str(strikes.ROOT / "qcrit" / "qcrit.csv"))
     arguments = parser.parse_args()
     corner, temp, folder = (os.environ.get(name) for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_DIR"))

@@ -1,3 +1,4 @@
+// Late CLK50 case of the routed sequencer, run with the flow's delays.
 `timescale 1ns / 1ps
 
 module late_clk50_tb;

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Critical charge of every storage node and node pair of the rhbd10t cell at every corner."""
 import argparse
 import os
 import subprocess
@@ -157,7 +156,7 @@ def search_all(corners):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Critical charge of every storage node and node pair of the rhbd10t cell at every corner.")
     commands = parser.add_subparsers(dest="mode")
     every = commands.add_parser("all", help="search every corner through signoff and write the table")
     every.add_argument("--corners", default=",".join(strikes.CORNERS))

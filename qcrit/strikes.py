@@ -1,4 +1,3 @@
-"""Strike decks, their runs and the critical-charge table, shared by the search and its CI check."""
 import csv
 import io
 import os
