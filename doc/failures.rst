@@ -169,7 +169,7 @@ A 1 ns step limit on the access bench moved its figures at tt by under 2 ps, but
 The power bench keeps its 50 ps limit, because at 1 ns its active_uw read 2% lower.
 With the model, qcrit, flow and logic benches added and P2 at 7 um, the clean-clone CI of commit 7f1cfea took 37 min 6 s: 27.5 min of spec (about 215 CPU-minutes, with access 52, march 50, row write 40, mismatch upset 27, upset 17, model 15 and qcrit 7) and 9.2 min of faults, where the decoder alias reruns the march at tt.
 The same decks, the cell aside, ran up to 50% slower per run than in the clean-clone run of commit 0adf1cf a few hours before (row write 40 against 26 CPU-minutes, march 50 against 39), so the machine's speed varies from run to run.
-The largest cut left is the access bench: the model bench's reduced access circuit (one column, with the other columns' inputs as gate loads) read within 5 ps of the whole macro at four corners in about a quarter of its time, so the plan's reduced access circuit would save about 40 CPU-minutes. It is not done yet, and CI stays over 30 minutes.
+The largest cut left is the access bench: the model bench's reduced access circuit (one column, with the other columns' inputs as gate loads) read within 5 ps of the whole macro at four corners in about a quarter of its time, so the plan's reduced access circuit would save about 40 CPU-minutes. It is not done yet, and CI stays over 30 minutes: a second clean-clone run, of commit 7c9f96c, took 32 min 26 s (24.8 min of spec and 7.4 min of faults) with the same figures.
 
 Late CLK50 left runts on the routed sequencer
 ---------------------------------------------

@@ -41,6 +41,7 @@ The sequencer has its own supply pin VDDD, tied to VDD outside the macro, so tha
 ## Results
 
 Every figure below comes from one `bash .ci/run` in a clean clone of commit 7f1cfea (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`), which exited 0 in 37 min 6 s on this machine, over the 30 minutes that CI should take, with SIGNOFF OPEN for the macro (active_power and dnu_18fc are in signoff/pending) and SIGNOFF PASS for the column.
+A second clean-clone run, of commit 7c9f96c (which changes only script headers), gave the same figures and took 32 min 26 s.
 Transistor figures come from the schematic of every block but the bit cell and the 16-cell column, which are simulated from their extracted layout (capacitance only) wherever a bench holds them; signoff's table calls all of them schematic.
 Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch rows use 30 fixed-seed samples.
 
