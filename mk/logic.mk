@@ -1,12 +1,10 @@
-LOGIC_KIT_MODELS = $(SEQUENCER_KIT_VERILOG)/sg13g2_stdcell.v $(SEQUENCER_KIT_VERILOG)/sg13g2_udp.v
-
 build/logic/resettest_rtl.vvp: tests/resettest.sv rtl/sequencer.sv
 	mkdir -p build/logic
-	iverilog -g2012 -gno-specify -o $@ tests/resettest.sv rtl/sequencer.sv $(LOGIC_KIT_MODELS)
+	iverilog -g2012 -gno-specify -o $@ tests/resettest.sv rtl/sequencer.sv $(SEQUENCER_KIT_MODELS)
 
 build/logic/resettest_gates.vvp: tests/resettest.sv build/sequencer/sequencer.v
 	mkdir -p build/logic
-	iverilog -g2012 -gno-specify -o $@ tests/resettest.sv build/sequencer/sequencer.v $(LOGIC_KIT_MODELS)
+	iverilog -g2012 -gno-specify -o $@ tests/resettest.sv build/sequencer/sequencer.v $(SEQUENCER_KIT_MODELS)
 
 # Both builds must pass; the figure counts the outputs unknown in either.
 .PHONY: resettest
@@ -20,7 +18,7 @@ resettest: build/logic/resettest_rtl.vvp build/logic/resettest_gates.vvp
 
 build/logic/seqbench.vvp: tests/seqbench.sv tests/phase_table.svh rtl/baolatch_model.sv rtl/sequencer.sv
 	mkdir -p build/logic
-	iverilog -g2012 -gno-specify -Itests -o $@ tests/seqbench.sv rtl/baolatch_model.sv rtl/sequencer.sv $(LOGIC_KIT_MODELS)
+	iverilog -g2012 -gno-specify -Itests -o $@ tests/seqbench.sv rtl/baolatch_model.sv rtl/sequencer.sv $(SEQUENCER_KIT_MODELS)
 
 # An error the model reports is a failure too.
 .PHONY: seqbench
