@@ -3,6 +3,7 @@
 the upset benches (upset.sp, upsetmc.sp) and the row write bench (rowwrite.sp) from their cases, and the
 read noise margin bench (rsnm.sp) from the cell's netlist."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,7 +15,8 @@ SAMPLE = 15.0    # ns after the CLK50 edge at which Q is read
 RESET_END = 25.0 # ns, RST_N rises inside the first CLK50 cycle
 FIRST = 60.0     # ns, first access edge; the edge at 40 ns is the idle cycle
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-INPUTS = ["CE", "WE", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)]
+CONTROL_INPUTS = ["CE", "WE", "A0", "A1", "A2", "A3"]
+INPUTS = CONTROL_INPUTS + [f"D{i}" for i in range(16)]
 # The row benches resolve a flip or a recovery by the truncation error alone. At the default tolerances
 # the strike that turns every device off (protected <I1,I2> storing 0, ss, -40 C) recovered in 0.11 to
 # 2.7 ns as the step limit changed. With these tolerances and a 50 ps limit it came within 40 ps of runs
@@ -54,21 +56,26 @@ def pwl(changes, final):
     return f"pwl({text})"
 
 
-def stimulus(accesses, clocks_stop=None, setup=SETUP, digital_clocks=False, tail=CYCLE):
-    """Sources and input drivers for the accesses, and the run's end, tail after the last cycle ends."""
-    final = FIRST + CYCLE * len(accesses) + tail
-    waves = {name: [(0.0, 0)] for name in INPUTS}
+def stimulus(accesses, clocks_stop=None, setup=SETUP, digital_clocks=False, tail=CYCLE, data_inputs=None,
+             first=FIRST, reset_end=RESET_END):
+    """Sources and input drivers for the accesses, and the run's end, tail after the last cycle ends.
+    data_inputs maps each data input to the bit that it carries and how many inputs its driver stands for;
+    by default D0 to D15 each carry their own bit."""
+    data_inputs = data_inputs or {f"D{bit}": (bit, 1) for bit in range(16)}
+    inputs = CONTROL_INPUTS + list(data_inputs)
+    final = first + CYCLE * len(accesses) + tail
+    waves = {name: [(0.0, 0)] for name in inputs}
     data = [0] * 16
     for index, (kind, row, word) in enumerate(accesses):
-        change = FIRST + index * CYCLE - setup
+        change = first + index * CYCLE - setup
         if kind == "w":
             data = word
         levels = {"CE": 1, "WE": int(kind == "w")}
         levels.update({f"A{bit}": (row >> bit) & 1 for bit in range(4)})
-        levels.update({f"D{bit}": data[bit] for bit in range(16)})
-        for name in INPUTS:
+        levels.update({name: data[bit] for name, (bit, _) in data_inputs.items()})
+        for name in inputs:
             waves[name].append((change, levels[name]))
-    end = FIRST + len(accesses) * CYCLE - setup
+    end = first + len(accesses) * CYCLE - setup
     waves["CE"].append((end, 0))
     lines = ["* CLOCKS AND RESET"]
     stop = clocks_stop if clocks_stop is not None else final + 1
@@ -83,16 +90,17 @@ def stimulus(accesses, clocks_stop=None, setup=SETUP, digital_clocks=False, tail
     else:
         lines.append(f"VCLK400 CLK400_SRC 0 pulse(0 {{vdd}} 0 {EDGE}n {EDGE}n 1.2n 2.5n {int(stop / 2.5)})")
         lines.append(f"VCLK50 CLK50_SRC 0 pulse(0 {{vdd}} 0 {EDGE}n {EDGE}n 9.95n 20n {int(stop / 20)})")
-    lines.append(f"VRST RST_SRC 0 pwl(0 0 {RESET_END}n 0 {RESET_END + EDGE}n {{vdd}})")
+    lines.append(f"VRST RST_SRC 0 pwl(0 0 {reset_end}n 0 {reset_end + EDGE}n {{vdd}})")
     lines.append("")
     lines.append("* INPUTS")
-    for name in INPUTS:
+    for name in inputs:
         lines.append(f"V{name} {name}_SRC 0 {pwl(waves[name], final)}")
     lines.append("")
     lines.append("* INPUT DRIVERS")
-    for name in ([] if digital_clocks else ["CLK400", "CLK50"]) + ["RST"] + INPUTS:
+    for name in ([] if digital_clocks else ["CLK400", "CLK50"]) + ["RST"] + inputs:
         pin = "RST_N" if name == "RST" else name
-        lines.append(f"XI{name} {pin} {name}_SRC VDRV 0 sg13g2_buf_2")
+        copies = data_inputs[name][1] if name in data_inputs else 1
+        lines.append(f"XI{name} {pin} {name}_SRC VDRV 0 sg13g2_buf_2" + (f" m={copies}" if copies > 1 else ""))
     return lines, final
 
 
@@ -134,28 +142,71 @@ def header(title, cosim=False):
             "VDD VDD 0 {vdd}", "VDDD VDDD 0 {vdd}", "VDRV VDRV 0 {vdd}", ""]
 
 
-def function_deck():
+# In the march every write puts a checkerboard on its row, so the even columns of row 15 always hold one
+# value and the odd columns the other. Columns 0 to 14 run as the even and the odd group.
+PARITY = {"E": list(range(0, 15, 2)), "O": list(range(1, 15, 2))}
+# In the alternating accesses every bit of a word is the same, so columns 0 to 14 run as one group.
+ONE_GROUP = {"G": list(range(15))}
+
+
+def grouped_instance(groups, name):
+    """The grouped macro's instance, with each group's output load as many times as it has columns."""
+    data = " ".join([f"D{group}" for group in groups] + ["D15"])
+    outputs = " ".join([f"Q{group}" for group in groups] + ["Q15"])
+    lines = ["* MACRO AND OUTPUT LOADS",
+             f"XDUT CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 {data} {outputs} VDD VDDD 0 {name}"]
+    for group, columns in groups.items():
+        lines += [f"XLQ{group} QL{group} Q{group} VDRV 0 sg13g2_inv_1 m={len(columns)}",
+                  f"XCQ{group} Q{group} 0 cparasitic c={8 * len(columns)}f"]
+    lines += ["XLQ15 QL15 Q15 VDRV 0 sg13g2_inv_1", "XCQ15 Q15 0 cparasitic c=8f"]
+    return lines
+
+
+def group_bits(groups, accesses):
+    """The data inputs of the grouped macro, each with the bit that it carries and its copies. Every word
+    written must hold one value across each group."""
+    for kind, row, word in accesses:
+        for group, columns in groups.items():
+            if len({word[column] for column in columns}) != 1:
+                raise DeckError(f"the word written to row {row} differs across the columns of group {group}")
+    inputs = {f"D{group}": (columns[0], len(columns)) for group, columns in groups.items()}
+    inputs["D15"] = (15, 1)
+    return inputs
+
+
+def grouped_macro(top_text, cells_text, groups, name):
+    lines = ["* THE MACRO WITH COLUMNS 0 TO 14 IN GROUPS",
+             "* Written from the baolatch subcircuit of cells/baolatch.spice. The columns of a group carry the",
+             "* same data at every access, so each group runs as one column whose cells, precharge, write driver",
+             "* and sense amplifier carry m, one for each column, and whose bitline loads are repeated."]
+    return lines + grouped_top(top_text, cells_text, groups, name)
+
+
+def function_deck(top_text, cells_text):
     accesses = march()
     lines = header("march test of the whole macro, checkerboard and inverse on every row", cosim=True)
+    lines += grouped_macro(top_text, cells_text, PARITY, "macro_parity") + [""]
     # The clocks feed only the RTL sequencer here, so they are digital and cost the analog part no
     # time steps. Inputs change just after the hold window, where precharge already sets the step.
-    stim, final = stimulus(accesses, setup=CYCLE - HOLD_END, digital_clocks=True)
-    lines += stim + [""] + macro_instance() + [""]
+    stim, final = stimulus(accesses, setup=CYCLE - HOLD_END, digital_clocks=True,
+                           data_inputs=group_bits(PARITY, accesses))
+    lines += stim + [""] + grouped_instance(PARITY, "macro_parity") + [""]
     lines += [KLU_GEAR, ".control",
               "* ngspice drops trtol to 1 where XSPICE devices are present; keep the default of 7.",
               "set xtrtol=7",
-              "save v(VDD) " + " ".join(f"v(Q{i})" for i in range(16)),
+              "save v(VDD) v(QE) v(QO) v(Q15)",
               f"tran 20p {final:g}n 0 1n", "rusage time", "let supply = v(VDD)[0]", "let errors = 0"]
     # Only row 15 and column 15 hold real cells, so a read checks all bits of row 15 and bit 15 elsewhere.
+    # A wrong output of a group is as many wrong bits as the group has columns.
     for index, (kind, row, word) in enumerate(accesses):
         if kind != "r":
             continue
         at = FIRST + index * CYCLE + SAMPLE
-        bits = range(16) if row == 15 else [15]
-        for bit in bits:
-            lines.append(f"meas tran q_{index}_{bit} find v(Q{bit}) at={at:g}n")
+        outputs = ([(group, columns[0], len(columns)) for group, columns in PARITY.items()] if row == 15 else [])
+        for output, bit, copies in outputs + [("15", 15, 1)]:
+            lines.append(f"meas tran q_{index}_{output} find v(Q{output}) at={at:g}n")
             test = "lt 0.9*supply" if word[bit] else "gt 0.1*supply"
-            lines.append(f"let errors = errors + (q_{index}_{bit} {test})")
+            lines.append(f"let errors = errors + {copies}*(q_{index}_{output} {test})")
     lines += ["print errors", ".endc", ".end"]
     return lines
 
@@ -167,37 +218,197 @@ def alternating():
             ("w", 15, ones), ("r", 15, ones)]
 
 
-def access_deck():
+# COLUMNS 0 TO 14 AS ONE
+class DeckError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_body(text, name):
+    """Ports and element lines of one subcircuit."""
+    body, ports, inside = [], None, False
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            return ports, body
+        elif inside:
+            body.append(line)
+    raise DeckError(f"no complete subcircuit {name} in the netlist")
+
+
+# The instances of each of columns 0 to 14 in the top level, by name prefix, with the column's own nets.
+COLUMN_PARTS = ("XR15C", "XBLL", "XPRE", "XWD", "XSA")
+COLUMN_NETS = ("BL", "BLB", "D", "Q")
+# ngspice passes an instance's m to every subcircuit below it, so m stands only on cells whose devices
+# are all kit MOS (which take m) or capacitors; bitline_load holds the kit's cparasitic and is repeated.
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def takes_m(cells_text, cell):
+    """Whether every element of CELL is a kit MOS or a plain capacitor."""
+    _, body = subckt_body(cells_text, cell)
+    for line in body:
+        nodes = [word for word in line.split() if "=" not in word]
+        if line[0] in "cC":
+            continue
+        if line[0] not in "xX" or nodes[-1].lower() not in MOS_MODELS:
+            return False
+    return True
+
+
+def grouped_top(top_text, cells_text, groups, name):
+    """The top level with each group of equal columns as one instance of as many copies, on the nets
+    BL, BLB, D and Q followed by the group's name. Every line that names a net of a grouped column must
+    be one of its parts, and the parts of a group must be the same but for their column's nets."""
+    ports, body = subckt_body(top_text, "baolatch")
+    group_of = {column: group for group, columns in groups.items() for column in columns}
+    column_net = re.compile(r"^(" + "|".join(COLUMN_NETS) + r")(\d+)$", re.IGNORECASE)
+    part_name = re.compile(r"^(" + "|".join(COLUMN_PARTS) + r")(\d+)$", re.IGNORECASE)
+
+    def grouped_column(word):
+        match = column_net.match(word)
+        return int(match.group(2)) if match and int(match.group(2)) in group_of else None
+
+    templates, kept = {}, []
+    for line in body:
+        words = line.split()
+        named = {grouped_column(word) for word in words[1:] if "=" not in word} - {None}
+        part = part_name.match(words[0])
+        if part and int(part.group(2)) in group_of:
+            column = int(part.group(2))
+            if named - {column}:
+                raise DeckError(f"{words[0]} names a net of another column")
+            group = group_of[column]
+            template = " ".join([part.group(1).upper() + group]
+                                + [column_net.match(word).group(1).upper() + group
+                                   if grouped_column(word) == column else word for word in words[1:]])
+            templates.setdefault((part.group(1).upper(), group), {})[column] = template
+        elif named:
+            raise DeckError(f"{words[0]} names a net of a grouped column but is not one of its parts")
+        else:
+            kept.append(line)
+    grouped = []
+    for group, columns in groups.items():
+        grouped.append(f"* Columns {', '.join(str(column) for column in columns)} as one of {len(columns)}")
+        for prefix in COLUMN_PARTS:
+            found = templates.get((prefix, group), {})
+            if sorted(found) != sorted(columns):
+                raise DeckError(f"the top level has no {prefix} for every column of group {group}")
+            if len(set(found.values())) != 1:
+                raise DeckError(f"the {prefix} instances of group {group} differ")
+            line = found[columns[0]]
+            cell = [word for word in line.split() if "=" not in word][-1]
+            if takes_m(cells_text, cell):
+                grouped.append(f"{line} m={len(columns)}")
+            else:
+                words = line.split()
+                grouped += [" ".join([f"{words[0]}_{column}"] + words[1:]) for column in columns]
+    head = []
+    for port in ports:
+        column = grouped_column(port)
+        if column is None:
+            head.append(port)
+        elif column_net.match(port).group(1).upper() + group_of[column] not in head:
+            head.append(column_net.match(port).group(1).upper() + group_of[column])
+    return [f".subckt {name} " + " ".join(head)] + kept + grouped + [f".ends {name}"]
+
+
+def merged_idle_rows(lines, rows, rail="VDDCI"):
+    """The grouped top level with the row supplies of ROWS, which are never selected, as one instance of
+    as many copies on one rail; their wordline inputs are held low. Every other line that names their
+    rails is moved onto the one rail."""
+    header = re.compile(r"^XRS(\d+)$", re.IGNORECASE)
+    rails = {f"VDDC{row}".upper() for row in rows}
+    found, kept = {}, []
+    for line in lines:
+        words = line.split()
+        match = header.match(words[0])
+        if match and int(match.group(1)) in rows:
+            row = int(match.group(1))
+            found[row] = " ".join(["VSS" if word.upper() == f"WL{row}" else rail if word.upper() == f"VDDC{row}"
+                                   else word for word in words[1:]])
+        else:
+            kept.append(" ".join(rail if word.upper() in rails else word for word in words))
+    if sorted(found) != sorted(rows):
+        raise DeckError("the top level has no row supply for every idle row")
+    if len(set(found.values())) != 1:
+        raise DeckError("the row supplies of the idle rows differ")
+    merged = [f"* Rows {rows[0]} to {rows[-1]} are never selected: their supplies as one of {len(rows)}, inputs low",
+              f"XRSI {found[rows[0]]} m={len(rows)}"]
+    return kept[:-1] + merged + kept[-1:]
+
+
+# The access bench starts its first access after reset and one idle cycle, from row 15 storing 1 and
+# every Q at 1 (set by .ic), so both timed reads follow writes of the other value.
+ACCESS_FIRST = 40.0     # ns; the CLK50 edge at 20 ns is the idle cycle
+ACCESS_RESET_END = 5.0  # ns
+
+
+def access_deck(top_text, cells_text):
     lines = header("read access, bitline split and write time on the critical cell, row 15 of column 15")
+    # Only row 15 is selected, so the idle rows' supplies run as one instance on one rail.
+    top = grouped_macro(top_text, cells_text, ONE_GROUP, "access_macro")
+    lines += merged_idle_rows(top, list(range(15))) + [""]
+    ones, zeros = [1] * 16, [0] * 16
+    accesses = [("w", 15, zeros), ("r", 15, zeros), ("w", 15, ones), ("r", 15, ones)]
     # The run ends with the last read's cycle, whose output is settled by phase 3.
-    stim, final = stimulus(alternating(), tail=0)
-    lines += stim + [""] + macro_instance() + [""]
+    stim, final = stimulus(accesses, tail=0, data_inputs=group_bits(ONE_GROUP, accesses),
+                           first=ACCESS_FIRST, reset_end=ACCESS_RESET_END)
+    lines += stim + [""] + grouped_instance(ONE_GROUP, "access_macro") + [""]
     # The column is simulated from its extracted, flat netlist, where the cell's nodes are xc15_i1 and so on.
     cell = "xdut.xcol15.xc15_"
+    lines.append("* Row 15 stores 1 and every Q shows it; the rest of column 15 stores 0.")
+    for row in range(16):
+        high, low = ("{vdd}", "0") if row == 15 else ("0", "{vdd}")
+        lines.append(f".ic v(xdut.xcol15.xc{row}_i1)={high} v(xdut.xcol15.xc{row}_i3)={high} "
+                     f"v(xdut.xcol15.xc{row}_i2)={low} v(xdut.xcol15.xc{row}_i4)={low}")
+    lines += [".ic v(xdut.xr15cg.i1)={vdd} v(xdut.xr15cg.i3)={vdd} v(xdut.xr15cg.i2)=0 v(xdut.xr15cg.i4)=0",
+              ".ic v(xdut.xsa15.latch)={vdd} v(xdut.xsa15.latch_b)=0 v(xdut.xsag.latch)={vdd} v(xdut.xsag.latch_b)=0",
+              ""]
     lines += [KLU_GEAR, ".control",
-              f"save v(VDD) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) "
+              f"save v(VDD) v(CLK50) v(Q15) v(QG) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) "
               f"v({cell}i1) v({cell}i2) v({cell}i3) v({cell}i4)",
               f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]"]
-    # Reads 3 and 5 follow writes of the other value, so Q must move at both.
-    for index, edge in ((3, "fall"), (5, "rise")):
-        start = FIRST + index * CYCLE - 1
+    # Reads 1 and 3 follow writes of the other value, so Q must move at both; a read that never moves
+    # Q, or a write that never flips the cell, fails its measure and voids the run.
+    for index, edge in ((1, "fall"), (3, "rise")):
+        start = ACCESS_FIRST + index * CYCLE - 1
         lines.append(f"meas tran clk_{index} when v(CLK50)=0.5*supply rise=1 td={start:g}n")
         lines.append(f"meas tran q_{index} when v(Q15)=0.5*supply {edge}=1 td={start:g}n")
+        lines.append(f"meas tran qg_{index} when v(QG)=0.5*supply {edge}=1 td={start:g}n")
         lines.append(f"meas tran sae_{index} when v(xdut.sae_col)=0.5*supply rise=1 td={start:g}n")
         lines.append(f"meas tran bl_{index} find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td={start:g}n")
         lines.append(f"meas tran blb_{index} find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td={start:g}n")
-    # Write 2 stores 0 (I1, I3 fall), write 4 stores 1 (I1, I3 rise).
-    for index, first, second in ((2, "fall", "rise"), (4, "rise", "fall")):
-        start = FIRST + index * CYCLE - 1
+    # Write 0 stores 0 (I1, I3 fall), write 2 stores 1 (I1, I3 rise).
+    for index, first, second in ((0, "fall", "rise"), (2, "rise", "fall")):
+        start = ACCESS_FIRST + index * CYCLE - 1
         low, high = ("0.1*supply", "0.9*supply") if first == "fall" else ("0.9*supply", "0.1*supply")
         lines.append(f"meas tran wl_{index} when v(xdut.wl15)=0.5*supply rise=1 td={start:g}n")
         for node, edge, level in (("i1", first, low), ("i3", first, low), ("i2", second, high), ("i4", second, high)):
             lines.append(f"meas tran {node}_{index} when v({cell}{node})={level} {edge}=1 td={start:g}n")
         lines.append(f"let flip_{index} = max(max(i1_{index}, i3_{index}), max(i2_{index}, i4_{index})) - wl_{index}")
-    lines += ["let read_ns = max(q_3 - clk_3, q_5 - clk_5)*1e9",
-              "let split_mv = min(abs(bl_3 - blb_3), abs(bl_5 - blb_5))*1e3",
-              "let write_ns = max(flip_2, flip_4)*1e9",
-              "print read_ns split_mv write_ns", ".endc", ".end"]
+    # The grouped columns read too, so a read of theirs that never comes voids the run.
+    lines += ["let read_ns = max(q_1 - clk_1, q_3 - clk_3)*1e9",
+              "let group_read_ns = max(qg_1 - clk_1, qg_3 - clk_3)*1e9",
+              "let split_mv = min(abs(bl_1 - blb_1), abs(bl_3 - blb_3))*1e3",
+              "let write_ns = max(flip_0, flip_2)*1e9",
+              "print read_ns split_mv write_ns group_read_ns", ".endc", ".end"]
     return lines
 
 
@@ -417,6 +628,15 @@ def upset_cases():
     return cases
 
 
+def neighbours(mismatch):
+    """(instance, copies) of the struck row's other 15 cells; the first is the one whose state is judged.
+    Without mismatch they are equal copies, so they run as one instance of fifteen, with the same load on
+    the rail and the same currents. Under mismatch the judged neighbour has a draw of its own and the other
+    fourteen run as one instance of fourteen, whose draw the kit scales as the mean of fourteen cells
+    (threshold and mobility sigma over the square root of m), as their summed load on the rail is."""
+    return [("xl1", 1), ("xlr", 14)] if mismatch else [("xl", 15)]
+
+
 def upset_deck(judged_only=False):
     """Every case for 20 ns after its strike, or only the twelve judged cases for 2.2 ns (the mismatch run)."""
     cases = upset_cases()
@@ -442,7 +662,9 @@ def upset_deck(judged_only=False):
              "XCBLB BLB VSS cparasitic c=30f",
              "XRS WL WEN VDDC VDD VSS rowsupply",
              "XCVDDC VDDC VSS cparasitic c=19.2f"]
-    lines += [f"XL{index} VDD VDD WL VDDC VDD VSS rhbd10t" for index in range(1, 16)]
+    cells = neighbours(judged_only)
+    lines += [f"{name.upper()} VDD VDD WL VDDC VDD VSS rhbd10t" + (f" m={copies}" if copies > 1 else "")
+              for name, copies in cells]
     lines += [f"BS{node} XCELL.I{node} VSS I = time > tstrike ? strike(q{node}) : 0" for node in (1, 2, 3, 4)]
     lines += [".ends strikerow", "",
               "* SUPPLY AND IDLE CONTROLS",
@@ -457,10 +679,10 @@ def upset_deck(judged_only=False):
     for index, (kind, stored, charges) in enumerate(cases):
         high, low = ("{vdd}", "0") if stored else ("0", "{vdd}")
         lines.append(f".ic v(x{index}.vddc)={{vdd}} v(x{index}.bl)={{vdd}} v(x{index}.blb)={{vdd}}")
-        for cell in ["xcell"] + [f"xl{load}" for load in range(1, 16)]:
+        for cell in ["xcell"] + [name for name, _ in cells]:
             lines.append(f".ic v(x{index}.{cell}.i1)={high} v(x{index}.{cell}.i2)={low} "
                          f"v(x{index}.{cell}.i3)={high} v(x{index}.{cell}.i4)={low}")
-    saves = " ".join(f"v(x{index}.xcell.i{node}) v(x{index}.xl1.i1)" if node == 1 else f"v(x{index}.xcell.i{node})"
+    saves = " ".join(f"v(x{index}.xcell.i{node}) v(x{index}.{cells[0][0]}.i1)" if node == 1 else f"v(x{index}.xcell.i{node})"
                      for index in range(len(cases)) for node in (1, 2, 3, 4))
     # The operating point of 400 cells held by .ic cost minutes, so the run starts from the initial
     # conditions and the strike waits 3 ns for the bitlines and drivers to settle.
@@ -481,7 +703,7 @@ def upset_deck(judged_only=False):
                   f"let out = out or (abs(v({cell}.i2) - {odd}*supply) gt 0.1*supply)",
                   f"let out = out or (abs(v({cell}.i3) - {stored}*supply) gt 0.1*supply)",
                   f"let out = out or (abs(v({cell}.i4) - {odd}*supply) gt 0.1*supply)",
-                  f"let neighbour = abs(v(x{index}.xl1.i1) - {stored}*supply) gt 0.1*supply",
+                  f"let neighbour = abs(v(x{index}.{cells[0][0]}.i1) - {stored}*supply) gt 0.1*supply",
                   "let before = vecmax((out or neighbour)*(time gt tstrike-0.5n)*(time lt tstrike))",
                   "let lost = out[length(out)-1] or neighbour[length(out)-1]",
                   "let recovery = vecmax(out*time) - tstrike",
@@ -582,9 +804,10 @@ def rowwrite_deck():
 def main(folder):
     folder = Path(folder)
     root = Path(__file__).resolve().parent.parent
-    (folder / "macro.sp").write_text("\n".join(function_deck()) + "\n")
-    (folder / "access.sp").write_text("\n".join(access_deck()) + "\n")
     cells = "\n".join(path.read_text() for path in sorted((root / "cells").glob("*.spice")))
+    top = (root / "cells" / "baolatch.spice").read_text()
+    (folder / "macro.sp").write_text("\n".join(function_deck(top, cells)) + "\n")
+    (folder / "access.sp").write_text("\n".join(access_deck(top, cells)) + "\n")
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS).read_text()
     (folder / "power.sp").write_text("\n".join(power_deck(cells, kit)) + "\n")
     (folder / "standby.sp").write_text("\n".join(standby_deck()) + "\n")

@@ -87,12 +87,13 @@ def strike_deck(trials, header, netlist, title):
     for index, (case, _) in enumerate(trials):
         high, low = ("{vdd}", "0") if case.stored else ("0", "{vdd}")
         lines.append(f".ic v(x{index}.vddc)={{vdd}} v(x{index}.bl)={{vdd}} v(x{index}.blb)={{vdd}}")
-        for cell in ["xcell"] + [f"xl{load}" for load in range(1, 16)]:
+        for cell in ["xcell"] + [name for name, _ in make_decks.neighbours(mismatch=False)]:
             lines.append(f".ic v(x{index}.{cell}.i1)={high} v(x{index}.{cell}.i2)={low} "
                          f"v(x{index}.{cell}.i3)={high} v(x{index}.{cell}.i4)={low}")
 
     saves = " ".join(f"v(x{index}.xcell.i{node})" for index in range(len(trials)) for node in NODES)
-    saves += " " + " ".join(f"v(x{index}.xl1.i1)" for index in range(len(trials)))
+    neighbour = make_decks.neighbours(mismatch=False)[0][0]
+    saves += " " + " ".join(f"v(x{index}.{neighbour}.i1)" for index in range(len(trials)))
     lines += ["", make_decks.TIGHT_GEAR, ".control", f"save v(VDD) {saves}",
               "tran 1p 23n 0 50p uic", "let last = length(time)-1", "let supply = v(VDD)[last]",
               "let tstrike = 3n", "echo strike_supply $&supply", "",
@@ -105,11 +106,11 @@ def strike_deck(trials, header, netlist, title):
                   f"let out = out or (abs(v({cell}.i2) - {level[2]}*supply) gt {BAND}*supply)",
                   f"let out = out or (abs(v({cell}.i3) - {level[3]}*supply) gt {BAND}*supply)",
                   f"let out = out or (abs(v({cell}.i4) - {level[4]}*supply) gt {BAND}*supply)",
-                  f"let out = out or (abs(v(x{index}.xl1.i1) - {level[1]}*supply) gt {BAND}*supply)",
+                  f"let out = out or (abs(v(x{index}.{neighbour}.i1) - {level[1]}*supply) gt {BAND}*supply)",
                   "let before = vecmax(out*(time gt tstrike-0.5n)*(time lt tstrike))"]
         for node in NODES:
             lines.append(f"let end{node} = v({cell}.i{node})[last]")
-        lines += [f"let neighbour = v(x{index}.xl1.i1)[last]",
+        lines += [f"let neighbour = v(x{index}.{neighbour}.i1)[last]",
                   f"echo strike_row {index} $&before $&end1 $&end2 $&end3 $&end4 $&neighbour"]
     lines += ["echo strike_done", ".endc", ".end"]
     return lines

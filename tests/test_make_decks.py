@@ -83,6 +83,67 @@ def test_garbled_cell_fails():
         make_decks.noisy_cell("", 1)
 
 
+# COLUMNS 0 TO 14 AS ONE
+TOP = (ROOT / "cells" / "baolatch.spice").read_text()
+CELLS = "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
+ONE_GROUP = {"G": list(range(15))}
+
+
+def test_grouped_top_keeps_column_15_and_merges_the_rest():
+    lines = make_decks.grouped_top(TOP, CELLS, ONE_GROUP, "access_macro")
+    assert lines[0].split()[1:] == (["access_macro", "CLK400", "CLK50", "RST_N", "CE", "WE", "A0", "A1", "A2", "A3",
+                                     "DG", "D15", "QG", "Q15", "VDD", "VDDD", "VSS"])
+    assert "XR15CG BLG BLBG WL15 VDDC15 VDD VSS rhbd10t m=15" in lines
+    assert "XSAG BLG BLBG SAE_COL QG VDD VSS senseamp m=15" in lines
+    assert "XWDG BLG BLBG DG WEN_COL VDD VSS writedrv m=15" in lines
+    # bitline_load holds the kit's cparasitic, which takes no m, so it is repeated.
+    assert sum(line.startswith("XBLLG") and line.endswith("bitline_load") for line in lines) == 15
+    assert any(line.startswith("XSA15 BL15 BLB15") for line in lines)
+    nets = {word for line in lines[1:] for word in line.split()}
+    assert not nets & {f"{net}{column}" for net in ("BL", "BLB", "D", "Q") for column in range(15)}
+
+
+def test_grouped_top_refuses_columns_that_differ():
+    with pytest.raises(make_decks.DeckError, match="differ"):
+        make_decks.grouped_top(TOP.replace("XSA3 BL3 BLB3 SAE_COL Q3", "XSA3 BL3 BLB3 PRE_COL Q3"), CELLS, ONE_GROUP, "top")
+    with pytest.raises(make_decks.DeckError, match="another column"):
+        make_decks.grouped_top(TOP.replace("XSA3 BL3 BLB3 SAE_COL Q3", "XSA3 BL3 BLB4 SAE_COL Q3"), CELLS, ONE_GROUP, "top")
+    with pytest.raises(make_decks.DeckError, match="every column"):
+        make_decks.grouped_top(TOP.replace("XSA3 BL3 BLB3 SAE_COL Q3 VDD VSS senseamp\n", ""), CELLS, ONE_GROUP, "top")
+
+
+def test_grouped_top_refuses_a_stray_column_net():
+    stray = TOP.replace(".ends baolatch", "XCX BL4 VSS cparasitic c=1f\n.ends baolatch")
+    with pytest.raises(make_decks.DeckError, match="not one of its parts"):
+        make_decks.grouped_top(stray, CELLS, ONE_GROUP, "top")
+
+
+def test_grouped_top_by_parity_keeps_each_group_apart():
+    lines = make_decks.grouped_top(TOP, CELLS, {"E": list(range(0, 15, 2)), "O": list(range(1, 15, 2))}, "top")
+    assert lines[0].split()[11:18] == ["DE", "DO", "D15", "QE", "QO", "Q15", "VDD"]
+    assert "XR15CE BLE BLBE WL15 VDDC15 VDD VSS rhbd10t m=8" in lines
+    assert "XSAO BLO BLBO SAE_COL QO VDD VSS senseamp m=7" in lines
+    assert sum(line.startswith("XBLLO_") for line in lines) == 7
+
+
+def test_idle_rows_share_one_supply_and_rail():
+    lines = make_decks.merged_idle_rows(make_decks.grouped_top(TOP, CELLS, ONE_GROUP, "top"), list(range(15)))
+    assert "XRSI VSS WEN_COL VDDCI VDD VSS rowsupply m=15" in lines
+    assert not any(line.startswith("XRS") and line.split()[0] not in ("XRSI", "XRS15") for line in lines)
+    column = next(line for line in lines if line.startswith("XCOL15")).split()
+    assert column[19:34] == ["VDDCI"] * 15 and column[34] == "VDDC15"
+    assert lines[-1] == ".ends top"
+    with pytest.raises(make_decks.DeckError, match="differ"):
+        make_decks.merged_idle_rows([line.replace("XRS3 WL3 WEN_COL", "XRS3 WL3 PRE_COL") for line in lines[:1]]
+                                    + make_decks.grouped_top(TOP.replace("XRS3 WL3 WEN_COL", "XRS3 WL3 PRE_COL"),
+                                                             CELLS, ONE_GROUP, "top")[1:], list(range(15)))
+
+
+def test_takes_m_only_where_every_element_does():
+    assert make_decks.takes_m(CELLS, "senseamp")
+    assert not make_decks.takes_m(CELLS, "bitline_load")
+
+
 # SUPPLY CHARGE BY BLOCK
 NESTED = """
 .subckt inner A Y SUP VSS

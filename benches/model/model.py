@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from make_decks import CYCLE, EDGE, KIT_CELLS, KLU_GEAR, pwl  # noqa: E402
+from make_decks import CYCLE, EDGE, KIT_CELLS, KLU_GEAR, DeckError, pwl, subckt_body  # noqa: E402
 
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 RESET_END = 5.0    # ns; the CLK50 edge at 20 ns is the idle cycle
@@ -19,52 +19,23 @@ SPLIT_OFFSETS = [0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0]  # ns after
 SENSE_SPLITS = [0.06, 0.12, 0.25, 0.5]  # V; the last point is the whole supply
 BITLINE_FF = 50    # sense block bitline load; it only sets how far the inputs kick back
 ACCESS_INPUTS = ["CE", "WE", "A0", "A1", "A2", "A3", "D15"]
-# Accesses run as in the access bench (write 1, read 1, write 0, read 0, write 1, read 1), so the first two
-# are never timed.
+# The reference starts from row 15 storing 1 and Q = 1 (set by .ic) and times the reads that follow writes
+# of the other value, from the first access after the idle cycle. Two accesses before them, as the access
+# bench has, moved the reads by less than 1 ps at ss and cost 40% more time.
 # At ss, -40 C and 1.0 V the sequencer's CLK50 sample reaches the count flop 0.45 ns before its clock edge,
 # and with a 1 ns step limit the count slipped a phase, so decks with the sequencer's gates keep 50 ps.
 SEQUENCER_STEP = "50p"
-WARM_UP = [("w", 1), ("r", 1)]
 
 # Lines of the top level that the reduced access path keeps as they are.
 CONTROL_DRIVERS = ["XDPRE", "XDSAE", "XDWEN", "XDWLEN", "XCPRE", "XCSAE", "XCWEN"]
 COLUMN_15 = ["XDEC", "XRS15", "XCOL15", "XPRE15", "XWD15", "XSA15"]
 
 
-class BenchError(Exception):
-    pass
+# A bad netlist, log or run stops the bench with one kind of error.
+BenchError = DeckError
 
 
 # NETLIST READING
-def logical_lines(text):
-    """SPICE lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subckt_body(text, name):
-    """Ports and element lines of one subcircuit."""
-    body, ports, inside = [], None, False
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            ports = [word for word in words[2:] if "=" not in word]
-            inside = True
-        elif inside and words[0].lower() == ".ends":
-            return ports, body
-        elif inside:
-            body.append(line)
-    raise BenchError(f"no complete subcircuit {name} in the netlist")
-
-
 def top_lines(top_text, names):
     """The named instance lines of the baolatch subcircuit, in the order asked."""
     _, body = subckt_body(top_text, "baolatch")
@@ -198,7 +169,7 @@ def access_stimulus(accesses, final):
 
 def control_deck(top_text, netlist_text, header, netlist, pdk_root):
     """The accesses of the reference up to its read of 0, which is timed."""
-    accesses = WARM_UP + [("w", 0), ("r", 0)]
+    accesses = [("w", 0), ("r", 0)]
     start = FIRST + (len(accesses) - 1) * CYCLE
     final = start + 3 * PHASE + 0.5
     lines = deck_header("model block run: sequencer, control drivers and decoder, reads and writes of row 15",
@@ -326,7 +297,7 @@ def sense_deck(top_text, netlist_text, header, netlist, pdk_root, vdd):
 
 def reference_deck(top_text, netlist_text, header, netlist, pdk_root):
     """Write 0, read 0, write 1, read 1 on row 15 through the whole reduced path, from a stored 1 and Q = 1."""
-    accesses = WARM_UP + [("w", 0), ("r", 0), ("w", 1), ("r", 1)]
+    accesses = [("w", 0), ("r", 0), ("w", 1), ("r", 1)]
     final = FIRST + (len(accesses) - 1) * CYCLE + 3 * PHASE + 0.5
     lines = deck_header("model reference: read access on the reduced access path, extracted column",
                         header, netlist, pdk_root, sequencer=True)
@@ -341,7 +312,7 @@ def reference_deck(top_text, netlist_text, header, netlist, pdk_root):
         lines.append(f".ic v({cell}{row}_i1)={high} v({cell}{row}_i3)={high} "
                      f"v({cell}{row}_i2)={low} v({cell}{row}_i4)={low}")
     lines.append(".ic v(xpath.xsa15.latch)={vdd} v(xpath.xsa15.latch_b)=0")
-    read0, read1 = FIRST + (len(WARM_UP) + 1) * CYCLE, FIRST + (len(WARM_UP) + 3) * CYCLE
+    read0, read1 = FIRST + CYCLE, FIRST + 3 * CYCLE
     lines += ["", KLU_GEAR, ".control",
               f"save v(VDD) v(CLK50) v(Q15) v(xpath.sae_col) v(xpath.wl15) v({cell}15_i1)",
               f"tran 20p {final:g}n 0 {SEQUENCER_STEP}", "let supply = v(VDD)[0]", "let half = 0.5*supply",
