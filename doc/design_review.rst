@@ -29,7 +29,7 @@ The plan was reviewed before design work. Each finding below gives the failing c
    * - DR-4
      - The function bench costs 28 to 55 min a corner.
      - blocks the CI time
-     - TSTEP and TMAX are set. A four-access run on the transistor sequencer took 235 s at tt, about 34 s a cycle, so the macro bench runs the sequencer RTL through d_cosim with digital clocks, and keeps the usual trtol (see the design failures). The march then took 394 s of analysis at tt. The access, power and standby benches keep the transistor sequencer.
+     - TSTEP and TMAX are set. A four-access run on the transistor sequencer took 235 s at tt, about 34 s a cycle, so the macro bench runs the sequencer RTL through d_cosim with digital clocks, and keeps the usual trtol (see the design failures). The march then took 394 s of analysis at tt, and with the even and the odd columns of row 15 run as two grouped instances (commit 536a985) 325 s in the clean-clone run of that commit. The access, power and standby benches keep the transistor sequencer.
      - the macro bench's rusage line in its run log
    * - DR-5
      - With the checkerboard alone, a decoder fault on A1 reads no error.
@@ -44,7 +44,7 @@ The plan was reviewed before design work. Each finding below gives the failing c
    * - DR-7
      - One column loads SAE, PRE_B and WEN with a sixteenth of their load.
      - wrong read_ns
-     - The access bench runs the whole macro top level, so all 16 columns load the controls.
+     - The access bench runs the macro's top level, so all 16 columns load the controls. Columns 0 to 14 carry the same data in its accesses and run as one instance of 15 (m = 15 on the cell, precharge, write driver and sense amplifier, whose devices take it), written from cells/baolatch.spice by benches/make_decks.py, which stops with an error where the 15 columns are not wired alike.
      - access bench
    * - DR-8
      - A free-running counter is aligned in one case of eight after reset.

@@ -169,7 +169,13 @@ A 1 ns step limit on the access bench moved its figures at tt by under 2 ps, but
 The power bench keeps its 50 ps limit, because at 1 ns its active_uw read 2% lower.
 With the model, qcrit, flow and logic benches added and P2 at 7 um, the clean-clone CI of commit 7f1cfea took 37 min 6 s: 27.5 min of spec (about 215 CPU-minutes, with access 52, march 50, row write 40, mismatch upset 27, upset 17, model 15 and qcrit 7) and 9.2 min of faults, where the decoder alias reruns the march at tt.
 The same decks, the cell aside, ran up to 50% slower per run than in the clean-clone run of commit 0adf1cf a few hours before (row write 40 against 26 CPU-minutes, march 50 against 39), so the machine's speed varies from run to run.
-The largest cut left is the access bench: the model bench's reduced access circuit (one column, with the other columns' inputs as gate loads) read within 5 ps of the whole macro at four corners in about a quarter of its time, so the plan's reduced access circuit would save about 40 CPU-minutes. It is not done yet, and CI stays over 30 minutes: a second clean-clone run, of commit 7c9f96c, took 32 min 26 s (24.8 min of spec and 7.4 min of faults) with the same figures.
+The largest cut left is the access bench: the model bench's reduced access circuit (one column, with the other columns' inputs as gate loads) read within 5 ps of the whole macro at four corners in about a quarter of its time, so the plan's reduced access circuit would save about 40 CPU-minutes. A second clean-clone run, of commit 7c9f96c, took 32 min 26 s (24.8 min of spec and 7.4 min of faults) with the same figures.
+
+Rather than put gate loads in place of the other columns, the benches now group equal copies, keeping every column's devices. Most of the devices simulated were equal copies: the 15 columns beside column 15 in the access bench, the even and the odd columns in the march, and the struck cell's 15 neighbours in the upset and qcrit benches.
+Commit 536a985 runs each set of equal copies as one instance with m, which ngspice passes to every kit MOS below it (the kit's cparasitic takes no m, so the bitline loads that hold it are repeated), and starts the access and model benches from set initial conditions after the idle cycle.
+Under mismatch the upset bench keeps the judged neighbour's own draw and runs the other 14 as one instance of 14, which the kit draws as the mean of 14 cells; the row write keeps all 16 cells apart, because each is judged.
+The clean-clone CI of commit 536a985 exited 0 in 19 min 45 s: 13.8 min of spec (about 108 CPU-minutes: row write 35, march 26, access 15, model 9.5, mismatch upset 8, power 5, upset 4, qcrit 1.7) and 5.5 min of faults, with the same verdicts.
+The power bench still runs the whole top level, and the row write (a third of the spec's CPU time) is as it was.
 
 Late CLK50 left runts on the routed sequencer
 ---------------------------------------------

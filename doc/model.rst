@@ -133,7 +133,7 @@ The blocks and the reference are cut from the top level: their drivers, wire loa
      - Accesses
    * - control block
      - sequencer gates, control drivers and wire loads, decoder, row 15 load, every column's PRE_B, SAE and WEN inputs and every row supply's WEN input as gate loads
-     - write 1, read 1, write 0, timed read 0
+     - write 0, timed read 0
    * - column block
      - control drivers fed by kit buffers at the phase edges, decoder, row 15 load, extracted column, one precharge, write driver and sense amplifier, the other columns' inputs as loads
      - write 1, read 1, write 0, read 0 with SAE held low
@@ -142,7 +142,7 @@ The blocks and the reference are cut from the top level: their drivers, wire loa
      - one SAE edge
    * - reference
      - the control block and the column block joined, as the plan's reduced access circuit
-     - write 1, read 1, write 0, read 0, write 1, read 1; reads 3 and 5 are timed from CLK50 to Q at 50%
+     - write 0, read 0, write 1, read 1; both reads are timed from CLK50 to Q at 50%
 
 The gate loads sum the widths of each cell's devices on that input, by model and length, from the simulated netlist.
 Their channel ends sit on the rail of the real devices' sources.
@@ -150,8 +150,8 @@ The other 15 cells of row 15 are the top level's row load.
 Rows 0 to 14 never rise, so one row supply feeds their rails.
 The bench prints error_pct, model_read_ns and transistor_read_ns (each the slower of the reads of 0 and 1) and every parameter it used, and exits non-zero when a simulation, a measure or a check fails.
 The reference starts from row 15 storing 1 and Q = 1, set by ``.ic`` and checked, so both timed reads move Q.
-
-The first two accesses are never timed, as in the access bench.
+Its first access comes after reset and one idle cycle, as in the access bench.
+Two more accesses before them (a write and a read of 1), as the bench had before commit 536a985, moved both reads at ss, -40 C by under 1 ps: 3.9167 and 3.9555 ns with them in the clean-clone run of commit 51310d5, where the bench took 170 CPU-seconds, and 3.9171 and 3.9549 ns without them in a ``signoff sim`` of the bench at ss, which took 104.
 
 Tests
 -----
@@ -165,7 +165,7 @@ Results
 
 The figures at every corner are in the datasheet's results, from the clean-clone sign-off run named there.
 The column is extracted (capacitance only) and every other block is its schematic.
-The bench takes about 2.5 CPU minutes a corner, Icarus included, and the reference takes about two thirds of it.
+The bench takes about 1.7 CPU minutes a corner, Icarus included, and the reference takes most of it.
 
 The CLK50 sample (edge_sample) is taken at the CLK400 falling edge and must reach the count flop through two gates within half a CLK400 period, and at ss, -40 C and 1.0 V it arrives about 0.45 ns before the rising edge.
 With a 1 ns step limit the count slipped a phase in some accesses and a read raised no SAE, in these decks and in the access bench alike.

@@ -61,17 +61,17 @@ A CLK50 edge that does not fall on the expected CLK400 edge, or a stopped CLK50,
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone of commit 7f1cfea (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`).
+Every figure below comes from one `bash .ci/run` in a clean clone of commit 536a985 (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`).
 Transistor figures come from the schematic of every block but the bit cell and the 16-cell column, which are simulated from their extracted layout (capacitance only) wherever a bench holds them; signoff's table calls all of them schematic.
 Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch rows use 30 fixed-seed samples.
 
 | Row | Limit | Worst figure | Where | Range | Source |
 |---|---|---|---|---|---|
-| function_tt | 0 bits | 0 | tt | | transistors, march with the sequencer RTL |
-| function_corners | 0 bits | 0 | every corner | | transistors, march with the sequencer RTL |
-| read_access | at most 5 ns | 3.96 ns | ss, -40 C | 2.95 to 3.96 ns, cold and hot | transistors, whole macro |
-| bitline_split | at least 120 mV | 1000 mV | fs, 125 C | 1000 to 1320 mV | transistors, whole macro |
-| write_time | at most 2 ns | 0.89 ns | ss, -40 C | 0.27 to 0.89 ns | transistors, whole macro |
+| function_tt | 0 bits | 0 | tt | | transistors, march with the sequencer RTL, columns 0 to 14 as an even and an odd group |
+| function_corners | 0 bits | 0 | every corner | | transistors, march with the sequencer RTL, columns 0 to 14 as an even and an odd group |
+| read_access | at most 5 ns | 3.95 ns | ss, -40 C | 2.94 to 3.95 ns, cold and hot | transistors, macro top level, columns 0 to 14 as one |
+| bitline_split | at least 120 mV | 1000 mV | fs, 125 C | 1000 to 1320 mV | transistors, macro top level, columns 0 to 14 as one |
+| write_time | at most 2 ns | 0.92 ns | fs, -40 C | 0.27 to 0.92 ns | transistors, macro top level, columns 0 to 14 as one |
 | snu_recovery | at most 2 ns | 0.134 ns | ss, 125 C | 0.037 to 0.134 ns | transistors, cell on its row rail |
 | dnu_recovery | 0 cases lost at 15 fC | 0 | every corner, cold and hot | | transistors, cell on its row rail |
 | read_snm | at least 100 mV | 280 mV | ss, 125 C, mismatch | 280 to 308 mV | transistors, lone cell |
@@ -86,7 +86,7 @@ Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch row
 | sense_margin (own) | 0 wrong reads at 120 mV | 0 | ss, mismatch, cold and hot | | transistors, sense amplifier |
 | dnu_recovery_ns (own) | at most 2 ns | 0.115 ns | ss, -40 C | | transistors, cell on its row rail |
 | dnu_18fc (own) | 0 cases lost at 18 fC | 1, not met | ss, -40 C | 0 elsewhere | transistors, cell on its row rail |
-| upset_mismatch (own) | 0 cases over 2 ns | 0, worst 0.148 ns | ss, mismatch, cold and hot | | transistors, cell on its row rail |
+| upset_mismatch (own) | 0 cases over 2 ns | 0, worst 0.161 ns | ss, mismatch, cold and hot | | transistors, cell on its row rail |
 | row_write (own) | 0 writes over 2 ns | 0, worst 1.47 ns | fs, -40 C, mismatch | worst 0.66 ns at ss, 0.44 ns at sf | transistors, 16 cells on one rail |
 | qcrit_agreement (own) | 0 strikes | 0 | every corner | | transistors, cell on its row rail |
 | model_read_access (own) | at most 5 ns | 3.96 ns | ss | 3.00 to 3.96 ns | model |
@@ -94,7 +94,15 @@ Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch row
 | late_clk50_levels (own) | 0 errors | 0 | slow and fast delays | | routed sequencer, gate level |
 | column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV, cold and hot | transistors, extracted column alone |
 
-The model bench's transistor reference, the plan's reduced access circuit with one column, read 2.99 (ff), 3.51 (fs), 3.56 (sf), 3.96 (ss) and 3.17 ns (tt). That is within 5 ps of the whole macro's access bench at the same temperature at ff, fs, sf and ss, and between its -40 and 125 C figures at tt.
+The model bench's transistor reference, the plan's reduced access circuit with one column, read 2.99 (ff), 3.51 (fs), 3.56 (sf), 3.95 (ss) and 3.17 ns (tt). That is within 11 ps of the access bench at the same temperature at ff, fs, sf and ss, and between its -40 and 125 C figures at tt.
+Equal copies run as one instance, with the loads and currents of them all.
+In the access bench every bit of a word is the same, so columns 0 to 14 run as one column of 15 (m = 15 on the cell, precharge, write driver and sense amplifier; the bitline loads, which hold the kit's cparasitic, are repeated) and the idle rows' supplies as one of 15.
+In the march the even and the odd columns of row 15 always hold one value each, so they run as two groups of 8 and 7, and a wrong output of a group counts as many wrong bits as it has columns.
+benches/make_decks.py writes these top levels from cells/baolatch.spice and stops with an error where the grouped columns are not wired alike.
+In the upset and qcrit benches the struck cell's 15 neighbours on the rail are one instance of 15; under mismatch the judged neighbour keeps a draw of its own and the other 14 are one instance of 14, whose draw the kit scales as the mean of 14 cells.
+Against the whole top level (clean-clone run of commit 51310d5), the grouped access bench read in 3.946 against 3.960 ns and wrote in 0.897 against 0.887 ns at ss, -40 C, and read in 3.563 against 3.576 ns and wrote in 0.915 against 0.882 ns at fs, -40 C.
+These differences are of the size of the step-control error at the bench's default tolerances: the same grouped deck at reltol 1e-4 and trtol 1 read in 3.879 ns and wrote in 0.902 ns at ss, -40 C, in 3.4 times the time.
+The grouped upset bench gave every case the same recovery as the whole one at ss, -40 C, and the march read 0 wrong bits at tt either way; the planted decoder alias read 11 wrong bits on the whole top level and 5 on the grouped one (not examined further; each aliased access opens two rows' cells on column 15 at once).
 The drawn column has no DRC error in the kit's KLayout deck and matches its schematic in LVS (cell 60.6 um2, column 969.0 um2).
 Four planted faults are caught: a decoder alias fails function_tt, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, and a gate contact on the wrong node of the column fails LVS.
 
