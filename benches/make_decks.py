@@ -281,14 +281,18 @@ def grouped_top(top_text, cells_text, groups, name):
     column_net = re.compile(r"^(" + "|".join(COLUMN_NETS) + r")(\d+)$", re.IGNORECASE)
     part_name = re.compile(r"^(" + "|".join(COLUMN_PARTS) + r")(\d+)$", re.IGNORECASE)
 
-    def grouped_column(word):
+    def grouped_net(word):
+        """(net name without its column, column) for a net of a grouped column, else None."""
         match = column_net.match(word)
-        return int(match.group(2)) if match and int(match.group(2)) in group_of else None
+        if match and int(match.group(2)) in group_of:
+            return match.group(1).upper(), int(match.group(2))
+        return None
 
     templates, kept = {}, []
     for line in body:
         words = line.split()
-        named = {grouped_column(word) for word in words[1:] if "=" not in word} - {None}
+        nets = {word: grouped_net(word) for word in words[1:] if "=" not in word}
+        named = {net[1] for net in nets.values() if net}
         part = part_name.match(words[0])
         if part and int(part.group(2)) in group_of:
             column = int(part.group(2))
@@ -296,8 +300,7 @@ def grouped_top(top_text, cells_text, groups, name):
                 raise DeckError(f"{words[0]} names a net of another column")
             group = group_of[column]
             template = " ".join([part.group(1).upper() + group]
-                                + [column_net.match(word).group(1).upper() + group
-                                   if grouped_column(word) == column else word for word in words[1:]])
+                                + [nets[word][0] + group if nets.get(word) else word for word in words[1:]])
             templates.setdefault((part.group(1).upper(), group), {})[column] = template
         elif named:
             raise DeckError(f"{words[0]} names a net of a grouped column but is not one of its parts")
@@ -321,11 +324,10 @@ def grouped_top(top_text, cells_text, groups, name):
                 grouped += [" ".join([f"{words[0]}_{column}"] + words[1:]) for column in columns]
     head = []
     for port in ports:
-        column = grouped_column(port)
-        if column is None:
-            head.append(port)
-        elif column_net.match(port).group(1).upper() + group_of[column] not in head:
-            head.append(column_net.match(port).group(1).upper() + group_of[column])
+        net = grouped_net(port)
+        name_here = net[0] + group_of[net[1]] if net else port
+        if name_here not in head:
+            head.append(name_here)
     return [f".subckt {name} " + " ".join(head)] + kept + grouped + [f".ends {name}"]
 
 
@@ -416,11 +418,8 @@ def access_deck(top_text, cells_text):
 def subcircuits(text):
     """The subcircuits of a SPICE text: name -> (ports, device and instance lines)."""
     found, current = {}, None
-    for raw in text.splitlines():
-        line = raw.split(";")[0].split("$")[0].strip()
+    for line in logical_lines(text):
         words = line.split()
-        if not words:
-            continue
         if words[0].lower() == ".subckt":
             current = words[1].lower()
             found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
@@ -637,6 +636,17 @@ def neighbours(mismatch):
     return [("xl1", 1), ("xlr", 14)] if mismatch else [("xl", 15)]
 
 
+def stored_row(index, stored, mismatch):
+    """Initial conditions of strike row INDEX: its rail and bitlines at VDD, and the struck cell and its
+    neighbours holding STORED."""
+    high, low = ("{vdd}", "0") if stored else ("0", "{vdd}")
+    lines = [f".ic v(x{index}.vddc)={{vdd}} v(x{index}.bl)={{vdd}} v(x{index}.blb)={{vdd}}"]
+    for cell in ["xcell"] + [name for name, _ in neighbours(mismatch)]:
+        lines.append(f".ic v(x{index}.{cell}.i1)={high} v(x{index}.{cell}.i2)={low} "
+                     f"v(x{index}.{cell}.i3)={high} v(x{index}.{cell}.i4)={low}")
+    return lines
+
+
 def upset_deck(judged_only=False):
     """Every case for 20 ns after its strike, or only the twelve judged cases for 2.2 ns (the mismatch run)."""
     cases = upset_cases()
@@ -677,11 +687,7 @@ def upset_deck(judged_only=False):
         lines.append(f"X{index} VDD 0 PRE_B WEN WL D strikerow {params}  ; {kind}, stored {stored}")
     lines += ["", "* STORED DATA", "* A stored 1 is I1 = I3 = 1 and I2 = I4 = 0. Every cell of a row holds the struck cell's value."]
     for index, (kind, stored, charges) in enumerate(cases):
-        high, low = ("{vdd}", "0") if stored else ("0", "{vdd}")
-        lines.append(f".ic v(x{index}.vddc)={{vdd}} v(x{index}.bl)={{vdd}} v(x{index}.blb)={{vdd}}")
-        for cell in ["xcell"] + [name for name, _ in cells]:
-            lines.append(f".ic v(x{index}.{cell}.i1)={high} v(x{index}.{cell}.i2)={low} "
-                         f"v(x{index}.{cell}.i3)={high} v(x{index}.{cell}.i4)={low}")
+        lines += stored_row(index, stored, judged_only)
     saves = " ".join(f"v(x{index}.xcell.i{node}) v(x{index}.{cells[0][0]}.i1)" if node == 1 else f"v(x{index}.xcell.i{node})"
                      for index in range(len(cases)) for node in (1, 2, 3, 4))
     # The operating point of 400 cells held by .ic cost minutes, so the run starts from the initial

@@ -85,11 +85,7 @@ def strike_deck(trials, header, netlist, title):
 
     lines += ["", "* STORED DATA"]
     for index, (case, _) in enumerate(trials):
-        high, low = ("{vdd}", "0") if case.stored else ("0", "{vdd}")
-        lines.append(f".ic v(x{index}.vddc)={{vdd}} v(x{index}.bl)={{vdd}} v(x{index}.blb)={{vdd}}")
-        for cell in ["xcell"] + [name for name, _ in make_decks.neighbours(mismatch=False)]:
-            lines.append(f".ic v(x{index}.{cell}.i1)={high} v(x{index}.{cell}.i2)={low} "
-                         f"v(x{index}.{cell}.i3)={high} v(x{index}.{cell}.i4)={low}")
+        lines += make_decks.stored_row(index, case.stored, mismatch=False)
 
     saves = " ".join(f"v(x{index}.xcell.i{node})" for index in range(len(trials)) for node in NODES)
     neighbour = make_decks.neighbours(mismatch=False)[0][0]
