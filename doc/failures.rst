@@ -176,6 +176,7 @@ Commit 536a985 runs each set of equal copies as one instance with m, which ngspi
 Under mismatch the upset bench keeps the judged neighbour's own draw and runs the other 14 as one instance of 14, which the kit draws as the mean of 14 cells; the row write keeps all 16 cells apart, because each is judged.
 The clean-clone CI of commit 536a985 exited 0 in 19 min 45 s: 13.8 min of spec (about 108 CPU-minutes: row write 35, march 26, access 15, model 9.5, mismatch upset 8, power 5, upset 4, qcrit 1.7) and 5.5 min of faults, with the same verdicts.
 The power bench still runs the whole top level, and the row write (a third of the spec's CPU time) is as it was.
+The row write's worst sample (fs, -40 C, sample 30) read 1.469 ns as committed, 1.469 ns at a 200 ps step limit in 6% less time, and 1.178 ns (0.29 ns short) at ngspice's default tolerances; it keeps its tolerances and its 50 ps limit.
 
 Late CLK50 left runts on the routed sequencer
 ---------------------------------------------
