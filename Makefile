@@ -4,6 +4,13 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 .PHONY: all function decks deck-test test own-tests signoff clean
 all: function
 
+# Icarus warns once for each ifnone path of the kit's cell models, so a build keeps its output in a log
+# next to its target and shows it, less those warnings, only when it fails.
+define icarus
+@mkdir -p $(@D)
+@iverilog $(1) -o $@ > $(basename $@).compile.log 2>&1 || { grep -v "sorry: ifnone" $(basename $@).compile.log >&2; exit 1; }
+endef
+
 include mk/sequencer.mk
 include mk/layout.mk
 include mk/qcrit.mk
@@ -14,7 +21,7 @@ include mk/model.mk
 decks: benches/make_decks.py
 	python3 benches/make_decks.py benches
 
-function: build/sequencer/sequencer_cosim.vvp decks
+function: build/sequencer/sequencer_cosim.vvp decks $(LAYOUT_GDS)
 	signoff sim signoff/baolatch.toml macro --corner tt
 
 own-tests: sequencer-test deck-test model-test

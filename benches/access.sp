@@ -1,4 +1,4 @@
-read access, bitline split and write time on the critical cell, row 15 of column 15
+read access, bitline split and write time on the critical cell, row 15 of column 15, CLK50 lagging by 0 and 0.8 ns
 * Written by benches/make_decks.py; edit that script, not this deck.
 
 .include build/sequencer/sequencer.spice
@@ -10,11 +10,8 @@ VDD VDD 0 {vdd}
 VDDD VDDD 0 {vdd}
 VDRV VDRV 0 {vdd}
 
-* THE MACRO WITH COLUMNS 0 TO 14 IN GROUPS
-* Written from the baolatch subcircuit of cells/baolatch.spice. The columns of a group carry the
-* same data at every access, so each group runs as one column whose cells, precharge, write driver
-* and sense amplifier carry m, one for each column, and whose bitline loads are repeated.
-.subckt access_macro CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 DG D15 QG Q15 VDD VDDD VSS
+* REDUCED TOP LEVEL
+.subckt access_macro CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D15 Q15 VDD VDDD VSS
 XSEQ CLK400 CLK50 RST_N CE WE PRE_B WLEN SAE WEN VDDD VSS sequencer
 XDPRE PRE_COL PRE_B VDD VSS sg13g2_buf_16
 XDSAE SAE_COL SAE VDD VSS sg13g2_buf_16
@@ -24,66 +21,83 @@ XCPRE PRE_COL VSS cparasitic c=19.2f
 XCSAE SAE_COL VSS cparasitic c=19.2f
 XCWEN WEN_COL VSS cparasitic c=19.2f
 XDEC A0 A1 A2 A3 WLEN_ROW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS decoder
+XRS0 WL0 WEN_COL VDDC0 VDD VSS rowsupply
+XRS1 WL1 WEN_COL VDDC1 VDD VSS rowsupply
+XRS2 WL2 WEN_COL VDDC2 VDD VSS rowsupply
+XRS3 WL3 WEN_COL VDDC3 VDD VSS rowsupply
+XRS4 WL4 WEN_COL VDDC4 VDD VSS rowsupply
+XRS5 WL5 WEN_COL VDDC5 VDD VSS rowsupply
+XRS6 WL6 WEN_COL VDDC6 VDD VSS rowsupply
+XRS7 WL7 WEN_COL VDDC7 VDD VSS rowsupply
+XRS8 WL8 WEN_COL VDDC8 VDD VSS rowsupply
+XRS9 WL9 WEN_COL VDDC9 VDD VSS rowsupply
+XRS10 WL10 WEN_COL VDDC10 VDD VSS rowsupply
+XRS11 WL11 WEN_COL VDDC11 VDD VSS rowsupply
+XRS12 WL12 WEN_COL VDDC12 VDD VSS rowsupply
+XRS13 WL13 WEN_COL VDDC13 VDD VSS rowsupply
+XRS14 WL14 WEN_COL VDDC14 VDD VSS rowsupply
 XRS15 WL15 WEN_COL VDDC15 VDD VSS rowsupply
-XCOL15 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDCI VDDCI VDDCI VDDCI VDDCI VDDCI VDDCI VDDCI VDDCI VDDCI VDDCI VDDCI VDDCI VDDCI VDDCI VDDC15 VDD VSS bitcol
-XRL0 WL0 VDDCI VSS row_load
-XRL1 WL1 VDDCI VSS row_load
-XRL2 WL2 VDDCI VSS row_load
-XRL3 WL3 VDDCI VSS row_load
-XRL4 WL4 VDDCI VSS row_load
-XRL5 WL5 VDDCI VSS row_load
-XRL6 WL6 VDDCI VSS row_load
-XRL7 WL7 VDDCI VSS row_load
-XRL8 WL8 VDDCI VSS row_load
-XRL9 WL9 VDDCI VSS row_load
-XRL10 WL10 VDDCI VSS row_load
-XRL11 WL11 VDDCI VSS row_load
-XRL12 WL12 VDDCI VSS row_load
-XRL13 WL13 VDDCI VSS row_load
-XRL14 WL14 VDDCI VSS row_load
-XCWL15 WL15 VSS cparasitic c=16f
-XCVC15 VDDC15 VSS cparasitic c=48f
+XCOL15 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15 VDD VSS bitcol
+XRL0 WL0 VDDC0 VSS row_load
+XRL1 WL1 VDDC1 VSS row_load
+XRL2 WL2 VDDC2 VSS row_load
+XRL3 WL3 VDDC3 VSS row_load
+XRL4 WL4 VDDC4 VSS row_load
+XRL5 WL5 VDDC5 VSS row_load
+XRL6 WL6 VDDC6 VSS row_load
+XRL7 WL7 VDDC7 VSS row_load
+XRL8 WL8 VDDC8 VSS row_load
+XRL9 WL9 VDDC9 VSS row_load
+XRL10 WL10 VDDC10 VSS row_load
+XRL11 WL11 VDDC11 VSS row_load
+XRL12 WL12 VDDC12 VSS row_load
+XRL13 WL13 VDDC13 VSS row_load
+XRL14 WL14 VDDC14 VSS row_load
 XPRE15 BL15 BLB15 PRE_COL VDD precharge
 XWD15 BL15 BLB15 D15 WEN_COL VDD VSS writedrv
 XSA15 BL15 BLB15 SAE_COL Q15 VDD VSS senseamp
-* Columns 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14 as one of 15
-XR15CG BLG BLBG WL15 VDDC15 VDD VSS rhbd10t m=15
-XBLLG_0 BLG BLBG VSS bitline_load
-XBLLG_1 BLG BLBG VSS bitline_load
-XBLLG_2 BLG BLBG VSS bitline_load
-XBLLG_3 BLG BLBG VSS bitline_load
-XBLLG_4 BLG BLBG VSS bitline_load
-XBLLG_5 BLG BLBG VSS bitline_load
-XBLLG_6 BLG BLBG VSS bitline_load
-XBLLG_7 BLG BLBG VSS bitline_load
-XBLLG_8 BLG BLBG VSS bitline_load
-XBLLG_9 BLG BLBG VSS bitline_load
-XBLLG_10 BLG BLBG VSS bitline_load
-XBLLG_11 BLG BLBG VSS bitline_load
-XBLLG_12 BLG BLBG VSS bitline_load
-XBLLG_13 BLG BLBG VSS bitline_load
-XBLLG_14 BLG BLBG VSS bitline_load
-XPREG BLG BLBG PRE_COL VDD precharge m=15
-XWDG BLG BLBG DG WEN_COL VDD VSS writedrv m=15
-XSAG BLG BLBG SAE_COL QG VDD VSS senseamp m=15
-* Rows 0 to 14 are never selected: their supplies as one of 15, inputs low
-XRSI VSS WEN_COL VDDCI VDD VSS rowsupply m=15
+* ROW 15 AND COLUMNS 0 TO 14 AS LOADS
+XROW15 WL15 VDDC15 VSS row_load
+XCG0 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG1 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG2 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG3 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG4 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG5 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG6 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG7 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG8 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG9 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG10 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG11 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG12 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG13 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG14 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
 .ends access_macro
 
+* CONTROL INPUTS OF ONE COLUMN
+* Stands for the precharge, sense amplifier and write driver of a column that the bench leaves out.
+.subckt column_gates PRE_B SAE WEN VDD VSS
+XPRECHARGE_0 VDD PRE_B VDD VDD sg13_lv_pmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=7.04u ps=7.04u
+XSENSEAMP_0 VSS SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSENSEAMP_1 VDD SAE VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.326p as=0.272p pd=3.92u ps=4.32u
+XWRITEDRV_0 VSS WEN VSS VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.408p pd=6.16u ps=3.08u
+XWRITEDRV_1 VDD WEN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=3.36u ps=3.36u
+.ends column_gates
+
 * CLOCKS AND RESET
-VCLK400 CLK400_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 1.2n 2.5n 48)
-VCLK50 CLK50_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 9.95n 20n 6)
+VCLK400 CLK400_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 1.2n 2.5n 78)
+VCLK50 CLK50_SRC 0 pwl(0n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd} 50n {vdd} 50.05n 0 60n 0 60.05n {vdd} 70n {vdd} 70.05n 0 80n 0 80.05n {vdd} 90n {vdd} 90.05n 0 100n 0 100.05n {vdd} 110n {vdd} 110.05n 0 120.8n 0 120.85n {vdd} 130.8n {vdd} 130.85n 0 140.8n 0 140.85n {vdd} 150.8n {vdd} 150.85n 0 160.8n 0 160.85n {vdd} 170.8n {vdd} 170.85n 0 180.8n 0 180.85n {vdd} 190.8n {vdd} 190.85n 0 192.8n 0)
 VRST RST_SRC 0 pwl(0 0 5.0n 0 5.05n {vdd})
 
 * INPUTS
-VCE CE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 112n {vdd} 112.05n 0 120n 0)
-VWE WE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 52n {vdd} 52.05n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 120n 0)
-VA0 A0_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 120n {vdd})
-VA1 A1_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 120n {vdd})
-VA2 A2_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 120n {vdd})
-VA3 A3_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 120n {vdd})
-VDG DG_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 120n {vdd})
-VD15 D15_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 120n {vdd})
+VCE CE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 192.8n {vdd})
+VWE WE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 52n {vdd} 52.05n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112.8n 0 112.85n {vdd} 132.8n {vdd} 132.85n 0 152.8n 0 152.85n {vdd} 172.8n {vdd} 172.85n 0 192.8n 0)
+VA0 A0_SRC 0 pwl(0n {vdd} 192.8n {vdd})
+VA1 A1_SRC 0 pwl(0n {vdd} 192.8n {vdd})
+VA2 A2_SRC 0 pwl(0n {vdd} 192.8n {vdd})
+VA3 A3_SRC 0 pwl(0n {vdd} 192.8n {vdd})
+VD15 D15_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 112.8n {vdd} 112.85n 0 152.8n 0 152.85n {vdd} 192.8n {vdd})
 
 * INPUT DRIVERS
 XICLK400 CLK400 CLK400_SRC VDRV 0 sg13g2_buf_2
@@ -95,17 +109,14 @@ XIA0 A0 A0_SRC VDRV 0 sg13g2_buf_2
 XIA1 A1 A1_SRC VDRV 0 sg13g2_buf_2
 XIA2 A2 A2_SRC VDRV 0 sg13g2_buf_2
 XIA3 A3 A3_SRC VDRV 0 sg13g2_buf_2
-XIDG DG DG_SRC VDRV 0 sg13g2_buf_2 m=15
 XID15 D15 D15_SRC VDRV 0 sg13g2_buf_2
 
-* MACRO AND OUTPUT LOADS
-XDUT CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 DG D15 QG Q15 VDD VDDD 0 access_macro
-XLQG QLG QG VDRV 0 sg13g2_inv_1 m=15
-XCQG QG 0 cparasitic c=120f
+* MACRO AND OUTPUT LOAD
+XDUT CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D15 Q15 VDD VDDD 0 access_macro
 XLQ15 QL15 Q15 VDRV 0 sg13g2_inv_1
 XCQ15 Q15 0 cparasitic c=8f
 
-* Row 15 stores 1 and every Q shows it; the rest of column 15 stores 0.
+* STARTING STATE
 .ic v(xdut.xcol15.xc0_i1)=0 v(xdut.xcol15.xc0_i3)=0 v(xdut.xcol15.xc0_i2)={vdd} v(xdut.xcol15.xc0_i4)={vdd}
 .ic v(xdut.xcol15.xc1_i1)=0 v(xdut.xcol15.xc1_i3)=0 v(xdut.xcol15.xc1_i2)={vdd} v(xdut.xcol15.xc1_i4)={vdd}
 .ic v(xdut.xcol15.xc2_i1)=0 v(xdut.xcol15.xc2_i3)=0 v(xdut.xcol15.xc2_i2)={vdd} v(xdut.xcol15.xc2_i4)={vdd}
@@ -122,42 +133,76 @@ XCQ15 Q15 0 cparasitic c=8f
 .ic v(xdut.xcol15.xc13_i1)=0 v(xdut.xcol15.xc13_i3)=0 v(xdut.xcol15.xc13_i2)={vdd} v(xdut.xcol15.xc13_i4)={vdd}
 .ic v(xdut.xcol15.xc14_i1)=0 v(xdut.xcol15.xc14_i3)=0 v(xdut.xcol15.xc14_i2)={vdd} v(xdut.xcol15.xc14_i4)={vdd}
 .ic v(xdut.xcol15.xc15_i1)={vdd} v(xdut.xcol15.xc15_i3)={vdd} v(xdut.xcol15.xc15_i2)=0 v(xdut.xcol15.xc15_i4)=0
-.ic v(xdut.xr15cg.i1)={vdd} v(xdut.xr15cg.i3)={vdd} v(xdut.xr15cg.i2)=0 v(xdut.xr15cg.i4)=0
-.ic v(xdut.xsa15.latch)={vdd} v(xdut.xsa15.latch_b)=0 v(xdut.xsag.latch)={vdd} v(xdut.xsag.latch_b)=0
+.ic v(xdut.xsa15.latch)={vdd} v(xdut.xsa15.latch_b)=0
 
 .option method=gear klu
 .control
-save v(VDD) v(CLK50) v(Q15) v(QG) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) v(xdut.xcol15.xc15_i1) v(xdut.xcol15.xc15_i2) v(xdut.xcol15.xc15_i3) v(xdut.xcol15.xc15_i4)
-tran 20p 120n 0 50p
+save v(VDD) v(CLK400) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) v(xdut.xcol15.xc15_i1) v(xdut.xcol15.xc15_i2) v(xdut.xcol15.xc15_i3) v(xdut.xcol15.xc15_i4)
+tran 20p 192.8n 0 50p
 let supply = v(VDD)[0]
-meas tran clk_1 when v(CLK50)=0.5*supply rise=1 td=59n
-meas tran q_1 when v(Q15)=0.5*supply fall=1 td=59n
-meas tran qg_1 when v(QG)=0.5*supply fall=1 td=59n
-meas tran sae_1 when v(xdut.sae_col)=0.5*supply rise=1 td=59n
-meas tran bl_1 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=59n
-meas tran blb_1 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=59n
-meas tran clk_3 when v(CLK50)=0.5*supply rise=1 td=99n
-meas tran q_3 when v(Q15)=0.5*supply rise=1 td=99n
-meas tran qg_3 when v(QG)=0.5*supply rise=1 td=99n
-meas tran sae_3 when v(xdut.sae_col)=0.5*supply rise=1 td=99n
-meas tran bl_3 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=99n
-meas tran blb_3 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=99n
-meas tran wl_0 when v(xdut.wl15)=0.5*supply rise=1 td=39n
-meas tran i1_0 when v(xdut.xcol15.xc15_i1)=0.1*supply fall=1 td=39n
-meas tran i3_0 when v(xdut.xcol15.xc15_i3)=0.1*supply fall=1 td=39n
-meas tran i2_0 when v(xdut.xcol15.xc15_i2)=0.9*supply rise=1 td=39n
-meas tran i4_0 when v(xdut.xcol15.xc15_i4)=0.9*supply rise=1 td=39n
-let flip_0 = max(max(i1_0, i3_0), max(i2_0, i4_0)) - wl_0
-meas tran wl_2 when v(xdut.wl15)=0.5*supply rise=1 td=79n
-meas tran i1_2 when v(xdut.xcol15.xc15_i1)=0.9*supply rise=1 td=79n
-meas tran i3_2 when v(xdut.xcol15.xc15_i3)=0.9*supply rise=1 td=79n
-meas tran i2_2 when v(xdut.xcol15.xc15_i2)=0.1*supply fall=1 td=79n
-meas tran i4_2 when v(xdut.xcol15.xc15_i4)=0.1*supply fall=1 td=79n
-let flip_2 = max(max(i1_2, i3_2), max(i2_2, i4_2)) - wl_2
-let read_ns = max(q_1 - clk_1, q_3 - clk_3)*1e9
-let group_read_ns = max(qg_1 - clk_1, qg_3 - clk_3)*1e9
-let split_mv = min(abs(bl_1 - blb_1), abs(bl_3 - blb_3))*1e3
-let write_ns = max(flip_0, flip_2)*1e9
-print read_ns split_mv write_ns group_read_ns
+meas tran clk50_lag0 when v(CLK50)=0.5*supply rise=1 td=39n
+meas tran clk400_lag0 when v(CLK400)=0.5*supply rise=1 td=38.8n
+let clk50_lag0_ns = (clk50_lag0 - clk400_lag0)*1e9
+meas tran clk50_lag08 when v(CLK50)=0.5*supply rise=1 td=119.8n
+meas tran clk400_lag08 when v(CLK400)=0.5*supply rise=1 td=119.6n
+let clk50_lag08_ns = (clk50_lag08 - clk400_lag08)*1e9
+meas tran wl_lag0_0 when v(xdut.wl15)=0.5*supply rise=1 td=39n
+meas tran i1_lag0_0 when v(xdut.xcol15.xc15_i1)=0.1*supply fall=1 td=39n
+meas tran i3_lag0_0 when v(xdut.xcol15.xc15_i3)=0.1*supply fall=1 td=39n
+meas tran i2_lag0_0 when v(xdut.xcol15.xc15_i2)=0.9*supply rise=1 td=39n
+meas tran i4_lag0_0 when v(xdut.xcol15.xc15_i4)=0.9*supply rise=1 td=39n
+let flip_lag0_0 = max(max(i1_lag0_0, i3_lag0_0), max(i2_lag0_0, i4_lag0_0)) - wl_lag0_0
+meas tran clk_lag0_1 when v(CLK50)=0.5*supply rise=1 td=59n
+meas tran q_lag0_1 when v(Q15)=0.5*supply fall=1 td=59n
+meas tran bl_lag0_1 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=59n
+meas tran blb_lag0_1 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=59n
+let read_lag0_1 = q_lag0_1 - clk_lag0_1
+let split_lag0_1 = abs(bl_lag0_1 - blb_lag0_1)
+meas tran wl_lag0_2 when v(xdut.wl15)=0.5*supply rise=1 td=79n
+meas tran i1_lag0_2 when v(xdut.xcol15.xc15_i1)=0.9*supply rise=1 td=79n
+meas tran i3_lag0_2 when v(xdut.xcol15.xc15_i3)=0.9*supply rise=1 td=79n
+meas tran i2_lag0_2 when v(xdut.xcol15.xc15_i2)=0.1*supply fall=1 td=79n
+meas tran i4_lag0_2 when v(xdut.xcol15.xc15_i4)=0.1*supply fall=1 td=79n
+let flip_lag0_2 = max(max(i1_lag0_2, i3_lag0_2), max(i2_lag0_2, i4_lag0_2)) - wl_lag0_2
+meas tran clk_lag0_3 when v(CLK50)=0.5*supply rise=1 td=99n
+meas tran q_lag0_3 when v(Q15)=0.5*supply rise=1 td=99n
+meas tran bl_lag0_3 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=99n
+meas tran blb_lag0_3 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=99n
+let read_lag0_3 = q_lag0_3 - clk_lag0_3
+let split_lag0_3 = abs(bl_lag0_3 - blb_lag0_3)
+meas tran wl_lag08_4 when v(xdut.wl15)=0.5*supply rise=1 td=119.8n
+meas tran i1_lag08_4 when v(xdut.xcol15.xc15_i1)=0.1*supply fall=1 td=119.8n
+meas tran i3_lag08_4 when v(xdut.xcol15.xc15_i3)=0.1*supply fall=1 td=119.8n
+meas tran i2_lag08_4 when v(xdut.xcol15.xc15_i2)=0.9*supply rise=1 td=119.8n
+meas tran i4_lag08_4 when v(xdut.xcol15.xc15_i4)=0.9*supply rise=1 td=119.8n
+let flip_lag08_4 = max(max(i1_lag08_4, i3_lag08_4), max(i2_lag08_4, i4_lag08_4)) - wl_lag08_4
+meas tran clk_lag08_5 when v(CLK50)=0.5*supply rise=1 td=139.8n
+meas tran q_lag08_5 when v(Q15)=0.5*supply fall=1 td=139.8n
+meas tran bl_lag08_5 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=139.8n
+meas tran blb_lag08_5 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=139.8n
+let read_lag08_5 = q_lag08_5 - clk_lag08_5
+let split_lag08_5 = abs(bl_lag08_5 - blb_lag08_5)
+meas tran wl_lag08_6 when v(xdut.wl15)=0.5*supply rise=1 td=159.8n
+meas tran i1_lag08_6 when v(xdut.xcol15.xc15_i1)=0.9*supply rise=1 td=159.8n
+meas tran i3_lag08_6 when v(xdut.xcol15.xc15_i3)=0.9*supply rise=1 td=159.8n
+meas tran i2_lag08_6 when v(xdut.xcol15.xc15_i2)=0.1*supply fall=1 td=159.8n
+meas tran i4_lag08_6 when v(xdut.xcol15.xc15_i4)=0.1*supply fall=1 td=159.8n
+let flip_lag08_6 = max(max(i1_lag08_6, i3_lag08_6), max(i2_lag08_6, i4_lag08_6)) - wl_lag08_6
+meas tran clk_lag08_7 when v(CLK50)=0.5*supply rise=1 td=179.8n
+meas tran q_lag08_7 when v(Q15)=0.5*supply rise=1 td=179.8n
+meas tran bl_lag08_7 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=179.8n
+meas tran blb_lag08_7 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=179.8n
+let read_lag08_7 = q_lag08_7 - clk_lag08_7
+let split_lag08_7 = abs(bl_lag08_7 - blb_lag08_7)
+let read_lag0_ns = max(read_lag0_1, read_lag0_3)*1e9
+let split_lag0_mv = min(split_lag0_1, split_lag0_3)*1e3
+let write_lag0_ns = max(flip_lag0_0, flip_lag0_2)*1e9
+let read_lag08_ns = max(read_lag08_5, read_lag08_7)*1e9
+let split_lag08_mv = min(split_lag08_5, split_lag08_7)*1e3
+let write_lag08_ns = max(flip_lag08_4, flip_lag08_6)*1e9
+let read_ns = max(read_lag0_ns, read_lag08_ns)
+let split_mv = min(split_lag0_mv, split_lag08_mv)
+let write_ns = max(write_lag0_ns, write_lag08_ns)
+print read_ns split_mv write_ns read_lag0_ns split_lag0_mv write_lag0_ns clk50_lag0_ns read_lag08_ns split_lag08_mv write_lag08_ns clk50_lag08_ns
 .endc
 .end

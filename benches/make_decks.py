@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the whole-macro benches (macro.sp, access.sp, power.sp, standby.sp) from their access lists,
-the upset benches (upset.sp, upsetmc.sp) and the row write bench (rowwrite.sp) from their cases, and the
-read noise margin bench (rsnm.sp) from the cell's netlist."""
 import os
 import re
 import sys
@@ -25,6 +22,10 @@ TIGHT_GEAR = ".option method=gear reltol=1e-4 trtol=1"
 # The whole-macro benches solve with KLU. On 300 ns of the march it took 2342 time points against the
 # default solver's 2356, with the same reads, and 13% less time.
 KLU_GEAR = ".option method=gear klu"
+
+
+class DeckError(ValueError):
+    pass
 
 
 def checkerboard(row, inverse=False):
@@ -56,26 +57,21 @@ def pwl(changes, final):
     return f"pwl({text})"
 
 
-def stimulus(accesses, clocks_stop=None, setup=SETUP, digital_clocks=False, tail=CYCLE, data_inputs=None,
-             first=FIRST, reset_end=RESET_END):
-    """Sources and input drivers for the accesses, and the run's end, tail after the last cycle ends.
-    data_inputs maps each data input to the bit that it carries and how many inputs its driver stands for;
-    by default D0 to D15 each carry their own bit."""
-    data_inputs = data_inputs or {f"D{bit}": (bit, 1) for bit in range(16)}
-    inputs = CONTROL_INPUTS + list(data_inputs)
-    final = first + CYCLE * len(accesses) + tail
-    waves = {name: [(0.0, 0)] for name in inputs}
+def stimulus(accesses, clocks_stop=None, setup=SETUP, digital_clocks=False, tail=CYCLE):
+    """Sources and input drivers for the accesses, and the run's end, tail after the last cycle ends."""
+    final = FIRST + CYCLE * len(accesses) + tail
+    waves = {name: [(0.0, 0)] for name in INPUTS}
     data = [0] * 16
     for index, (kind, row, word) in enumerate(accesses):
-        change = first + index * CYCLE - setup
+        change = FIRST + index * CYCLE - setup
         if kind == "w":
             data = word
         levels = {"CE": 1, "WE": int(kind == "w")}
         levels.update({f"A{bit}": (row >> bit) & 1 for bit in range(4)})
-        levels.update({name: data[bit] for name, (bit, _) in data_inputs.items()})
-        for name in inputs:
+        levels.update({f"D{bit}": data[bit] for bit in range(16)})
+        for name in INPUTS:
             waves[name].append((change, levels[name]))
-    end = first + len(accesses) * CYCLE - setup
+    end = FIRST + len(accesses) * CYCLE - setup
     waves["CE"].append((end, 0))
     lines = ["* CLOCKS AND RESET"]
     stop = clocks_stop if clocks_stop is not None else final + 1
@@ -90,17 +86,16 @@ def stimulus(accesses, clocks_stop=None, setup=SETUP, digital_clocks=False, tail
     else:
         lines.append(f"VCLK400 CLK400_SRC 0 pulse(0 {{vdd}} 0 {EDGE}n {EDGE}n 1.2n 2.5n {int(stop / 2.5)})")
         lines.append(f"VCLK50 CLK50_SRC 0 pulse(0 {{vdd}} 0 {EDGE}n {EDGE}n 9.95n 20n {int(stop / 20)})")
-    lines.append(f"VRST RST_SRC 0 pwl(0 0 {reset_end}n 0 {reset_end + EDGE}n {{vdd}})")
+    lines.append(f"VRST RST_SRC 0 pwl(0 0 {RESET_END}n 0 {RESET_END + EDGE}n {{vdd}})")
     lines.append("")
     lines.append("* INPUTS")
-    for name in inputs:
+    for name in INPUTS:
         lines.append(f"V{name} {name}_SRC 0 {pwl(waves[name], final)}")
     lines.append("")
     lines.append("* INPUT DRIVERS")
-    for name in ([] if digital_clocks else ["CLK400", "CLK50"]) + ["RST"] + inputs:
+    for name in ([] if digital_clocks else ["CLK400", "CLK50"]) + ["RST"] + INPUTS:
         pin = "RST_N" if name == "RST" else name
-        copies = data_inputs[name][1] if name in data_inputs else 1
-        lines.append(f"XI{name} {pin} {name}_SRC VDRV 0 sg13g2_buf_2" + (f" m={copies}" if copies > 1 else ""))
+        lines.append(f"XI{name} {pin} {name}_SRC VDRV 0 sg13g2_buf_2")
     return lines, final
 
 
@@ -142,71 +137,28 @@ def header(title, cosim=False):
             "VDD VDD 0 {vdd}", "VDDD VDDD 0 {vdd}", "VDRV VDRV 0 {vdd}", ""]
 
 
-# In the march every write puts a checkerboard on its row, so the even columns of row 15 always hold one
-# value and the odd columns the other. Columns 0 to 14 run as the even and the odd group.
-PARITY = {"E": list(range(0, 15, 2)), "O": list(range(1, 15, 2))}
-# In the alternating accesses every bit of a word is the same, so columns 0 to 14 run as one group.
-ONE_GROUP = {"G": list(range(15))}
-
-
-def grouped_instance(groups, name):
-    """The grouped macro's instance, with each group's output load as many times as it has columns."""
-    data = " ".join([f"D{group}" for group in groups] + ["D15"])
-    outputs = " ".join([f"Q{group}" for group in groups] + ["Q15"])
-    lines = ["* MACRO AND OUTPUT LOADS",
-             f"XDUT CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 {data} {outputs} VDD VDDD 0 {name}"]
-    for group, columns in groups.items():
-        lines += [f"XLQ{group} QL{group} Q{group} VDRV 0 sg13g2_inv_1 m={len(columns)}",
-                  f"XCQ{group} Q{group} 0 cparasitic c={8 * len(columns)}f"]
-    lines += ["XLQ15 QL15 Q15 VDRV 0 sg13g2_inv_1", "XCQ15 Q15 0 cparasitic c=8f"]
-    return lines
-
-
-def group_bits(groups, accesses):
-    """The data inputs of the grouped macro, each with the bit that it carries and its copies. Every word
-    written must hold one value across each group."""
-    for kind, row, word in accesses:
-        for group, columns in groups.items():
-            if len({word[column] for column in columns}) != 1:
-                raise DeckError(f"the word written to row {row} differs across the columns of group {group}")
-    inputs = {f"D{group}": (columns[0], len(columns)) for group, columns in groups.items()}
-    inputs["D15"] = (15, 1)
-    return inputs
-
-
-def grouped_macro(top_text, cells_text, groups, name):
-    lines = ["* THE MACRO WITH COLUMNS 0 TO 14 IN GROUPS",
-             "* Written from the baolatch subcircuit of cells/baolatch.spice. The columns of a group carry the",
-             "* same data at every access, so each group runs as one column whose cells, precharge, write driver",
-             "* and sense amplifier carry m, one for each column, and whose bitline loads are repeated."]
-    return lines + grouped_top(top_text, cells_text, groups, name)
-
-
-def function_deck(top_text, cells_text):
+def function_deck():
     accesses = march()
     lines = header("march test of the whole macro, checkerboard and inverse on every row", cosim=True)
-    lines += grouped_macro(top_text, cells_text, PARITY, "macro_parity") + [""]
     # The clocks feed only the RTL sequencer here, so they are digital and cost the analog part no
     # time steps. Inputs change just after the hold window, where precharge already sets the step.
-    stim, final = stimulus(accesses, setup=CYCLE - HOLD_END, digital_clocks=True,
-                           data_inputs=group_bits(PARITY, accesses))
-    lines += stim + [""] + grouped_instance(PARITY, "macro_parity") + [""]
+    stim, final = stimulus(accesses, setup=CYCLE - HOLD_END, digital_clocks=True)
+    lines += stim + [""] + macro_instance() + [""]
     lines += [KLU_GEAR, ".control",
               "* ngspice drops trtol to 1 where XSPICE devices are present; keep the default of 7.",
               "set xtrtol=7",
-              "save v(VDD) v(QE) v(QO) v(Q15)",
+              "save v(VDD) " + " ".join(f"v(Q{i})" for i in range(16)),
               f"tran 20p {final:g}n 0 1n", "rusage time", "let supply = v(VDD)[0]", "let errors = 0"]
     # Only row 15 and column 15 hold real cells, so a read checks all bits of row 15 and bit 15 elsewhere.
-    # A wrong output of a group is as many wrong bits as the group has columns.
     for index, (kind, row, word) in enumerate(accesses):
         if kind != "r":
             continue
         at = FIRST + index * CYCLE + SAMPLE
-        outputs = ([(group, columns[0], len(columns)) for group, columns in PARITY.items()] if row == 15 else [])
-        for output, bit, copies in outputs + [("15", 15, 1)]:
-            lines.append(f"meas tran q_{index}_{output} find v(Q{output}) at={at:g}n")
+        bits = range(16) if row == 15 else [15]
+        for bit in bits:
+            lines.append(f"meas tran q_{index}_{bit} find v(Q{bit}) at={at:g}n")
             test = "lt 0.9*supply" if word[bit] else "gt 0.1*supply"
-            lines.append(f"let errors = errors + {copies}*(q_{index}_{output} {test})")
+            lines.append(f"let errors = errors + (q_{index}_{bit} {test})")
     lines += ["print errors", ".endc", ".end"]
     return lines
 
@@ -218,11 +170,7 @@ def alternating():
             ("w", 15, ones), ("r", 15, ones)]
 
 
-# COLUMNS 0 TO 14 AS ONE
-class DeckError(ValueError):
-    pass
-
-
+# NETLIST READING
 def logical_lines(text):
     """SPICE lines with continuations joined and comments dropped."""
     lines = []
@@ -252,165 +200,320 @@ def subckt_body(text, name):
     raise DeckError(f"no complete subcircuit {name} in the netlist")
 
 
-# The instances of each of columns 0 to 14 in the top level, by name prefix, with the column's own nets.
-COLUMN_PARTS = ("XR15C", "XBLL", "XPRE", "XWD", "XSA")
-COLUMN_NETS = ("BL", "BLB", "D", "Q")
-# ngspice passes an instance's m to every subcircuit below it, so m stands only on cells whose devices
-# are all kit MOS (which take m) or capacitors; bitline_load holds the kit's cparasitic and is repeated.
+def instance_words(line):
+    """Nodes and model of an instance line, and its parameters by lower-case name."""
+    words = re.sub(r"\s*=\s*", "=", line).split()
+    nodes = [word for word in words[1:] if "=" not in word]
+    parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    return nodes, parameters
+
+
+# REPEATED, NOT MULTIPLIED
+# ngspice can drop m on a subcircuit instance without a word, and copies made with m share one mismatch
+# draw, so m stands on kit cells only and our own copies are repeated.
+def own_subcircuits(text):
+    return {line.split()[1].lower() for line in logical_lines(text) if line.split()[0].lower() == ".subckt"}
+
+
+def multiplied_instances(deck_text, cells_text):
+    """The instance lines of a deck that put m on a subcircuit of cells/*.spice or of the deck."""
+    own = own_subcircuits(cells_text) | own_subcircuits(deck_text)
+    found = []
+    for line in logical_lines(deck_text):
+        if line[0] not in "xX":
+            continue
+        nodes, parameters = instance_words(line)
+        if nodes and nodes[-1].lower() in own and "m" in parameters:
+            found.append(line)
+    return found
+
+
+# REDUCED TOP LEVEL
+# The access and deselect benches hold column 15 whole and leave out columns 0 to 14 with their bitline
+# loads. Row 15's other cells and wiring become one row_load, and each column left out a column_gates.
+LEFT_OUT = ("XR15C", "XBLL", "XPRE", "XWD", "XSA")
+CONTROL_GATES = (("precharge", "PRE_B", "XPRE15"), ("senseamp", "SAE", "XSA15"), ("writedrv", "WEN", "XWD15"))
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
-def takes_m(cells_text, cell):
-    """Whether every element of CELL is a kit MOS or a plain capacitor."""
-    _, body = subckt_body(cells_text, cell)
-    for line in body:
-        nodes = [word for word in line.split() if "=" not in word]
-        if line[0] in "cC":
-            continue
-        if line[0] not in "xX" or nodes[-1].lower() not in MOS_MODELS:
-            return False
-    return True
+def column_gates(cells_text):
+    """The gates on PRE_B, SAE and WEN of one column's precharge, sense amplifier and write driver, one
+    device for each input, model and length, with the summed width and diffusion of the devices that it
+    stands for. Drain, source and bulk sit on the device's own source rail, where the gate sees the
+    inverted channel that it sees in use."""
+    lines = ["* CONTROL INPUTS OF ONE COLUMN",
+             "* Stands for the precharge, sense amplifier and write driver of a column that the bench leaves out.",
+             ".subckt column_gates PRE_B SAE WEN VDD VSS"]
+    for cell, port, _ in CONTROL_GATES:
+        _, body = subckt_body(cells_text, cell)
+        merged = {}
+        for line in body:
+            nodes, parameters = instance_words(line)
+            if len(nodes) != 5 or nodes[4].lower() not in MOS_MODELS or nodes[1].upper() != port:
+                continue
+            if set(parameters) - {"w", "l", "ad", "as", "pd", "ps"}:
+                raise DeckError(f"{cell}: {line.split()[0]} has parameters that its gate load would drop")
+            sums = merged.setdefault((nodes[4].lower(), parameters["l"]), {})
+            for name in ("w", "ad", "as", "pd", "ps"):
+                sums[name] = sums.get(name, 0.0) + si_value(parameters[name])
+        if not merged:
+            raise DeckError(f"no MOS gate on {cell} port {port}")
+        for index, ((model, length), sums) in enumerate(sorted(merged.items())):
+            rail = "VSS" if model == "sg13_lv_nmos" else "VDD"
+            lines.append(f"X{cell.upper()}_{index} {rail} {port} {rail} {rail} {model} w={sums['w'] * 1e6:.4g}u "
+                         f"l={length} ad={sums['ad'] * 1e12:.4g}p as={sums['as'] * 1e12:.4g}p "
+                         f"pd={sums['pd'] * 1e6:.4g}u ps={sums['ps'] * 1e6:.4g}u")
+    return lines + [".ends column_gates"]
 
 
-def grouped_top(top_text, cells_text, groups, name):
-    """The top level with each group of equal columns as one instance of as many copies, on the nets
-    BL, BLB, D and Q followed by the group's name. Every line that names a net of a grouped column must
-    be one of its parts, and the parts of a group must be the same but for their column's nets."""
+def si_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnumk]?)", text.strip().lower())
+    if not match:
+        raise DeckError(f"not a number: {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def reduced_top(top_text, cells_text, name="access_macro"):
+    """The baolatch top level with column 15 whole and columns 0 to 14 as loads. Every line that names a
+    net of columns 0 to 14 must be one of their parts."""
     ports, body = subckt_body(top_text, "baolatch")
-    group_of = {column: group for group, columns in groups.items() for column in columns}
-    column_net = re.compile(r"^(" + "|".join(COLUMN_NETS) + r")(\d+)$", re.IGNORECASE)
-    part_name = re.compile(r"^(" + "|".join(COLUMN_PARTS) + r")(\d+)$", re.IGNORECASE)
-
-    def grouped_net(word):
-        """(net name without its column, column) for a net of a grouped column, else None."""
-        match = column_net.match(word)
-        if match and int(match.group(2)) in group_of:
-            return match.group(1).upper(), int(match.group(2))
-        return None
-
-    templates, kept = {}, []
+    left_out = {f"{prefix}{column}" for prefix in LEFT_OUT for column in range(15)} | {"XCWL15", "XCVC15"}
+    column_net = re.compile(r"^(BL|BLB|D|Q)(\d+)$", re.IGNORECASE)
+    kept, found = [], set()
     for line in body:
         words = line.split()
-        nets = {word: grouped_net(word) for word in words[1:] if "=" not in word}
-        named = {net[1] for net in nets.values() if net}
-        part = part_name.match(words[0])
-        if part and int(part.group(2)) in group_of:
-            column = int(part.group(2))
-            if named - {column}:
-                raise DeckError(f"{words[0]} names a net of another column")
-            group = group_of[column]
-            template = " ".join([part.group(1).upper() + group]
-                                + [nets[word][0] + group if nets.get(word) else word for word in words[1:]])
-            templates.setdefault((part.group(1).upper(), group), {})[column] = template
-        elif named:
-            raise DeckError(f"{words[0]} names a net of a grouped column but is not one of its parts")
-        else:
-            kept.append(line)
-    grouped = []
-    for group, columns in groups.items():
-        grouped.append(f"* Columns {', '.join(str(column) for column in columns)} as one of {len(columns)}")
-        for prefix in COLUMN_PARTS:
-            found = templates.get((prefix, group), {})
-            if sorted(found) != sorted(columns):
-                raise DeckError(f"the top level has no {prefix} for every column of group {group}")
-            if len(set(found.values())) != 1:
-                raise DeckError(f"the {prefix} instances of group {group} differ")
-            line = found[columns[0]]
-            cell = [word for word in line.split() if "=" not in word][-1]
-            if takes_m(cells_text, cell):
-                grouped.append(f"{line} m={len(columns)}")
-            else:
-                words = line.split()
-                grouped += [" ".join([f"{words[0]}_{column}"] + words[1:]) for column in columns]
-    head = []
-    for port in ports:
-        net = grouped_net(port)
-        name_here = net[0] + group_of[net[1]] if net else port
-        if name_here not in head:
-            head.append(name_here)
-    return [f".subckt {name} " + " ".join(head)] + kept + grouped + [f".ends {name}"]
+        if words[0].upper() in left_out:
+            found.add(words[0].upper())
+            continue
+        for word in words[1:]:
+            match = column_net.match(word)
+            if match and int(match.group(2)) < 15:
+                raise DeckError(f"{words[0]} names {word}, a net of a column that the reduced top level leaves out")
+        kept.append(line)
+    if found != left_out:
+        raise DeckError(f"cells/baolatch.spice has no {', '.join(sorted(left_out - found))}")
+    instances = {line.split()[0].upper(): line.split() for line in kept}
+    controls = []
+    for cell, port, instance in CONTROL_GATES:
+        if instance not in instances:
+            raise DeckError(f"cells/baolatch.spice has no {instance}")
+        cell_ports = [name.upper() for name in subckt_body(cells_text, cell)[0]]
+        controls.append(instances[instance][cell_ports.index(port) + 1])
+    outer = [port for port in ports if not (column_net.match(port) and int(column_net.match(port).group(2)) < 15)]
+    return ([f".subckt {name} " + " ".join(outer)] + kept
+            + ["* ROW 15 AND COLUMNS 0 TO 14 AS LOADS", "XROW15 WL15 VDDC15 VSS row_load"]
+            + [f"XCG{column} {' '.join(controls)} VDD VSS column_gates" for column in range(15)]
+            + [f".ends {name}"])
 
 
-def merged_idle_rows(lines, rows, rail="VDDCI"):
-    """The grouped top level with the row supplies of ROWS, which are never selected, as one instance of
-    as many copies on one rail; their wordline inputs are held low. Every other line that names their
-    rails is moved onto the one rail."""
-    header = re.compile(r"^XRS(\d+)$", re.IGNORECASE)
-    rails = {f"VDDC{row}".upper() for row in rows}
-    found, kept = {}, []
-    for line in lines:
-        words = line.split()
-        match = header.match(words[0])
-        if match and int(match.group(1)) in rows:
-            row = int(match.group(1))
-            found[row] = " ".join(["VSS" if word.upper() == f"WL{row}" else rail if word.upper() == f"VDDC{row}"
-                                   else word for word in words[1:]])
-        else:
-            kept.append(" ".join(rail if word.upper() in rails else word for word in words))
-    if sorted(found) != sorted(rows):
-        raise DeckError("the top level has no row supply for every idle row")
-    if len(set(found.values())) != 1:
-        raise DeckError("the row supplies of the idle rows differ")
-    merged = [f"* Rows {rows[0]} to {rows[-1]} are never selected: their supplies as one of {len(rows)}, inputs low",
-              f"XRSI {found[rows[0]]} m={len(rows)}"]
-    return kept[:-1] + merged + kept[-1:]
+# LAGGED CLOCKS
+# CLK50 may lag CLK400 by 0 to 0.8 ns. The reduced benches run a group of accesses at each end of that
+# window, changing the lag at the first edge of the second group, and the inputs follow each CLK50 edge.
+LAGS = (("lag0", 0.0), ("lag08", 0.8))
+REDUCED_FIRST = 40.0     # ns; the CLK50 edge at 20 ns is the idle cycle
+REDUCED_RESET_END = 5.0  # ns
+REDUCED_INPUTS = ["CE", "WE", "A0", "A1", "A2", "A3", "D15"]
 
 
-# The access bench starts its first access after reset and one idle cycle, from row 15 storing 1 and
-# every Q at 1 (set by .ic), so both timed reads follow writes of the other value.
-ACCESS_FIRST = 40.0     # ns; the CLK50 edge at 20 ns is the idle cycle
-ACCESS_RESET_END = 5.0  # ns
+def lagged_cycles(groups):
+    """(edge, lag name, kind, bit) of each access in groups of (lag name, [(kind, bit)]). A kind is w, r,
+    or d, a cycle with CE low, WE high and the bit on D15."""
+    cycles, edge = [], REDUCED_FIRST
+    for name, accesses in groups:
+        lag = dict(LAGS)[name]
+        for kind, bit in accesses:
+            cycles.append((edge + lag, name, kind, bit))
+            edge += CYCLE
+    return cycles
 
 
-def access_deck(top_text, cells_text):
-    lines = header("read access, bitline split and write time on the critical cell, row 15 of column 15")
-    # Only row 15 is selected, so the idle rows' supplies run as one instance on one rail.
-    top = grouped_macro(top_text, cells_text, ONE_GROUP, "access_macro")
-    lines += merged_idle_rows(top, list(range(15))) + [""]
-    ones, zeros = [1] * 16, [0] * 16
-    accesses = [("w", 15, zeros), ("r", 15, zeros), ("w", 15, ones), ("r", 15, ones)]
-    # The run ends with the last read's cycle, whose output is settled by phase 3.
-    stim, final = stimulus(accesses, tail=0, data_inputs=group_bits(ONE_GROUP, accesses),
-                           first=ACCESS_FIRST, reset_end=ACCESS_RESET_END)
-    lines += stim + [""] + grouped_instance(ONE_GROUP, "access_macro") + [""]
+def lagged_stimulus(cycles, final):
+    """Clocks, reset and the row 15 inputs through kit buffers, every CLK50 edge at its lag."""
+    edges = [0.0] + [REDUCED_FIRST - CYCLE] + [edge for edge, _, _, _ in cycles]
+    while edges[-1] + CYCLE < final:
+        edges.append(edges[-1] + CYCLE)
+    clock = [(0.0, 1)]
+    for edge in edges:
+        if edge > 0:
+            clock.append((edge, 1))
+        if edge + CYCLE / 2 < final:
+            clock.append((edge + CYCLE / 2, 0))
+    waves = {name: [(0.0, 1 if name.startswith("A") else 0)] for name in REDUCED_INPUTS}
+    for edge, _, kind, bit in cycles:
+        change = edge - SETUP
+        waves["CE"].append((change, int(kind != "d")))
+        waves["WE"].append((change, int(kind != "r")))
+        if kind != "r":
+            waves["D15"].append((change, bit))
+    waves["CE"].append((cycles[-1][0] + CYCLE - SETUP, 0))
+    lines = ["* CLOCKS AND RESET",
+             f"VCLK400 CLK400_SRC 0 pulse(0 {{vdd}} 0 {EDGE}n {EDGE}n 1.2n 2.5n {int(final / 2.5) + 1})",
+             f"VCLK50 CLK50_SRC 0 {pwl(clock, final)}",
+             f"VRST RST_SRC 0 pwl(0 0 {REDUCED_RESET_END}n 0 {REDUCED_RESET_END + EDGE}n {{vdd}})", "", "* INPUTS"]
+    for name in REDUCED_INPUTS:
+        changes = [point for point in waves[name] if point[0] < final]
+        lines.append(f"V{name} {name}_SRC 0 {pwl(changes, final)}")
+    lines += ["", "* INPUT DRIVERS"]
+    for name in ["CLK400", "CLK50", "RST"] + REDUCED_INPUTS:
+        pin = "RST_N" if name == "RST" else name
+        lines.append(f"XI{name} {pin} {name}_SRC VDRV 0 sg13g2_buf_2")
+    return lines
+
+
+def reduced_bench(title, top_text, cells_text, cycles, final):
+    """Deck head of a reduced bench: the reduced top level, its stimulus and its initial state, row 15
+    storing 1 with Q at 1 and the rest of column 15 storing 0."""
+    lines = header(title)
+    lines += ["* REDUCED TOP LEVEL"] + reduced_top(top_text, cells_text) + [""] + column_gates(cells_text) + [""]
+    lines += lagged_stimulus(cycles, final) + [""]
+    lines += ["* MACRO AND OUTPUT LOAD",
+              "XDUT CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D15 Q15 VDD VDDD 0 access_macro",
+              "XLQ15 QL15 Q15 VDRV 0 sg13g2_inv_1", "XCQ15 Q15 0 cparasitic c=8f", ""]
     # The column is simulated from its extracted, flat netlist, where the cell's nodes are xc15_i1 and so on.
-    cell = "xdut.xcol15.xc15_"
-    lines.append("* Row 15 stores 1 and every Q shows it; the rest of column 15 stores 0.")
+    lines.append("* STARTING STATE")
     for row in range(16):
         high, low = ("{vdd}", "0") if row == 15 else ("0", "{vdd}")
         lines.append(f".ic v(xdut.xcol15.xc{row}_i1)={high} v(xdut.xcol15.xc{row}_i3)={high} "
                      f"v(xdut.xcol15.xc{row}_i2)={low} v(xdut.xcol15.xc{row}_i4)={low}")
-    lines += [".ic v(xdut.xr15cg.i1)={vdd} v(xdut.xr15cg.i3)={vdd} v(xdut.xr15cg.i2)=0 v(xdut.xr15cg.i4)=0",
-              ".ic v(xdut.xsa15.latch)={vdd} v(xdut.xsa15.latch_b)=0 v(xdut.xsag.latch)={vdd} v(xdut.xsag.latch_b)=0",
-              ""]
+    lines += [".ic v(xdut.xsa15.latch)={vdd} v(xdut.xsa15.latch_b)=0", ""]
+    return lines
+
+
+CELL_15 = "xdut.xcol15.xc15_"
+
+
+def write_measures(name, edge, bit):
+    """Wordline rise to the last of the four nodes of row 15, column 15 at its new level."""
+    first, second = ("rise", "fall") if bit else ("fall", "rise")
+    first_level, second_level = ("0.9*supply", "0.1*supply") if bit else ("0.1*supply", "0.9*supply")
+    lines = [f"meas tran wl_{name} when v(xdut.wl15)=0.5*supply rise=1 td={edge - 1:g}n"]
+    for node, direction, level in (("i1", first, first_level), ("i3", first, first_level),
+                                   ("i2", second, second_level), ("i4", second, second_level)):
+        lines.append(f"meas tran {node}_{name} when v({CELL_15}{node})={level} {direction}=1 td={edge - 1:g}n")
+    lines.append(f"let flip_{name} = max(max(i1_{name}, i3_{name}), max(i2_{name}, i4_{name})) - wl_{name}")
+    return lines
+
+
+def read_measures(name, edge, bit):
+    """CLK50 edge at the macro pin to Q15, and the split at the SAE rise."""
+    direction = "rise" if bit else "fall"
+    return [f"meas tran clk_{name} when v(CLK50)=0.5*supply rise=1 td={edge - 1:g}n",
+            f"meas tran q_{name} when v(Q15)=0.5*supply {direction}=1 td={edge - 1:g}n",
+            f"meas tran bl_{name} find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td={edge - 1:g}n",
+            f"meas tran blb_{name} find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td={edge - 1:g}n",
+            f"let read_{name} = q_{name} - clk_{name}",
+            f"let split_{name} = abs(bl_{name} - blb_{name})"]
+
+
+def lag_measures(cycles):
+    """CLK50's lag behind CLK400 at the pins, at the first edge of each group."""
+    lines = []
+    for name, _ in LAGS:
+        edge = next(edge for edge, lag, _, _ in cycles if lag == name)
+        lines += [f"meas tran clk50_{name} when v(CLK50)=0.5*supply rise=1 td={edge - 1:g}n",
+                  f"meas tran clk400_{name} when v(CLK400)=0.5*supply rise=1 td={edge - 1.2:g}n",
+                  f"let clk50_{name}_ns = (clk50_{name} - clk400_{name})*1e9"]
+    return lines
+
+
+# ACCESS
+# Each group starts from row 15 storing 1 and Q at 1, so both of its reads follow writes of the other value.
+ACCESSES = [("w", 0), ("r", 0), ("w", 1), ("r", 1)]
+
+
+def access_deck(top_text, cells_text):
+    cycles = lagged_cycles([(name, ACCESSES) for name, _ in LAGS])
+    # The run ends once the last read's output has settled, by phase 3.
+    final = cycles[-1][0] + 12
+    lines = reduced_bench("read access, bitline split and write time on the critical cell, row 15 of column 15, "
+                          "CLK50 lagging by 0 and 0.8 ns", top_text, cells_text, cycles, final)
     lines += [KLU_GEAR, ".control",
-              f"save v(VDD) v(CLK50) v(Q15) v(QG) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) "
-              f"v({cell}i1) v({cell}i2) v({cell}i3) v({cell}i4)",
+              f"save v(VDD) v(CLK400) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) "
+              + " ".join(f"v({CELL_15}i{node})" for node in range(1, 5)),
               f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]"]
-    # Reads 1 and 3 follow writes of the other value, so Q must move at both; a read that never moves
-    # Q, or a write that never flips the cell, fails its measure and voids the run.
-    for index, edge in ((1, "fall"), (3, "rise")):
-        start = ACCESS_FIRST + index * CYCLE - 1
-        lines.append(f"meas tran clk_{index} when v(CLK50)=0.5*supply rise=1 td={start:g}n")
-        lines.append(f"meas tran q_{index} when v(Q15)=0.5*supply {edge}=1 td={start:g}n")
-        lines.append(f"meas tran qg_{index} when v(QG)=0.5*supply {edge}=1 td={start:g}n")
-        lines.append(f"meas tran sae_{index} when v(xdut.sae_col)=0.5*supply rise=1 td={start:g}n")
-        lines.append(f"meas tran bl_{index} find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td={start:g}n")
-        lines.append(f"meas tran blb_{index} find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td={start:g}n")
-    # Write 0 stores 0 (I1, I3 fall), write 2 stores 1 (I1, I3 rise).
-    for index, first, second in ((0, "fall", "rise"), (2, "rise", "fall")):
-        start = ACCESS_FIRST + index * CYCLE - 1
-        low, high = ("0.1*supply", "0.9*supply") if first == "fall" else ("0.9*supply", "0.1*supply")
-        lines.append(f"meas tran wl_{index} when v(xdut.wl15)=0.5*supply rise=1 td={start:g}n")
-        for node, edge, level in (("i1", first, low), ("i3", first, low), ("i2", second, high), ("i4", second, high)):
-            lines.append(f"meas tran {node}_{index} when v({cell}{node})={level} {edge}=1 td={start:g}n")
-        lines.append(f"let flip_{index} = max(max(i1_{index}, i3_{index}), max(i2_{index}, i4_{index})) - wl_{index}")
-    # The grouped columns read too, so a read of theirs that never comes voids the run.
-    lines += ["let read_ns = max(q_1 - clk_1, q_3 - clk_3)*1e9",
-              "let group_read_ns = max(qg_1 - clk_1, qg_3 - clk_3)*1e9",
-              "let split_mv = min(abs(bl_1 - blb_1), abs(bl_3 - blb_3))*1e3",
-              "let write_ns = max(flip_0, flip_2)*1e9",
-              "print read_ns split_mv write_ns group_read_ns", ".endc", ".end"]
+    lines += lag_measures(cycles)
+    # A read that never moves Q, or a write that never flips the cell, fails its measure and voids the run.
+    reads, writes = {}, {}
+    for index, (edge, lag, kind, bit) in enumerate(cycles):
+        name = f"{lag}_{index}"
+        if kind == "w":
+            lines += write_measures(name, edge, bit)
+            writes.setdefault(lag, []).append(f"flip_{name}")
+        else:
+            lines += read_measures(name, edge, bit)
+            reads.setdefault(lag, []).append(name)
+    figures = []
+    for lag, _ in LAGS:
+        first, second = reads[lag]
+        lines += [f"let read_{lag}_ns = max(read_{first}, read_{second})*1e9",
+                  f"let split_{lag}_mv = min(split_{first}, split_{second})*1e3",
+                  f"let write_{lag}_ns = max({writes[lag][0]}, {writes[lag][1]})*1e9"]
+        figures += [f"read_{lag}_ns", f"split_{lag}_mv", f"write_{lag}_ns", f"clk50_{lag}_ns"]
+    lines += ["let read_ns = max(read_lag0_ns, read_lag08_ns)",
+              "let split_mv = min(split_lag0_mv, split_lag08_mv)",
+              "let write_ns = max(write_lag0_ns, write_lag08_ns)",
+              "print read_ns split_mv write_ns " + " ".join(figures), ".endc", ".end"]
+    return lines
+
+
+# DESELECT
+# A CE-low cycle with WE high and the other data after a write and after a read, at each lag. Each group
+# ends with a read of the stored bit, and the cell and Q are checked at the end of every CE-low cycle.
+DESELECT = {"lag0": [("w", 1), ("d", 0), ("r", 1), ("d", 0)],
+            "lag08": [("r", 1), ("w", 0), ("d", 1), ("r", 0), ("d", 1), ("r", 0)]}
+DESELECT_LINES = {"wen": ["xdut.wen_col"], "wl": [f"xdut.wl{row}" for row in range(16)],
+                  "sae": ["xdut.sae_col"], "pre": ["xdut.pre_col"]}
+PULSE_LEVEL = 0.1  # of VDD
+READ_SAMPLE = 9.0  # ns after the CLK50 edge, past the read access limit
+
+
+def deselect_deck(top_text, cells_text):
+    cycles = lagged_cycles([(name, DESELECT[name]) for name, _ in LAGS])
+    final = cycles[-1][0] + READ_SAMPLE + 1
+    lines = reduced_bench("control pulses in CE-low cycles after a write and a read, row 15, "
+                          "CLK50 lagging by 0 and 0.8 ns", top_text, cells_text, cycles, final)
+    probes = [net for nets in DESELECT_LINES.values() for net in nets]
+    lines += [KLU_GEAR, ".control",
+              "save v(VDD) v(CLK400) v(CLK50) v(Q15) " + " ".join(f"v({net})" for net in probes) + " "
+              + " ".join(f"v({CELL_15}i{node})" for node in range(1, 5)),
+              f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]", f"let level = {PULSE_LEVEL}*supply",
+              "let last = length(time) - 1", "let before = length(time) - 2"]
+    lines += lag_measures(cycles)
+    lines += ["let pulses = 0", "let errors = 0"] + [f"let {group}_max = 0" for group in DESELECT_LINES]
+    stored, shown = 1, 1
+    for index, (edge, lag, kind, bit) in enumerate(cycles):
+        if kind == "w":
+            stored = bit
+        elif kind == "r":
+            shown = stored
+            lines += [f"meas tran q_{index} find v(Q15) at={edge + READ_SAMPLE:g}n",
+                      f"let errors = errors + (q_{index} {'lt 0.9*supply' if stored else 'gt 0.1*supply'})"]
+        if kind != "d":
+            continue
+        end = cycles[index + 1][0]
+        lines += [f"* CE-low cycle at {edge:g} ns, {lag}",
+                  f"let window = (time gt {edge - 1:g}n) and (time lt {end:g}n)"]
+        # A pulse is a rise above the level inside the window; a line already above it as the window
+        # opens counts too.
+        for group, nets in DESELECT_LINES.items():
+            for net in nets:
+                lines += [f"let above = (v({net}) gt level)*window",
+                          "let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)",
+                          f"let {group}_max = max({group}_max, vecmax(v({net})*window))"]
+        low, high = ("0.1*supply", "0.9*supply")
+        ones, zeros = ("i1", "i3"), ("i2", "i4")
+        if not stored:
+            ones, zeros = zeros, ones
+        lines += [f"meas tran {node}_{index} find v({CELL_15}{node}) at={end - 0.1:g}n" for node in ones + zeros]
+        lines += [f"let errors = errors + ({node}_{index} lt {high})" for node in ones]
+        lines += [f"let errors = errors + ({node}_{index} gt {low})" for node in zeros]
+        lines += [f"meas tran qd_{index} find v(Q15) at={end - 0.1:g}n",
+                  f"let errors = errors + (qd_{index} {'lt 0.9*supply' if shown else 'gt 0.1*supply'})"]
+    figures = ["deselect_pulses", "deselect_errors"] + [f"deselect_{group}_max_mv" for group in DESELECT_LINES]
+    lines += ["let deselect_pulses = pulses", "let deselect_errors = errors"]
+    lines += [f"let deselect_{group}_max_mv = {group}_max*1e3" for group in DESELECT_LINES]
+    lines += ["print " + " ".join(figures + [f"clk50_{lag}_ns" for lag, _ in LAGS]), ".endc", ".end"]
     return lines
 
 
@@ -627,21 +730,16 @@ def upset_cases():
     return cases
 
 
-def neighbours(mismatch):
-    """(instance, copies) of the struck row's other 15 cells; the first is the one whose state is judged.
-    Without mismatch they are equal copies, so they run as one instance of fifteen, with the same load on
-    the rail and the same currents. Under mismatch the judged neighbour has a draw of its own and the other
-    fourteen run as one instance of fourteen, whose draw the kit scales as the mean of fourteen cells
-    (threshold and mobility sigma over the square root of m), as their summed load on the rail is."""
-    return [("xl1", 1), ("xlr", 14)] if mismatch else [("xl", 15)]
+# The struck cell's 15 neighbours on the rail; the first is the one whose state is judged.
+NEIGHBOURS = [f"xl{column}" for column in range(1, 16)]
 
 
-def stored_row(index, stored, mismatch):
+def stored_row(index, stored):
     """Initial conditions of strike row INDEX: its rail and bitlines at VDD, and the struck cell and its
     neighbours holding STORED."""
     high, low = ("{vdd}", "0") if stored else ("0", "{vdd}")
     lines = [f".ic v(x{index}.vddc)={{vdd}} v(x{index}.bl)={{vdd}} v(x{index}.blb)={{vdd}}"]
-    for cell in ["xcell"] + [name for name, _ in neighbours(mismatch)]:
+    for cell in ["xcell"] + NEIGHBOURS:
         lines.append(f".ic v(x{index}.{cell}.i1)={high} v(x{index}.{cell}.i2)={low} "
                      f"v(x{index}.{cell}.i3)={high} v(x{index}.{cell}.i4)={low}")
     return lines
@@ -672,9 +770,7 @@ def upset_deck(judged_only=False):
              "XCBLB BLB VSS cparasitic c=30f",
              "XRS WL WEN VDDC VDD VSS rowsupply",
              "XCVDDC VDDC VSS cparasitic c=19.2f"]
-    cells = neighbours(judged_only)
-    lines += [f"{name.upper()} VDD VDD WL VDDC VDD VSS rhbd10t" + (f" m={copies}" if copies > 1 else "")
-              for name, copies in cells]
+    lines += [f"{name.upper()} VDD VDD WL VDDC VDD VSS rhbd10t" for name in NEIGHBOURS]
     lines += [f"BS{node} XCELL.I{node} VSS I = time > tstrike ? strike(q{node}) : 0" for node in (1, 2, 3, 4)]
     lines += [".ends strikerow", "",
               "* SUPPLY AND IDLE CONTROLS",
@@ -687,8 +783,8 @@ def upset_deck(judged_only=False):
         lines.append(f"X{index} VDD 0 PRE_B WEN WL D strikerow {params}  ; {kind}, stored {stored}")
     lines += ["", "* STORED DATA", "* A stored 1 is I1 = I3 = 1 and I2 = I4 = 0. Every cell of a row holds the struck cell's value."]
     for index, (kind, stored, charges) in enumerate(cases):
-        lines += stored_row(index, stored, judged_only)
-    saves = " ".join(f"v(x{index}.xcell.i{node}) v(x{index}.{cells[0][0]}.i1)" if node == 1 else f"v(x{index}.xcell.i{node})"
+        lines += stored_row(index, stored)
+    saves = " ".join(f"v(x{index}.xcell.i{node}) v(x{index}.{NEIGHBOURS[0]}.i1)" if node == 1 else f"v(x{index}.xcell.i{node})"
                      for index in range(len(cases)) for node in (1, 2, 3, 4))
     # The operating point of 400 cells held by .ic cost minutes, so the run starts from the initial
     # conditions and the strike waits 3 ns for the bitlines and drivers to settle.
@@ -709,7 +805,7 @@ def upset_deck(judged_only=False):
                   f"let out = out or (abs(v({cell}.i2) - {odd}*supply) gt 0.1*supply)",
                   f"let out = out or (abs(v({cell}.i3) - {stored}*supply) gt 0.1*supply)",
                   f"let out = out or (abs(v({cell}.i4) - {odd}*supply) gt 0.1*supply)",
-                  f"let neighbour = abs(v(x{index}.{cells[0][0]}.i1) - {stored}*supply) gt 0.1*supply",
+                  f"let neighbour = abs(v(x{index}.{NEIGHBOURS[0]}.i1) - {stored}*supply) gt 0.1*supply",
                   "let before = vecmax((out or neighbour)*(time gt tstrike-0.5n)*(time lt tstrike))",
                   "let lost = out[length(out)-1] or neighbour[length(out)-1]",
                   "let recovery = vecmax(out*time) - tstrike",
@@ -807,21 +903,73 @@ def rowwrite_deck():
     return lines
 
 
+# DECODER SELECTION
+DECODE_PERIOD = 5.0  # ns an address
+
+
+def decode_deck():
+    """Every address in turn with a WLEN pulse; each wordline is checked high on its own address and low
+    on every other."""
+    final = 16 * DECODE_PERIOD + 1
+    lines = ["row decoder selection, every address in turn, each wordline on its row load",
+             "* Written by benches/make_decks.py; edit that script, not this deck.", "",
+             ".include cells/baolatch.spice", "",
+             "VDD VDD 0 {vdd}", "VDRV VDRV 0 {vdd}", "",
+             "* INPUTS",
+             "* Each address is set 1 ns before its WLEN pulse, which lasts 2.5 ns as phase 0 of a read does."]
+    for bit in range(4):
+        changes = [(0.0, 0)] + [(row * DECODE_PERIOD, (row >> bit) & 1) for row in range(1, 16)]
+        lines.append(f"VA{bit} A{bit}_SRC 0 {pwl(changes, final)}")
+    enable = [(0.0, 0)]
+    for row in range(16):
+        enable += [(row * DECODE_PERIOD + 1, 1), (row * DECODE_PERIOD + 3.5, 0)]
+    lines.append(f"VWLEN WLEN_SRC 0 {pwl(enable, final)}")
+    lines += [f"XIA{bit} A{bit} A{bit}_SRC VDRV 0 sg13g2_buf_2" for bit in range(4)]
+    lines += ["XIWLEN WLEN WLEN_SRC VDRV 0 sg13g2_buf_2", "XDWLEN WLEN_ROW WLEN VDRV 0 sg13g2_buf_4", "",
+              "* DECODER AND ROW LOADS",
+              "XDEC A0 A1 A2 A3 WLEN_ROW " + " ".join(f"WL{row}" for row in range(16)) + " VDD 0 decoder"]
+    lines += [f"XRL{row} WL{row} VDD 0 row_load" for row in range(16)]
+    lines += ["", ".option method=gear", ".control",
+              "save v(VDD) " + " ".join(f"v(WL{row})" for row in range(16)),
+              f"tran 10p {final:g}n 0 50p", "let supply = v(VDD)[0]", "let wrong = 0",
+              "* A wordline is wrong when it misses 90% of VDD on its own address or passes 10% on another."]
+    for row in range(16):
+        start, stop = row * DECODE_PERIOD + 0.5, (row + 1) * DECODE_PERIOD
+        for line in range(16):
+            lines.append(f"meas tran top_{row}_{line} max v(WL{line}) from={start:g}n to={stop:g}n")
+            test = f"top_{row}_{line} lt 0.9*supply" if line == row else f"top_{row}_{line} gt 0.1*supply"
+            lines.append(f"let wrong = wrong + ({test})")
+    lines += ["let wrong_wordlines = wrong", "print wrong_wordlines", ".endc", ".end"]
+    return lines
+
+
+def write_deck(path, lines, cells_text):
+    text = "\n".join(lines) + "\n"
+    multiplied = multiplied_instances(text, cells_text)
+    if multiplied:
+        raise DeckError(f"{path.name} puts m on a subcircuit of ours: {multiplied[0]}")
+    path.write_text(text)
+
+
 def main(folder):
     folder = Path(folder)
     root = Path(__file__).resolve().parent.parent
     cells = "\n".join(path.read_text() for path in sorted((root / "cells").glob("*.spice")))
     top = (root / "cells" / "baolatch.spice").read_text()
-    (folder / "macro.sp").write_text("\n".join(function_deck(top, cells)) + "\n")
-    (folder / "access.sp").write_text("\n".join(access_deck(top, cells)) + "\n")
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS).read_text()
-    (folder / "power.sp").write_text("\n".join(power_deck(cells, kit)) + "\n")
-    (folder / "standby.sp").write_text("\n".join(standby_deck()) + "\n")
-    (folder / "upset.sp").write_text("\n".join(upset_deck()) + "\n")
-    (folder / "upsetmc.sp").write_text("\n".join(upset_deck(judged_only=True)) + "\n")
-    (folder / "rowwrite.sp").write_text("\n".join(rowwrite_deck()) + "\n")
     cell = (root / "cells" / "rhbd10t.spice").read_text()
-    (folder / "rsnm.sp").write_text("\n".join(rsnm_deck(cell)) + "\n")
+    decks = {"macro.sp": function_deck(),
+             "access.sp": access_deck(top, cells),
+             "deselect.sp": deselect_deck(top, cells),
+             "power.sp": power_deck(cells, kit),
+             "standby.sp": standby_deck(),
+             "upset.sp": upset_deck(),
+             "upsetmc.sp": upset_deck(judged_only=True),
+             "rowwrite.sp": rowwrite_deck(),
+             "rsnm.sp": rsnm_deck(cell),
+             "decode.sp": decode_deck()}
+    for name, lines in decks.items():
+        write_deck(folder / name, lines, cells)
 
 
 if __name__ == "__main__":

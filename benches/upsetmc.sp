@@ -19,7 +19,20 @@ XCBLB BLB VSS cparasitic c=30f
 XRS WL WEN VDDC VDD VSS rowsupply
 XCVDDC VDDC VSS cparasitic c=19.2f
 XL1 VDD VDD WL VDDC VDD VSS rhbd10t
-XLR VDD VDD WL VDDC VDD VSS rhbd10t m=14
+XL2 VDD VDD WL VDDC VDD VSS rhbd10t
+XL3 VDD VDD WL VDDC VDD VSS rhbd10t
+XL4 VDD VDD WL VDDC VDD VSS rhbd10t
+XL5 VDD VDD WL VDDC VDD VSS rhbd10t
+XL6 VDD VDD WL VDDC VDD VSS rhbd10t
+XL7 VDD VDD WL VDDC VDD VSS rhbd10t
+XL8 VDD VDD WL VDDC VDD VSS rhbd10t
+XL9 VDD VDD WL VDDC VDD VSS rhbd10t
+XL10 VDD VDD WL VDDC VDD VSS rhbd10t
+XL11 VDD VDD WL VDDC VDD VSS rhbd10t
+XL12 VDD VDD WL VDDC VDD VSS rhbd10t
+XL13 VDD VDD WL VDDC VDD VSS rhbd10t
+XL14 VDD VDD WL VDDC VDD VSS rhbd10t
+XL15 VDD VDD WL VDDC VDD VSS rhbd10t
 BS1 XCELL.I1 VSS I = time > tstrike ? strike(q1) : 0
 BS2 XCELL.I2 VSS I = time > tstrike ? strike(q2) : 0
 BS3 XCELL.I3 VSS I = time > tstrike ? strike(q3) : 0
@@ -53,51 +66,207 @@ X11 VDD 0 PRE_B WEN WL D strikerow q3=-15 q4=15  ; protected, stored 0
 .ic v(x0.vddc)={vdd} v(x0.bl)={vdd} v(x0.blb)={vdd}
 .ic v(x0.xcell.i1)={vdd} v(x0.xcell.i2)=0 v(x0.xcell.i3)={vdd} v(x0.xcell.i4)=0
 .ic v(x0.xl1.i1)={vdd} v(x0.xl1.i2)=0 v(x0.xl1.i3)={vdd} v(x0.xl1.i4)=0
-.ic v(x0.xlr.i1)={vdd} v(x0.xlr.i2)=0 v(x0.xlr.i3)={vdd} v(x0.xlr.i4)=0
+.ic v(x0.xl2.i1)={vdd} v(x0.xl2.i2)=0 v(x0.xl2.i3)={vdd} v(x0.xl2.i4)=0
+.ic v(x0.xl3.i1)={vdd} v(x0.xl3.i2)=0 v(x0.xl3.i3)={vdd} v(x0.xl3.i4)=0
+.ic v(x0.xl4.i1)={vdd} v(x0.xl4.i2)=0 v(x0.xl4.i3)={vdd} v(x0.xl4.i4)=0
+.ic v(x0.xl5.i1)={vdd} v(x0.xl5.i2)=0 v(x0.xl5.i3)={vdd} v(x0.xl5.i4)=0
+.ic v(x0.xl6.i1)={vdd} v(x0.xl6.i2)=0 v(x0.xl6.i3)={vdd} v(x0.xl6.i4)=0
+.ic v(x0.xl7.i1)={vdd} v(x0.xl7.i2)=0 v(x0.xl7.i3)={vdd} v(x0.xl7.i4)=0
+.ic v(x0.xl8.i1)={vdd} v(x0.xl8.i2)=0 v(x0.xl8.i3)={vdd} v(x0.xl8.i4)=0
+.ic v(x0.xl9.i1)={vdd} v(x0.xl9.i2)=0 v(x0.xl9.i3)={vdd} v(x0.xl9.i4)=0
+.ic v(x0.xl10.i1)={vdd} v(x0.xl10.i2)=0 v(x0.xl10.i3)={vdd} v(x0.xl10.i4)=0
+.ic v(x0.xl11.i1)={vdd} v(x0.xl11.i2)=0 v(x0.xl11.i3)={vdd} v(x0.xl11.i4)=0
+.ic v(x0.xl12.i1)={vdd} v(x0.xl12.i2)=0 v(x0.xl12.i3)={vdd} v(x0.xl12.i4)=0
+.ic v(x0.xl13.i1)={vdd} v(x0.xl13.i2)=0 v(x0.xl13.i3)={vdd} v(x0.xl13.i4)=0
+.ic v(x0.xl14.i1)={vdd} v(x0.xl14.i2)=0 v(x0.xl14.i3)={vdd} v(x0.xl14.i4)=0
+.ic v(x0.xl15.i1)={vdd} v(x0.xl15.i2)=0 v(x0.xl15.i3)={vdd} v(x0.xl15.i4)=0
 .ic v(x1.vddc)={vdd} v(x1.bl)={vdd} v(x1.blb)={vdd}
 .ic v(x1.xcell.i1)={vdd} v(x1.xcell.i2)=0 v(x1.xcell.i3)={vdd} v(x1.xcell.i4)=0
 .ic v(x1.xl1.i1)={vdd} v(x1.xl1.i2)=0 v(x1.xl1.i3)={vdd} v(x1.xl1.i4)=0
-.ic v(x1.xlr.i1)={vdd} v(x1.xlr.i2)=0 v(x1.xlr.i3)={vdd} v(x1.xlr.i4)=0
+.ic v(x1.xl2.i1)={vdd} v(x1.xl2.i2)=0 v(x1.xl2.i3)={vdd} v(x1.xl2.i4)=0
+.ic v(x1.xl3.i1)={vdd} v(x1.xl3.i2)=0 v(x1.xl3.i3)={vdd} v(x1.xl3.i4)=0
+.ic v(x1.xl4.i1)={vdd} v(x1.xl4.i2)=0 v(x1.xl4.i3)={vdd} v(x1.xl4.i4)=0
+.ic v(x1.xl5.i1)={vdd} v(x1.xl5.i2)=0 v(x1.xl5.i3)={vdd} v(x1.xl5.i4)=0
+.ic v(x1.xl6.i1)={vdd} v(x1.xl6.i2)=0 v(x1.xl6.i3)={vdd} v(x1.xl6.i4)=0
+.ic v(x1.xl7.i1)={vdd} v(x1.xl7.i2)=0 v(x1.xl7.i3)={vdd} v(x1.xl7.i4)=0
+.ic v(x1.xl8.i1)={vdd} v(x1.xl8.i2)=0 v(x1.xl8.i3)={vdd} v(x1.xl8.i4)=0
+.ic v(x1.xl9.i1)={vdd} v(x1.xl9.i2)=0 v(x1.xl9.i3)={vdd} v(x1.xl9.i4)=0
+.ic v(x1.xl10.i1)={vdd} v(x1.xl10.i2)=0 v(x1.xl10.i3)={vdd} v(x1.xl10.i4)=0
+.ic v(x1.xl11.i1)={vdd} v(x1.xl11.i2)=0 v(x1.xl11.i3)={vdd} v(x1.xl11.i4)=0
+.ic v(x1.xl12.i1)={vdd} v(x1.xl12.i2)=0 v(x1.xl12.i3)={vdd} v(x1.xl12.i4)=0
+.ic v(x1.xl13.i1)={vdd} v(x1.xl13.i2)=0 v(x1.xl13.i3)={vdd} v(x1.xl13.i4)=0
+.ic v(x1.xl14.i1)={vdd} v(x1.xl14.i2)=0 v(x1.xl14.i3)={vdd} v(x1.xl14.i4)=0
+.ic v(x1.xl15.i1)={vdd} v(x1.xl15.i2)=0 v(x1.xl15.i3)={vdd} v(x1.xl15.i4)=0
 .ic v(x2.vddc)={vdd} v(x2.bl)={vdd} v(x2.blb)={vdd}
 .ic v(x2.xcell.i1)={vdd} v(x2.xcell.i2)=0 v(x2.xcell.i3)={vdd} v(x2.xcell.i4)=0
 .ic v(x2.xl1.i1)={vdd} v(x2.xl1.i2)=0 v(x2.xl1.i3)={vdd} v(x2.xl1.i4)=0
-.ic v(x2.xlr.i1)={vdd} v(x2.xlr.i2)=0 v(x2.xlr.i3)={vdd} v(x2.xlr.i4)=0
+.ic v(x2.xl2.i1)={vdd} v(x2.xl2.i2)=0 v(x2.xl2.i3)={vdd} v(x2.xl2.i4)=0
+.ic v(x2.xl3.i1)={vdd} v(x2.xl3.i2)=0 v(x2.xl3.i3)={vdd} v(x2.xl3.i4)=0
+.ic v(x2.xl4.i1)={vdd} v(x2.xl4.i2)=0 v(x2.xl4.i3)={vdd} v(x2.xl4.i4)=0
+.ic v(x2.xl5.i1)={vdd} v(x2.xl5.i2)=0 v(x2.xl5.i3)={vdd} v(x2.xl5.i4)=0
+.ic v(x2.xl6.i1)={vdd} v(x2.xl6.i2)=0 v(x2.xl6.i3)={vdd} v(x2.xl6.i4)=0
+.ic v(x2.xl7.i1)={vdd} v(x2.xl7.i2)=0 v(x2.xl7.i3)={vdd} v(x2.xl7.i4)=0
+.ic v(x2.xl8.i1)={vdd} v(x2.xl8.i2)=0 v(x2.xl8.i3)={vdd} v(x2.xl8.i4)=0
+.ic v(x2.xl9.i1)={vdd} v(x2.xl9.i2)=0 v(x2.xl9.i3)={vdd} v(x2.xl9.i4)=0
+.ic v(x2.xl10.i1)={vdd} v(x2.xl10.i2)=0 v(x2.xl10.i3)={vdd} v(x2.xl10.i4)=0
+.ic v(x2.xl11.i1)={vdd} v(x2.xl11.i2)=0 v(x2.xl11.i3)={vdd} v(x2.xl11.i4)=0
+.ic v(x2.xl12.i1)={vdd} v(x2.xl12.i2)=0 v(x2.xl12.i3)={vdd} v(x2.xl12.i4)=0
+.ic v(x2.xl13.i1)={vdd} v(x2.xl13.i2)=0 v(x2.xl13.i3)={vdd} v(x2.xl13.i4)=0
+.ic v(x2.xl14.i1)={vdd} v(x2.xl14.i2)=0 v(x2.xl14.i3)={vdd} v(x2.xl14.i4)=0
+.ic v(x2.xl15.i1)={vdd} v(x2.xl15.i2)=0 v(x2.xl15.i3)={vdd} v(x2.xl15.i4)=0
 .ic v(x3.vddc)={vdd} v(x3.bl)={vdd} v(x3.blb)={vdd}
 .ic v(x3.xcell.i1)={vdd} v(x3.xcell.i2)=0 v(x3.xcell.i3)={vdd} v(x3.xcell.i4)=0
 .ic v(x3.xl1.i1)={vdd} v(x3.xl1.i2)=0 v(x3.xl1.i3)={vdd} v(x3.xl1.i4)=0
-.ic v(x3.xlr.i1)={vdd} v(x3.xlr.i2)=0 v(x3.xlr.i3)={vdd} v(x3.xlr.i4)=0
+.ic v(x3.xl2.i1)={vdd} v(x3.xl2.i2)=0 v(x3.xl2.i3)={vdd} v(x3.xl2.i4)=0
+.ic v(x3.xl3.i1)={vdd} v(x3.xl3.i2)=0 v(x3.xl3.i3)={vdd} v(x3.xl3.i4)=0
+.ic v(x3.xl4.i1)={vdd} v(x3.xl4.i2)=0 v(x3.xl4.i3)={vdd} v(x3.xl4.i4)=0
+.ic v(x3.xl5.i1)={vdd} v(x3.xl5.i2)=0 v(x3.xl5.i3)={vdd} v(x3.xl5.i4)=0
+.ic v(x3.xl6.i1)={vdd} v(x3.xl6.i2)=0 v(x3.xl6.i3)={vdd} v(x3.xl6.i4)=0
+.ic v(x3.xl7.i1)={vdd} v(x3.xl7.i2)=0 v(x3.xl7.i3)={vdd} v(x3.xl7.i4)=0
+.ic v(x3.xl8.i1)={vdd} v(x3.xl8.i2)=0 v(x3.xl8.i3)={vdd} v(x3.xl8.i4)=0
+.ic v(x3.xl9.i1)={vdd} v(x3.xl9.i2)=0 v(x3.xl9.i3)={vdd} v(x3.xl9.i4)=0
+.ic v(x3.xl10.i1)={vdd} v(x3.xl10.i2)=0 v(x3.xl10.i3)={vdd} v(x3.xl10.i4)=0
+.ic v(x3.xl11.i1)={vdd} v(x3.xl11.i2)=0 v(x3.xl11.i3)={vdd} v(x3.xl11.i4)=0
+.ic v(x3.xl12.i1)={vdd} v(x3.xl12.i2)=0 v(x3.xl12.i3)={vdd} v(x3.xl12.i4)=0
+.ic v(x3.xl13.i1)={vdd} v(x3.xl13.i2)=0 v(x3.xl13.i3)={vdd} v(x3.xl13.i4)=0
+.ic v(x3.xl14.i1)={vdd} v(x3.xl14.i2)=0 v(x3.xl14.i3)={vdd} v(x3.xl14.i4)=0
+.ic v(x3.xl15.i1)={vdd} v(x3.xl15.i2)=0 v(x3.xl15.i3)={vdd} v(x3.xl15.i4)=0
 .ic v(x4.vddc)={vdd} v(x4.bl)={vdd} v(x4.blb)={vdd}
 .ic v(x4.xcell.i1)=0 v(x4.xcell.i2)={vdd} v(x4.xcell.i3)=0 v(x4.xcell.i4)={vdd}
 .ic v(x4.xl1.i1)=0 v(x4.xl1.i2)={vdd} v(x4.xl1.i3)=0 v(x4.xl1.i4)={vdd}
-.ic v(x4.xlr.i1)=0 v(x4.xlr.i2)={vdd} v(x4.xlr.i3)=0 v(x4.xlr.i4)={vdd}
+.ic v(x4.xl2.i1)=0 v(x4.xl2.i2)={vdd} v(x4.xl2.i3)=0 v(x4.xl2.i4)={vdd}
+.ic v(x4.xl3.i1)=0 v(x4.xl3.i2)={vdd} v(x4.xl3.i3)=0 v(x4.xl3.i4)={vdd}
+.ic v(x4.xl4.i1)=0 v(x4.xl4.i2)={vdd} v(x4.xl4.i3)=0 v(x4.xl4.i4)={vdd}
+.ic v(x4.xl5.i1)=0 v(x4.xl5.i2)={vdd} v(x4.xl5.i3)=0 v(x4.xl5.i4)={vdd}
+.ic v(x4.xl6.i1)=0 v(x4.xl6.i2)={vdd} v(x4.xl6.i3)=0 v(x4.xl6.i4)={vdd}
+.ic v(x4.xl7.i1)=0 v(x4.xl7.i2)={vdd} v(x4.xl7.i3)=0 v(x4.xl7.i4)={vdd}
+.ic v(x4.xl8.i1)=0 v(x4.xl8.i2)={vdd} v(x4.xl8.i3)=0 v(x4.xl8.i4)={vdd}
+.ic v(x4.xl9.i1)=0 v(x4.xl9.i2)={vdd} v(x4.xl9.i3)=0 v(x4.xl9.i4)={vdd}
+.ic v(x4.xl10.i1)=0 v(x4.xl10.i2)={vdd} v(x4.xl10.i3)=0 v(x4.xl10.i4)={vdd}
+.ic v(x4.xl11.i1)=0 v(x4.xl11.i2)={vdd} v(x4.xl11.i3)=0 v(x4.xl11.i4)={vdd}
+.ic v(x4.xl12.i1)=0 v(x4.xl12.i2)={vdd} v(x4.xl12.i3)=0 v(x4.xl12.i4)={vdd}
+.ic v(x4.xl13.i1)=0 v(x4.xl13.i2)={vdd} v(x4.xl13.i3)=0 v(x4.xl13.i4)={vdd}
+.ic v(x4.xl14.i1)=0 v(x4.xl14.i2)={vdd} v(x4.xl14.i3)=0 v(x4.xl14.i4)={vdd}
+.ic v(x4.xl15.i1)=0 v(x4.xl15.i2)={vdd} v(x4.xl15.i3)=0 v(x4.xl15.i4)={vdd}
 .ic v(x5.vddc)={vdd} v(x5.bl)={vdd} v(x5.blb)={vdd}
 .ic v(x5.xcell.i1)=0 v(x5.xcell.i2)={vdd} v(x5.xcell.i3)=0 v(x5.xcell.i4)={vdd}
 .ic v(x5.xl1.i1)=0 v(x5.xl1.i2)={vdd} v(x5.xl1.i3)=0 v(x5.xl1.i4)={vdd}
-.ic v(x5.xlr.i1)=0 v(x5.xlr.i2)={vdd} v(x5.xlr.i3)=0 v(x5.xlr.i4)={vdd}
+.ic v(x5.xl2.i1)=0 v(x5.xl2.i2)={vdd} v(x5.xl2.i3)=0 v(x5.xl2.i4)={vdd}
+.ic v(x5.xl3.i1)=0 v(x5.xl3.i2)={vdd} v(x5.xl3.i3)=0 v(x5.xl3.i4)={vdd}
+.ic v(x5.xl4.i1)=0 v(x5.xl4.i2)={vdd} v(x5.xl4.i3)=0 v(x5.xl4.i4)={vdd}
+.ic v(x5.xl5.i1)=0 v(x5.xl5.i2)={vdd} v(x5.xl5.i3)=0 v(x5.xl5.i4)={vdd}
+.ic v(x5.xl6.i1)=0 v(x5.xl6.i2)={vdd} v(x5.xl6.i3)=0 v(x5.xl6.i4)={vdd}
+.ic v(x5.xl7.i1)=0 v(x5.xl7.i2)={vdd} v(x5.xl7.i3)=0 v(x5.xl7.i4)={vdd}
+.ic v(x5.xl8.i1)=0 v(x5.xl8.i2)={vdd} v(x5.xl8.i3)=0 v(x5.xl8.i4)={vdd}
+.ic v(x5.xl9.i1)=0 v(x5.xl9.i2)={vdd} v(x5.xl9.i3)=0 v(x5.xl9.i4)={vdd}
+.ic v(x5.xl10.i1)=0 v(x5.xl10.i2)={vdd} v(x5.xl10.i3)=0 v(x5.xl10.i4)={vdd}
+.ic v(x5.xl11.i1)=0 v(x5.xl11.i2)={vdd} v(x5.xl11.i3)=0 v(x5.xl11.i4)={vdd}
+.ic v(x5.xl12.i1)=0 v(x5.xl12.i2)={vdd} v(x5.xl12.i3)=0 v(x5.xl12.i4)={vdd}
+.ic v(x5.xl13.i1)=0 v(x5.xl13.i2)={vdd} v(x5.xl13.i3)=0 v(x5.xl13.i4)={vdd}
+.ic v(x5.xl14.i1)=0 v(x5.xl14.i2)={vdd} v(x5.xl14.i3)=0 v(x5.xl14.i4)={vdd}
+.ic v(x5.xl15.i1)=0 v(x5.xl15.i2)={vdd} v(x5.xl15.i3)=0 v(x5.xl15.i4)={vdd}
 .ic v(x6.vddc)={vdd} v(x6.bl)={vdd} v(x6.blb)={vdd}
 .ic v(x6.xcell.i1)=0 v(x6.xcell.i2)={vdd} v(x6.xcell.i3)=0 v(x6.xcell.i4)={vdd}
 .ic v(x6.xl1.i1)=0 v(x6.xl1.i2)={vdd} v(x6.xl1.i3)=0 v(x6.xl1.i4)={vdd}
-.ic v(x6.xlr.i1)=0 v(x6.xlr.i2)={vdd} v(x6.xlr.i3)=0 v(x6.xlr.i4)={vdd}
+.ic v(x6.xl2.i1)=0 v(x6.xl2.i2)={vdd} v(x6.xl2.i3)=0 v(x6.xl2.i4)={vdd}
+.ic v(x6.xl3.i1)=0 v(x6.xl3.i2)={vdd} v(x6.xl3.i3)=0 v(x6.xl3.i4)={vdd}
+.ic v(x6.xl4.i1)=0 v(x6.xl4.i2)={vdd} v(x6.xl4.i3)=0 v(x6.xl4.i4)={vdd}
+.ic v(x6.xl5.i1)=0 v(x6.xl5.i2)={vdd} v(x6.xl5.i3)=0 v(x6.xl5.i4)={vdd}
+.ic v(x6.xl6.i1)=0 v(x6.xl6.i2)={vdd} v(x6.xl6.i3)=0 v(x6.xl6.i4)={vdd}
+.ic v(x6.xl7.i1)=0 v(x6.xl7.i2)={vdd} v(x6.xl7.i3)=0 v(x6.xl7.i4)={vdd}
+.ic v(x6.xl8.i1)=0 v(x6.xl8.i2)={vdd} v(x6.xl8.i3)=0 v(x6.xl8.i4)={vdd}
+.ic v(x6.xl9.i1)=0 v(x6.xl9.i2)={vdd} v(x6.xl9.i3)=0 v(x6.xl9.i4)={vdd}
+.ic v(x6.xl10.i1)=0 v(x6.xl10.i2)={vdd} v(x6.xl10.i3)=0 v(x6.xl10.i4)={vdd}
+.ic v(x6.xl11.i1)=0 v(x6.xl11.i2)={vdd} v(x6.xl11.i3)=0 v(x6.xl11.i4)={vdd}
+.ic v(x6.xl12.i1)=0 v(x6.xl12.i2)={vdd} v(x6.xl12.i3)=0 v(x6.xl12.i4)={vdd}
+.ic v(x6.xl13.i1)=0 v(x6.xl13.i2)={vdd} v(x6.xl13.i3)=0 v(x6.xl13.i4)={vdd}
+.ic v(x6.xl14.i1)=0 v(x6.xl14.i2)={vdd} v(x6.xl14.i3)=0 v(x6.xl14.i4)={vdd}
+.ic v(x6.xl15.i1)=0 v(x6.xl15.i2)={vdd} v(x6.xl15.i3)=0 v(x6.xl15.i4)={vdd}
 .ic v(x7.vddc)={vdd} v(x7.bl)={vdd} v(x7.blb)={vdd}
 .ic v(x7.xcell.i1)=0 v(x7.xcell.i2)={vdd} v(x7.xcell.i3)=0 v(x7.xcell.i4)={vdd}
 .ic v(x7.xl1.i1)=0 v(x7.xl1.i2)={vdd} v(x7.xl1.i3)=0 v(x7.xl1.i4)={vdd}
-.ic v(x7.xlr.i1)=0 v(x7.xlr.i2)={vdd} v(x7.xlr.i3)=0 v(x7.xlr.i4)={vdd}
+.ic v(x7.xl2.i1)=0 v(x7.xl2.i2)={vdd} v(x7.xl2.i3)=0 v(x7.xl2.i4)={vdd}
+.ic v(x7.xl3.i1)=0 v(x7.xl3.i2)={vdd} v(x7.xl3.i3)=0 v(x7.xl3.i4)={vdd}
+.ic v(x7.xl4.i1)=0 v(x7.xl4.i2)={vdd} v(x7.xl4.i3)=0 v(x7.xl4.i4)={vdd}
+.ic v(x7.xl5.i1)=0 v(x7.xl5.i2)={vdd} v(x7.xl5.i3)=0 v(x7.xl5.i4)={vdd}
+.ic v(x7.xl6.i1)=0 v(x7.xl6.i2)={vdd} v(x7.xl6.i3)=0 v(x7.xl6.i4)={vdd}
+.ic v(x7.xl7.i1)=0 v(x7.xl7.i2)={vdd} v(x7.xl7.i3)=0 v(x7.xl7.i4)={vdd}
+.ic v(x7.xl8.i1)=0 v(x7.xl8.i2)={vdd} v(x7.xl8.i3)=0 v(x7.xl8.i4)={vdd}
+.ic v(x7.xl9.i1)=0 v(x7.xl9.i2)={vdd} v(x7.xl9.i3)=0 v(x7.xl9.i4)={vdd}
+.ic v(x7.xl10.i1)=0 v(x7.xl10.i2)={vdd} v(x7.xl10.i3)=0 v(x7.xl10.i4)={vdd}
+.ic v(x7.xl11.i1)=0 v(x7.xl11.i2)={vdd} v(x7.xl11.i3)=0 v(x7.xl11.i4)={vdd}
+.ic v(x7.xl12.i1)=0 v(x7.xl12.i2)={vdd} v(x7.xl12.i3)=0 v(x7.xl12.i4)={vdd}
+.ic v(x7.xl13.i1)=0 v(x7.xl13.i2)={vdd} v(x7.xl13.i3)=0 v(x7.xl13.i4)={vdd}
+.ic v(x7.xl14.i1)=0 v(x7.xl14.i2)={vdd} v(x7.xl14.i3)=0 v(x7.xl14.i4)={vdd}
+.ic v(x7.xl15.i1)=0 v(x7.xl15.i2)={vdd} v(x7.xl15.i3)=0 v(x7.xl15.i4)={vdd}
 .ic v(x8.vddc)={vdd} v(x8.bl)={vdd} v(x8.blb)={vdd}
 .ic v(x8.xcell.i1)={vdd} v(x8.xcell.i2)=0 v(x8.xcell.i3)={vdd} v(x8.xcell.i4)=0
 .ic v(x8.xl1.i1)={vdd} v(x8.xl1.i2)=0 v(x8.xl1.i3)={vdd} v(x8.xl1.i4)=0
-.ic v(x8.xlr.i1)={vdd} v(x8.xlr.i2)=0 v(x8.xlr.i3)={vdd} v(x8.xlr.i4)=0
+.ic v(x8.xl2.i1)={vdd} v(x8.xl2.i2)=0 v(x8.xl2.i3)={vdd} v(x8.xl2.i4)=0
+.ic v(x8.xl3.i1)={vdd} v(x8.xl3.i2)=0 v(x8.xl3.i3)={vdd} v(x8.xl3.i4)=0
+.ic v(x8.xl4.i1)={vdd} v(x8.xl4.i2)=0 v(x8.xl4.i3)={vdd} v(x8.xl4.i4)=0
+.ic v(x8.xl5.i1)={vdd} v(x8.xl5.i2)=0 v(x8.xl5.i3)={vdd} v(x8.xl5.i4)=0
+.ic v(x8.xl6.i1)={vdd} v(x8.xl6.i2)=0 v(x8.xl6.i3)={vdd} v(x8.xl6.i4)=0
+.ic v(x8.xl7.i1)={vdd} v(x8.xl7.i2)=0 v(x8.xl7.i3)={vdd} v(x8.xl7.i4)=0
+.ic v(x8.xl8.i1)={vdd} v(x8.xl8.i2)=0 v(x8.xl8.i3)={vdd} v(x8.xl8.i4)=0
+.ic v(x8.xl9.i1)={vdd} v(x8.xl9.i2)=0 v(x8.xl9.i3)={vdd} v(x8.xl9.i4)=0
+.ic v(x8.xl10.i1)={vdd} v(x8.xl10.i2)=0 v(x8.xl10.i3)={vdd} v(x8.xl10.i4)=0
+.ic v(x8.xl11.i1)={vdd} v(x8.xl11.i2)=0 v(x8.xl11.i3)={vdd} v(x8.xl11.i4)=0
+.ic v(x8.xl12.i1)={vdd} v(x8.xl12.i2)=0 v(x8.xl12.i3)={vdd} v(x8.xl12.i4)=0
+.ic v(x8.xl13.i1)={vdd} v(x8.xl13.i2)=0 v(x8.xl13.i3)={vdd} v(x8.xl13.i4)=0
+.ic v(x8.xl14.i1)={vdd} v(x8.xl14.i2)=0 v(x8.xl14.i3)={vdd} v(x8.xl14.i4)=0
+.ic v(x8.xl15.i1)={vdd} v(x8.xl15.i2)=0 v(x8.xl15.i3)={vdd} v(x8.xl15.i4)=0
 .ic v(x9.vddc)={vdd} v(x9.bl)={vdd} v(x9.blb)={vdd}
 .ic v(x9.xcell.i1)={vdd} v(x9.xcell.i2)=0 v(x9.xcell.i3)={vdd} v(x9.xcell.i4)=0
 .ic v(x9.xl1.i1)={vdd} v(x9.xl1.i2)=0 v(x9.xl1.i3)={vdd} v(x9.xl1.i4)=0
-.ic v(x9.xlr.i1)={vdd} v(x9.xlr.i2)=0 v(x9.xlr.i3)={vdd} v(x9.xlr.i4)=0
+.ic v(x9.xl2.i1)={vdd} v(x9.xl2.i2)=0 v(x9.xl2.i3)={vdd} v(x9.xl2.i4)=0
+.ic v(x9.xl3.i1)={vdd} v(x9.xl3.i2)=0 v(x9.xl3.i3)={vdd} v(x9.xl3.i4)=0
+.ic v(x9.xl4.i1)={vdd} v(x9.xl4.i2)=0 v(x9.xl4.i3)={vdd} v(x9.xl4.i4)=0
+.ic v(x9.xl5.i1)={vdd} v(x9.xl5.i2)=0 v(x9.xl5.i3)={vdd} v(x9.xl5.i4)=0
+.ic v(x9.xl6.i1)={vdd} v(x9.xl6.i2)=0 v(x9.xl6.i3)={vdd} v(x9.xl6.i4)=0
+.ic v(x9.xl7.i1)={vdd} v(x9.xl7.i2)=0 v(x9.xl7.i3)={vdd} v(x9.xl7.i4)=0
+.ic v(x9.xl8.i1)={vdd} v(x9.xl8.i2)=0 v(x9.xl8.i3)={vdd} v(x9.xl8.i4)=0
+.ic v(x9.xl9.i1)={vdd} v(x9.xl9.i2)=0 v(x9.xl9.i3)={vdd} v(x9.xl9.i4)=0
+.ic v(x9.xl10.i1)={vdd} v(x9.xl10.i2)=0 v(x9.xl10.i3)={vdd} v(x9.xl10.i4)=0
+.ic v(x9.xl11.i1)={vdd} v(x9.xl11.i2)=0 v(x9.xl11.i3)={vdd} v(x9.xl11.i4)=0
+.ic v(x9.xl12.i1)={vdd} v(x9.xl12.i2)=0 v(x9.xl12.i3)={vdd} v(x9.xl12.i4)=0
+.ic v(x9.xl13.i1)={vdd} v(x9.xl13.i2)=0 v(x9.xl13.i3)={vdd} v(x9.xl13.i4)=0
+.ic v(x9.xl14.i1)={vdd} v(x9.xl14.i2)=0 v(x9.xl14.i3)={vdd} v(x9.xl14.i4)=0
+.ic v(x9.xl15.i1)={vdd} v(x9.xl15.i2)=0 v(x9.xl15.i3)={vdd} v(x9.xl15.i4)=0
 .ic v(x10.vddc)={vdd} v(x10.bl)={vdd} v(x10.blb)={vdd}
 .ic v(x10.xcell.i1)=0 v(x10.xcell.i2)={vdd} v(x10.xcell.i3)=0 v(x10.xcell.i4)={vdd}
 .ic v(x10.xl1.i1)=0 v(x10.xl1.i2)={vdd} v(x10.xl1.i3)=0 v(x10.xl1.i4)={vdd}
-.ic v(x10.xlr.i1)=0 v(x10.xlr.i2)={vdd} v(x10.xlr.i3)=0 v(x10.xlr.i4)={vdd}
+.ic v(x10.xl2.i1)=0 v(x10.xl2.i2)={vdd} v(x10.xl2.i3)=0 v(x10.xl2.i4)={vdd}
+.ic v(x10.xl3.i1)=0 v(x10.xl3.i2)={vdd} v(x10.xl3.i3)=0 v(x10.xl3.i4)={vdd}
+.ic v(x10.xl4.i1)=0 v(x10.xl4.i2)={vdd} v(x10.xl4.i3)=0 v(x10.xl4.i4)={vdd}
+.ic v(x10.xl5.i1)=0 v(x10.xl5.i2)={vdd} v(x10.xl5.i3)=0 v(x10.xl5.i4)={vdd}
+.ic v(x10.xl6.i1)=0 v(x10.xl6.i2)={vdd} v(x10.xl6.i3)=0 v(x10.xl6.i4)={vdd}
+.ic v(x10.xl7.i1)=0 v(x10.xl7.i2)={vdd} v(x10.xl7.i3)=0 v(x10.xl7.i4)={vdd}
+.ic v(x10.xl8.i1)=0 v(x10.xl8.i2)={vdd} v(x10.xl8.i3)=0 v(x10.xl8.i4)={vdd}
+.ic v(x10.xl9.i1)=0 v(x10.xl9.i2)={vdd} v(x10.xl9.i3)=0 v(x10.xl9.i4)={vdd}
+.ic v(x10.xl10.i1)=0 v(x10.xl10.i2)={vdd} v(x10.xl10.i3)=0 v(x10.xl10.i4)={vdd}
+.ic v(x10.xl11.i1)=0 v(x10.xl11.i2)={vdd} v(x10.xl11.i3)=0 v(x10.xl11.i4)={vdd}
+.ic v(x10.xl12.i1)=0 v(x10.xl12.i2)={vdd} v(x10.xl12.i3)=0 v(x10.xl12.i4)={vdd}
+.ic v(x10.xl13.i1)=0 v(x10.xl13.i2)={vdd} v(x10.xl13.i3)=0 v(x10.xl13.i4)={vdd}
+.ic v(x10.xl14.i1)=0 v(x10.xl14.i2)={vdd} v(x10.xl14.i3)=0 v(x10.xl14.i4)={vdd}
+.ic v(x10.xl15.i1)=0 v(x10.xl15.i2)={vdd} v(x10.xl15.i3)=0 v(x10.xl15.i4)={vdd}
 .ic v(x11.vddc)={vdd} v(x11.bl)={vdd} v(x11.blb)={vdd}
 .ic v(x11.xcell.i1)=0 v(x11.xcell.i2)={vdd} v(x11.xcell.i3)=0 v(x11.xcell.i4)={vdd}
 .ic v(x11.xl1.i1)=0 v(x11.xl1.i2)={vdd} v(x11.xl1.i3)=0 v(x11.xl1.i4)={vdd}
-.ic v(x11.xlr.i1)=0 v(x11.xlr.i2)={vdd} v(x11.xlr.i3)=0 v(x11.xlr.i4)={vdd}
+.ic v(x11.xl2.i1)=0 v(x11.xl2.i2)={vdd} v(x11.xl2.i3)=0 v(x11.xl2.i4)={vdd}
+.ic v(x11.xl3.i1)=0 v(x11.xl3.i2)={vdd} v(x11.xl3.i3)=0 v(x11.xl3.i4)={vdd}
+.ic v(x11.xl4.i1)=0 v(x11.xl4.i2)={vdd} v(x11.xl4.i3)=0 v(x11.xl4.i4)={vdd}
+.ic v(x11.xl5.i1)=0 v(x11.xl5.i2)={vdd} v(x11.xl5.i3)=0 v(x11.xl5.i4)={vdd}
+.ic v(x11.xl6.i1)=0 v(x11.xl6.i2)={vdd} v(x11.xl6.i3)=0 v(x11.xl6.i4)={vdd}
+.ic v(x11.xl7.i1)=0 v(x11.xl7.i2)={vdd} v(x11.xl7.i3)=0 v(x11.xl7.i4)={vdd}
+.ic v(x11.xl8.i1)=0 v(x11.xl8.i2)={vdd} v(x11.xl8.i3)=0 v(x11.xl8.i4)={vdd}
+.ic v(x11.xl9.i1)=0 v(x11.xl9.i2)={vdd} v(x11.xl9.i3)=0 v(x11.xl9.i4)={vdd}
+.ic v(x11.xl10.i1)=0 v(x11.xl10.i2)={vdd} v(x11.xl10.i3)=0 v(x11.xl10.i4)={vdd}
+.ic v(x11.xl11.i1)=0 v(x11.xl11.i2)={vdd} v(x11.xl11.i3)=0 v(x11.xl11.i4)={vdd}
+.ic v(x11.xl12.i1)=0 v(x11.xl12.i2)={vdd} v(x11.xl12.i3)=0 v(x11.xl12.i4)={vdd}
+.ic v(x11.xl13.i1)=0 v(x11.xl13.i2)={vdd} v(x11.xl13.i3)=0 v(x11.xl13.i4)={vdd}
+.ic v(x11.xl14.i1)=0 v(x11.xl14.i2)={vdd} v(x11.xl14.i3)=0 v(x11.xl14.i4)={vdd}
+.ic v(x11.xl15.i1)=0 v(x11.xl15.i2)={vdd} v(x11.xl15.i3)=0 v(x11.xl15.i4)={vdd}
 
 .option method=gear reltol=1e-4 trtol=1
 .control

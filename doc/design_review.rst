@@ -162,3 +162,77 @@ The flow, the reset test, the sequencer bench around the model and the model ben
      - drops reads in the benches that run the sequencer's gates
      - Every deck that holds the sequencer's gates keeps a 50 ps step limit. The flow's slack rows cover only the stock 1.08 V, 125 C slow Liberty.
      - access bench and model bench at ss, -40 C
+
+Review of the landed design and of its third revision
+------------------------------------------------------
+
+The landed design was reviewed as a whole, running what no bench of ours ran (LR-1 to LR-7), and the revision that answers it was read again (RR-1 to RR-5). LR-4 to LR-6, RR-1, RR-2 and RR-4 belong to the next revisions and are listed here with what will cover them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - LR-1
+     - The benches ran the Yosys netlist of the sequencer. The routed one, with a 22-buffer clock tree for seven flip-flops, read in 5.07 ns at ss, -40 C and drew 223 uW.
+     - blocks read_access and active_power on the design as built
+     - make builds the flow's routed netlist and converts it with each net's wire capacitance from its SPEF. The flow builds no clock tree (the hand-placed gates are the tree), and the count stops from phase 4 until the next CLK50 edge. The access, power, standby and model benches run it.
+     - access bench (read_access, read_access_margin at most 4.5 ns at ss, -40 C); power bench (sequencer_power, pending); flow bench (output_budget_slow, output_budget_fast)
+   * - LR-2
+     - With CLK50 lagging CLK400, a CE-low cycle after a write pulsed WEN and raised the wordline, because the hold term of opening held from the CLK400 edge until CLK50 cleared active.
+     - corrupts data once the pulse is long enough
+     - CE stands in both terms of opening. The accepted lag is stated (0 to 0.8 ns), and alignment is sampled just after each CLK50 edge and taken over at its fall, so it decides the next access and never moves an open phase 0.
+     - deselect bench (deselected_cycle, deselected_data at tt, ss and ff, lags 0 and 0.8 ns); flow bench (window_deselect_edges with the flow's delays); planted fault deselect_hold
+   * - LR-3
+     - The model accepted reset without an edge, unknown CE or WE, accesses outside the window and an infinite charge silently, and printed times without a unit.
+     - a chip simulation passes where silicon would not
+     - Each case gives an error or warning with the port, the time and its unit, and leaves X where the data is unknown. The timing file names its corner.
+     - tests/chiptest.sv in make seqbench (sequencer_bench)
+   * - LR-4
+     - Every read swings a bitline fully.
+     - blocks active_power
+     - Replica-timed read wordline, in the next revision.
+     - pending (active_power)
+   * - LR-5
+     - The datasheet gives no drain spacing of the node pairs.
+     - reported, not required
+     - Spacing report of the layout script, in the next revision.
+     - not yet covered
+   * - LR-6
+     - Only the column is drawn.
+     - a specification item missing
+     - The 16 x 16 array and its own configuration, in the next revision.
+     - not yet covered
+   * - LR-7
+     - Each Icarus build printed 68 lines from the kit's models, burying the sign-off verdicts.
+     - costs review time
+     - Icarus output goes to a log, and only errors are printed. The column picture is redrawn with the array in the next revision.
+     - CI log
+   * - RR-1
+     - A replica acting through the decoder is one decoder delay late.
+     - blocks active_power
+     - Carried by the next revision.
+     - not yet covered
+   * - RR-2
+     - The revision's power aims leave out 2 pC of measured charge.
+     - blocks active_power
+     - Carried by the next revision.
+     - power bench, by block
+   * - RR-3
+     - Phase 0 opens on CLK50 while SAE follows CLK400, so a late CLK50 takes its lag from the bitline's development time.
+     - fails read_access or bitline_split at offsets the sequencer accepts
+     - The window is one-sided, CLK50 lagging by 0 to 0.8 ns, and read access, the split and the write are judged at both ends. A lead or a lag over about 1 ns at ss (1.1 ns at ff) clears the alignment sample, so the next edge starts nothing.
+     - access bench (read_access, bitline_split, write_time at lags 0 and 0.8 ns); tests/sequencer_tb.sv; deselect bench
+   * - RR-4
+     - The 12T variant beside this periphery doubles its replica's discharge paths.
+     - an own row that cannot be met
+     - Carried by the 12T revision.
+     - not yet covered
+   * - RR-5
+     - The benches put m= on our own subcircuits.
+     - breaks a rule of the specification
+     - Equal copies are repeated instances. The access and deselect benches hold one whole column and the other columns' control inputs as repeated load instances, and the power bench alone holds all 16 columns.
+     - tests/test_make_decks.py (no deck puts m= on a subcircuit of ours); CI prints its CPU minutes

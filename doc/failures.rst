@@ -196,3 +196,58 @@ P2 at 8 um brought all 30 samples back within 0.15 ns on the schematic cell, rec
 But on the extracted cell it held I2 against N2 long enough in the row write of 1 that one cell of sample 30 at fs, -40 C took 2.07 ns, over the 2 ns of the row_write row, and active power rose from 370 to 383 uW.
 N2 at 2.5 and 3 um did not help on the schematic cell, where even 2 um stalled whole rows at fs, -40 C in 17 of 30 samples, as in "Write of 1 stalled under mismatch at fs, -40 C".
 P2 at 7 um (cell 60.6 um2) keeps all 60 mismatch upset samples back within 0.15 ns and every row write within 1.47 ns (fs, -40 C) on the extracted cell, and loses the 18 fC case at ss, -40 C again, so that row stays pending with P2 at 4, 6, 7 and 8 um as its attempts.
+
+Clock gate cost what it saved
+-----------------------------
+
+A first stopping count took its clock from a sg13g2_lgcp_1 enabled by the running count or a new access.
+In the sequencer alone at tt (Yosys netlist, buf_16 and buf_8 input loads on the outputs) it drew 61.7 uW against 74.0 uW for the running count, because the clock gate's latch sees every CLK400 edge and took 12.0 uW by itself.
+The count's clock is now CLK400 through an AND gate whose enable, run, changes only at a CLK400 fall, so no latch runs at 400 MHz.
+
+Alignment sample without setup
+------------------------------
+
+The flop that samples CLK400 just after each CLK50 edge first read CLK400 through an AND with CLK50 (to keep its input quiet while CLK50 is low) and was clocked through a sg13g2_dlygate4sd1_1.
+The delay cell and the AND differ by only 0.03 ns at tt, so the sample missed its setup, never read high, and the sequencer started no access at all.
+The sample now reads CLK400 directly behind a sg13g2_dlygate4sd2_1, which gives 0.17 ns at tt and 0.35 ns at ss, -40 C.
+
+Alignment sample moved an open phase 0
+--------------------------------------
+
+With the sample flop feeding the opening term directly, an edge after a misaligned one opened phase 0 as soon as its own sample came in, about 0.5 ns after CLK50, with no access behind it, and an aligned edge after a misaligned one could drop an open phase 0 the same way.
+tests/sequencer_tb.sv found the first case on the RTL.
+The sample is now taken over by aligned at the CLK50 fall, so it only decides the next access.
+
+Count missed its reset recovery at ss
+-------------------------------------
+
+In the first run at ss, 1.0 V, -40 C with CLK50 lagging 0.8 ns, run rose 0.94 ns after the CLK400 fall, because start waited for the active flop, and released the count's reset only 0.28 ns before the phase 1 edge.
+The count missed that edge, run toggled back at the next fall, and the access ran five CLK400 periods late.
+Start now takes aligned, which is settled before the edge, and the same run reads every access on time at lags of 0 and 0.8 ns at ss and ff.
+
+Sequencer power attempts
+------------------------
+
+Every figure is the sequencer's own supply at tt, 1.2 V, 27 C, with alternating write and read at 50 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Sequencer power
+   * - 1
+     - Gray count running through all eight phases with CLK50 samplers in phases 0, 3, 4 and 7, routed with the flow's stock clock tree (22 clock buffers)
+     - 223 uW routed (74.0 uW on the Yosys netlist)
+   * - 2
+     - count stopping in phase 4, clocked through a sg13g2_lgcp_1
+     - 61.7 uW on the Yosys netlist (the outputs were not checked in that run)
+   * - 3
+     - count stopping in phase 4, clocked by CLK400 through an AND gated at the CLK400 fall, alignment sampled once an edge, routed with no clock tree
+     - 72.5 uW routed (65.8 uW on the Yosys netlist); 76.6 uW routed once the enable of run took its consensus term
+
+The routed figure of attempt 1 is the review's, and its Yosys figure a run of the sequencer alone with the same loads as attempts 2 and 3; the routed figure of attempt 3 is the power bench's.
+In attempt 3 the two count flops take 17 uW for their four clock edges an access, the run flop and its gates 12 uW, the done flop and its gate 5 uW, the alignment sample and its delay cell 7 uW, and about 30 other gates 20 uW.
+A flop of this library costs about 40 fJ a clock edge with its output load, so the count alone, which must see four CLK400 edges an access, needs 17 uW.
+Keeping the count running for the CLK50 checks costs 8 uW more on the Yosys netlist (74.0 against 65.8 uW), far less than the 33 uW recorded before the clock gating was counted.
+The 45 uW share stays pending with these attempts.

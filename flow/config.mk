@@ -14,12 +14,16 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
+# HAND-PLACED CELLS
+export POST_SYNTH_TCL = $(PROJECT_ROOT)/flow/preserve.tcl
+# The output gates drive the ports themselves.
+export DONT_BUFFER_PORTS = 1
+
 # FLOORPLAN
-# The core is far larger than the cells need, because the platform's grid puts TopMetal1
-# straps 13.6 um in and stops with PDN-0185 in a 40 um core.
-export DIE_AREA = 0 0 100 100
-export CORE_AREA = 17.5 17.5 82.5 82.5
-export PLACE_DENSITY = 0.40
+export DIE_AREA = 0 0 58 58
+export CORE_AREA = 11 11 47 47
+export PLACE_DENSITY = 0.60
+export PDN_TCL = $(PROJECT_ROOT)/flow/pdn.tcl
 
 # ROUTING
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl
@@ -28,6 +32,6 @@ export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 binds the tree as well.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The hand-placed gates are the clock tree. TritonCTS skips a net with one sink (CTS-0041),
+# so naming such a net as its only root leaves every clock net as placed.
+export CTS_ARGS = -clk_nets done_clock

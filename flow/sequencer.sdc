@@ -4,6 +4,18 @@ current_design sequencer
 create_clock -name CLK400 -period 2.5 -waveform {0 1.25} [get_ports CLK400]
 create_clock -name CLK50 -period 20 -waveform {0 10} [get_ports CLK50]
 
+# CLK50 is divided from CLK400 outside the macro and lags it by 0 to 0.8 ns. The lag is
+# given as uncertainty between the two clocks, late for a CLK50 launch and for a CLK50
+# capture in a hold check, so that paths within CLK50 do not see it.
+set_clock_uncertainty -setup 0.8 -from [get_clocks CLK50] -to [get_clocks CLK400]
+set_clock_uncertainty -hold 0.8 -from [get_clocks CLK400] -to [get_clocks CLK50]
+
+# RUN GATE
+# run_gate passes CLK400 to run while run_change_n is low. CLK50 reaches that enable through
+# start, and so does run itself, so the enable's arc through the gate is cut. run is then
+# clocked by the CLK400 fall alone.
+set_disable_timing -from B -to Y [get_cells run_gate]
+
 # DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -16,7 +28,7 @@ set_load 0.017 [all_outputs]
 set_input_delay -clock CLK50 -max 19.0 [get_ports {CE WE}]
 set_input_delay -clock CLK50 -min 10.0 [get_ports {CE WE}]
 
-# Reset is released at any time and followed by one idle CLK50 cycle, which the count
+# Reset is released at any time and followed by one idle CLK50 cycle, which the sequencer
 # needs to settle, so its release is not timed against either clock.
 set_false_path -from [get_ports RST_N]
 
@@ -24,15 +36,37 @@ set_false_path -from [get_ports RST_N]
 # in the macro and are never sampled, so they get no hold check.
 set_output_delay -clock CLK400 -max 0.0 [all_outputs]
 
-# SAMPLERS
-# The two samplers are clocked through NOR gates by the CLK400 fall in phases 3 and 0.
-# A new sample moves an output only with the next count change, within the following phase.
-set samplers [all_registers -fall_clock [get_clocks CLK400]]
-if {[llength $samplers] != 3} {
-  error "expected the three CLK50 sampling registers, found [llength $samplers]"
-}
-set_multicycle_path -setup 2 -from $samplers -to [all_outputs]
+# CE and WE reach CLK400 logic only through terms gated by CLK50, so they act from the CLK50
+# rise, 1.0 ns after they arrive, and must settle within phase 0. Their hold is taken against
+# the CLK400 rise on that CLK50 edge.
+set_multicycle_path -setup 9 -from [get_ports {CE WE}] -to [get_clocks CLK400]
+set_multicycle_path -hold 8 -from [get_ports {CE WE}] -to [get_clocks CLK400]
 
-# CE and WE move an output only once CLK50 rises, 1.0 ns after they arrive, and that
-# output must settle within phase 0.
-set_multicycle_path -setup 9 -from [get_ports {CE WE}] -to [all_outputs]
+# CLK400 SAMPLE
+# The register behind sample_delay takes CLK400 as data just after each CLK50 edge. The rise
+# of CLK400 must reach D before the sample at zero lag, which is a setup check on the same
+# edge, so the rise gets a launch multiplier of 0. The default hold of the fall against the
+# next CLK50 edge is the other end of the window, the fall after the sample at 0.8 ns lag.
+set sample_clock [get_nets -of_objects [get_pins sample_delay/X]]
+set sample_data [get_pins -of_objects [get_cells -of_objects [get_pins -of_objects $sample_clock \
+  -filter "direction == input"]] -filter "direction == input && name == D"]
+if {[llength $sample_data] != 1} {
+  error "expected one register clocked through sample_delay, found [llength $sample_data]"
+}
+set_multicycle_path -setup -start 0 -rise_from [get_clocks CLK400] -to $sample_data
+
+# DONE
+# done is clocked only by the CLK400 fall in phase 3. Its reset is released by the CLK50 rise,
+# which is timed against that fall, four periods on, and removed against the fall before it.
+set done_register [get_cells -of_objects [get_pins -of_objects [get_nets -of_objects \
+  [get_pins done_gate/Y]] -filter "direction == input"]]
+if {[llength $done_register] != 1} {
+  error "expected one register clocked through done_gate, found [llength $done_register]"
+}
+set done_reset [get_pins -of_objects $done_register -filter "name == RESET_B"]
+set_multicycle_path -setup -end 4 -from [get_ports CLK50] -to $done_reset
+set_multicycle_path -hold -end 3 -from [get_ports CLK50] -to $done_reset
+
+# done rises in phase 3, when opening is already low, and falls with CLK50, which gates every
+# term that opening drives, so it moves no output.
+set_false_path -from $done_register -to [all_outputs]

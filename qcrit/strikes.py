@@ -85,10 +85,10 @@ def strike_deck(trials, header, netlist, title):
 
     lines += ["", "* STORED DATA"]
     for index, (case, _) in enumerate(trials):
-        lines += make_decks.stored_row(index, case.stored, mismatch=False)
+        lines += make_decks.stored_row(index, case.stored)
 
     saves = " ".join(f"v(x{index}.xcell.i{node})" for index in range(len(trials)) for node in NODES)
-    neighbour = make_decks.neighbours(mismatch=False)[0][0]
+    neighbour = make_decks.NEIGHBOURS[0]
     saves += " " + " ".join(f"v(x{index}.{neighbour}.i1)" for index in range(len(trials)))
     lines += ["", make_decks.TIGHT_GEAR, ".control", f"save v(VDD) {saves}",
               "tran 1p 23n 0 50p uic", "let last = length(time)-1", "let supply = v(VDD)[last]",

@@ -20,15 +20,42 @@ module baolatch_model (
     // INTERFACE TIMING
     localparam realtime SETUP_NS = 1.0;
     localparam realtime HOLD_NS = 10.0;      // end of phase 3
-    localparam realtime ALIGN_NS = 0.1;      // CLK50 against the nearest CLK400 rising edge
+    localparam realtime WINDOW_NS = 0.8;     // largest lag of CLK50 behind its CLK400 rising edge
+    localparam realtime SETTLE_NS = 0.001;   // clock checks wait until the edge's time step is over
+    localparam int CYCLE_PERIODS = 8;        // CLK400 periods in a CLK50 cycle
+    localparam int HIGH_PERIODS = 4;         // CLK400 periods with CLK50 high
     localparam int SPLIT_POINTS = 10;
     localparam int SENSE_POINTS = 5;
 
+    // MESSAGES
+    int error_count = 0;      // read by testbenches
+    int warning_count = 0;
+    string last_message = "";
+
+    function automatic string ns(input realtime moment);
+        return $sformatf("%0.3f ns", moment);
+    endfunction
+
+    task automatic report_error(input string message);
+        error_count++;
+        last_message = message;
+        $error("baolatch_model: %s", message);
+    endtask
+
+    task automatic report_warning(input string message);
+        warning_count++;
+        last_message = message;
+        $warning("baolatch_model: %s", message);
+    endtask
+
     // SEQUENCER
+    // The sequencer's reset is the model's own copy of RST_N, so that a reset held low from
+    // time 0, which gives the flops no falling edge in simulation, can still be applied.
+    logic reset_n = 1'b1;
     wire pre_b, wlen, sae, wen;
 
     sequencer control (
-        .CLK400(CLK400), .CLK50(CLK50), .RST_N(RST_N), .CE(CE), .WE(WE),
+        .CLK400(CLK400), .CLK50(CLK50), .RST_N(reset_n), .CE(CE), .WE(WE),
         .PRE_B(pre_b), .WLEN(wlen), .SAE(sae), .WEN(wen)
     );
 
@@ -128,27 +155,42 @@ module baolatch_model (
         endcase
     endtask
 
-    // Every name must appear exactly once, so a short or garbled file is never run with zeros.
+
+    // The file must name its corner and give every parameter exactly once, so a short, garbled or
+    // foreign file is never run. After any error every delay is zero.
+    string corner = "tt";
+    bit corner_given = 1'b0;   // +corner was on the command line
+
     task read_timing(input string path);
         int handle, fields, line_number, slot, errors;
-        string line, name;
+        string line, name, file_corner;
         real value;
         bit seen [PARAMETERS];
 
         handle = $fopen(path, "r");
         if (handle == 0) begin
-            $error("baolatch_model: +timing file %s can't be read (time %0t)", path, $realtime);
+            report_error($sformatf("+timing file %s can't be read", path));
             return;
         end
         errors = 0;
         line_number = 0;
+        file_corner = "";
         while ($fgets(line, handle) != 0) begin
             line_number++;
             while (line.len() > 0 && (line[line.len() - 1] == "\n" || line[line.len() - 1] == "\r"))
                 line = line.substr(0, line.len() - 2);
+            name = "";
+            void'($sscanf(line, "%s", name));
+            if (name == "corner") begin
+                if (file_corner != "" || $sscanf(line, "%s %s", name, file_corner) != 2) begin
+                    report_error($sformatf("%s line %0d is not one 'corner NAME': %s", path, line_number, line));
+                    errors++;
+                end
+                continue;
+            end
             fields = $sscanf(line, "%s %f", name, value);
             if (fields != 2 || value != value) begin
-                $error("baolatch_model: %s line %0d is not 'name value': %s", path, line_number, line);
+                report_error($sformatf("%s line %0d is not 'name value': %s", path, line_number, line));
                 errors++;
                 continue;
             end
@@ -157,10 +199,10 @@ module baolatch_model (
                 if (name == parameter_name(candidate))
                     slot = candidate;
             if (slot < 0) begin
-                $error("baolatch_model: %s line %0d names no timing parameter: %s", path, line_number, name);
+                report_error($sformatf("%s line %0d names no timing parameter: %s", path, line_number, name));
                 errors++;
             end else if (seen[slot]) begin
-                $error("baolatch_model: %s gives %s twice", path, name);
+                report_error($sformatf("%s gives %s twice", path, name));
                 errors++;
             end else begin
                 seen[slot] = 1'b1;
@@ -169,29 +211,43 @@ module baolatch_model (
         end
         $fclose(handle);
 
+        // CORNER
+        if (file_corner == "") begin
+            report_error($sformatf("+timing file %s names no corner (a line 'corner NAME')", path));
+            errors++;
+        end else if (!is_corner(file_corner)) begin
+            report_error($sformatf("+timing file %s names corner %s, which is not one of tt, ss, ff, sf, fs", path, file_corner));
+            errors++;
+        end else if (corner_given && file_corner != corner) begin
+            report_error($sformatf("+timing file %s was measured at corner %s, but +corner=%s", path, file_corner, corner));
+            errors++;
+        end else
+            corner = file_corner;
+
         for (int candidate = 0; candidate < PARAMETERS; candidate++)
             if (!seen[candidate]) begin
-                $error("baolatch_model: %s has no %s", path, parameter_name(candidate));
+                report_error($sformatf("%s has no %s", path, parameter_name(candidate)));
                 errors++;
             end
         for (int index = 1; index < SPLIT_POINTS; index++)
             if (split_ns[index] <= split_ns[index - 1]) begin
-                $error("baolatch_model: %s split_ns_%0d does not rise", path, index);
+                report_error($sformatf("%s split_ns_%0d does not rise", path, index));
                 errors++;
             end
         for (int index = 1; index < SENSE_POINTS; index++)
             if (sense_mv[index] <= sense_mv[index - 1]) begin
-                $error("baolatch_model: %s sense_mv_%0d does not rise", path, index);
+                report_error($sformatf("%s sense_mv_%0d does not rise", path, index));
                 errors++;
             end
         timed = (errors == 0);
+        if (!timed)
+            $display("baolatch_model: the +timing file has errors, so every delay is zero");
     endtask
 
     // CRITICAL CHARGE TABLE
     // One entry a case: index {stored, node mask}. The table is read at the first upset, so a
     // simulation that injects none needs no table.
     typedef enum {MISSING, NONE, FLIP, UNKNOWN, UNSEARCHED} outcome_t;
-    string corner = "tt";
     string qcrit_path = "qcrit/qcrit.csv";
     bit qcrit_read = 1'b0;
     bit qcrit_good = 1'b0;
@@ -253,7 +309,7 @@ module baolatch_model (
             qcrit_above[index] = MISSING;
         handle = $fopen(qcrit_path, "r");
         if (handle == 0) begin
-            $error("baolatch_model: critical-charge table %s can't be read (time %0t)", qcrit_path, $realtime);
+            report_error($sformatf("+qcrit table %s can't be read (first upset at %s)", qcrit_path, ns($realtime)));
             return;
         end
         qcrit_good = 1'b1;
@@ -269,7 +325,7 @@ module baolatch_model (
             if (header == "") begin
                 header = line;
                 if (header != "corner,temp,nodes,stored,qcrit_fc,above,steps,note") begin
-                    $error("baolatch_model: %s line %0d is not the expected header: %s", qcrit_path, line_number, line);
+                    report_error($sformatf("%s line %0d is not the expected header: %s", qcrit_path, line_number, line));
                     qcrit_good = 1'b0;
                     break;
                 end
@@ -288,12 +344,12 @@ module baolatch_model (
             fields.push_back(field);
             count = fields.size();
             if (count != 8) begin
-                $error("baolatch_model: %s line %0d has %0d fields, not 8", qcrit_path, line_number, count);
+                report_error($sformatf("%s line %0d has %0d fields, not 8", qcrit_path, line_number, count));
                 qcrit_good = 1'b0;
                 continue;
             end
             if (!is_corner(fields[0])) begin
-                $error("baolatch_model: %s line %0d names no corner: %s", qcrit_path, line_number, fields[0]);
+                report_error($sformatf("%s line %0d names no corner: %s", qcrit_path, line_number, fields[0]));
                 qcrit_good = 1'b0;
                 continue;
             end
@@ -303,12 +359,12 @@ module baolatch_model (
             mask = node_mask(fields[2]);
             stored = (fields[3] == "0") ? 0 : (fields[3] == "1") ? 1 : -1;
             if (mask < 0 || stored < 0) begin
-                $error("baolatch_model: %s line %0d has nodes %s and stored %s", qcrit_path, line_number, fields[2], fields[3]);
+                report_error($sformatf("%s line %0d has nodes %s and stored %s", qcrit_path, line_number, fields[2], fields[3]));
                 qcrit_good = 1'b0;
                 continue;
             end
             if (qcrit_above[{stored[0], mask[3:0]}] != MISSING) begin
-                $error("baolatch_model: %s line %0d repeats %s storing %0d at %s", qcrit_path, line_number, fields[2], stored, corner);
+                report_error($sformatf("%s line %0d repeats %s storing %0d at %s", qcrit_path, line_number, fields[2], stored, corner));
                 qcrit_good = 1'b0;
                 continue;
             end
@@ -321,14 +377,14 @@ module baolatch_model (
             end else if (is_number(fields[4]) && (fields[5] == "flip" || fields[5] == "x")) begin
                 charge = fields[4].atoreal();
                 if (charge <= 0.0) begin
-                    $error("baolatch_model: %s line %0d has a critical charge of %s fC", qcrit_path, line_number, fields[4]);
+                    report_error($sformatf("%s line %0d has a critical charge of %s fC", qcrit_path, line_number, fields[4]));
                     qcrit_good = 1'b0;
                     continue;
                 end
                 qcrit_fc[{stored[0], mask[3:0]}] = charge;
                 qcrit_above[{stored[0], mask[3:0]}] = (fields[5] == "flip") ? FLIP : UNKNOWN;
             end else begin
-                $error("baolatch_model: %s line %0d pairs charge '%s' with above '%s'", qcrit_path, line_number, fields[4], fields[5]);
+                report_error($sformatf("%s line %0d pairs charge '%s' with above '%s'", qcrit_path, line_number, fields[4], fields[5]));
                 qcrit_good = 1'b0;
                 continue;
             end
@@ -336,19 +392,21 @@ module baolatch_model (
         end
         $fclose(handle);
         if (header == "") begin
-            $error("baolatch_model: %s has no header line", qcrit_path);
+            report_error($sformatf("%s has no header line", qcrit_path));
             qcrit_good = 1'b0;
         end else if (rows == 0) begin
-            $error("baolatch_model: %s has no row for corner %s", qcrit_path, corner);
+            report_error($sformatf("%s has no row for corner %s", qcrit_path, corner));
             qcrit_good = 1'b0;
         end
     endtask
 
     // PLUSARGS
+    // Without +corner the timing file's corner is taken.
     initial begin
         string timing_path;
-        if ($value$plusargs("corner=%s", corner) && !is_corner(corner))
-            $error("baolatch_model: +corner=%s is not one of tt, ss, ff, sf, fs", corner);
+        corner_given = $value$plusargs("corner=%s", corner);
+        if (corner_given && !is_corner(corner))
+            report_error($sformatf("+corner=%s is not one of tt, ss, ff, sf, fs", corner));
         void'($value$plusargs("qcrit=%s", qcrit_path));
         if ($value$plusargs("timing=%s", timing_path))
             read_timing(timing_path);
@@ -356,78 +414,352 @@ module baolatch_model (
             $display("baolatch_model: no +timing file, so every delay is zero");
     end
 
-    // INPUT CHECKS
-    realtime edge_time = -1.0e9;
-    realtime clk400_rise = -1.0e9;
-    realtime ce_change = -1.0e9, we_change = -1.0e9, a_change = -1.0e9, d_change = -1.0e9;
-    logic edge_ce = 1'b0, edge_we = 1'b0;
-
+    // HELPERS
+    // Reduction XOR is X when any bit is X or Z. Icarus 13's $isunknown gave 1 on a concatenation
+    // of known sequencer outputs, so it is not used.
     function automatic bit known(input logic [15:0] value);
-        return !$isunknown(value);
+        return (^value) !== 1'bx;
     endfunction
 
-    always @(posedge CLK400)
-        clk400_rise = $realtime;
+    // Bits on which two outcomes differ become X.
+    function automatic logic [15:0] merge(input logic [15:0] first, input logic [15:0] second);
+        logic [15:0] result;
+        for (int index = 0; index < 16; index++)
+            result[index] = (first[index] === second[index]) ? first[index] : 1'bx;
+        return result;
+    endfunction
 
-    // The sequencer starts no access while RST_N is low, so neither are inputs checked then.
-    always @(posedge CLK50) if (RST_N === 1'b1) begin
-        edge_time = $realtime;
-        edge_ce = CE;
-        edge_we = WE;
-        if (!known(CE))
-            $error("baolatch_model: CE is %b at the CLK50 edge at %0t", CE, $realtime);
-        if ($realtime - ce_change < SETUP_NS)
-            $error("baolatch_model: CE changed %0.3f ns before the CLK50 edge at %0t", $realtime - ce_change, $realtime);
-        if (CE !== 1'b0) begin
-            if (!known(WE))
-                $error("baolatch_model: WE is %b at the CLK50 edge at %0t", WE, $realtime);
-            if (!known(A))
-                $error("baolatch_model: A is %b at the CLK50 edge at %0t", A, $realtime);
-            if ($realtime - we_change < SETUP_NS)
-                $error("baolatch_model: WE changed %0.3f ns before the CLK50 edge at %0t", $realtime - we_change, $realtime);
-            if ($realtime - a_change < SETUP_NS)
-                $error("baolatch_model: A changed %0.3f ns before the CLK50 edge at %0t", $realtime - a_change, $realtime);
-            if (WE !== 1'b0 && $realtime - d_change < SETUP_NS)
-                $error("baolatch_model: D changed %0.3f ns before the CLK50 edge at %0t", $realtime - d_change, $realtime);
+    // An unknown address bit selects both words.
+    function automatic bit selects(input logic [3:0] address, input int word);
+        for (int index = 0; index < 4; index++)
+            if ((address[index] === 1'b0 && word[index]) || (address[index] === 1'b1 && !word[index]))
+                return 1'b0;
+        return 1'b1;
+    endfunction
+
+    function automatic logic [15:0] word_at(input logic [3:0] address);
+        logic [15:0] result;
+        bit first = 1'b1;
+        for (int word = 0; word < 16; word++)
+            if (selects(address, word)) begin
+                result = first ? memory[word] : merge(result, memory[word]);
+                first = 1'b0;
+            end
+        return result;
+    endfunction
+
+    // ACCESS RECORD
+    // Each CLK50 edge opens a record of what its access could do. An access that may or may not
+    // run, or run as a read or a write, is EITHER; one that runs with a result no measurement
+    // covers is SPOILED. Closing the record merges the outcomes that the model can't choose
+    // between, so the words and Q keep a bit only where every outcome agrees.
+    typedef enum {CLEAR, EITHER, SPOILED} doubt_t;
+    bit record_open = 1'b0;
+    int record_number = 0;
+    realtime record_edge;
+    logic record_ce, record_we;
+    logic [3:0] record_a;
+    logic [15:0] record_d, record_q;
+    logic [15:0] record_words [16];  // the words at the edge
+    bit record_may_run;              // the sequencer or the macro may start this access
+    bit record_started;              // an output rose during the record
+    int record_rises;                // CLK400 rising edges up to the edge
+    doubt_t record_doubt;
+
+    task automatic doubt(input doubt_t level);
+        if (record_open && level > record_doubt)
+            record_doubt = level;
+    endtask
+
+    task automatic close_access();
+        bit may_write, may_read, first;
+        logic [15:0] read_word;
+        record_open = 1'b0;
+        if (record_doubt == CLEAR || !(record_may_run || record_started))
+            return;
+        may_write = record_ce !== 1'b0 && record_we !== 1'b0;
+        may_read = record_ce !== 1'b0 && record_we !== 1'b1;
+        first = 1'b1;
+        for (int word = 0; word < 16; word++)
+            if (selects(record_a, word)) begin
+                read_word = first ? record_words[word] : merge(read_word, record_words[word]);
+                first = 1'b0;
+                if (may_write)
+                    memory[word] = merge(merge(record_words[word], memory[word]), record_d);
+            end
+        if (may_read)
+            Q = (record_doubt == SPOILED) ? 16'bx : merge(merge(record_q, Q), read_word);
+    endtask
+
+    // The record stays open to the end of phase 3, or while CLK50 is high after it.
+    task automatic close_later(input int number);
+        #(HOLD_NS);
+        if (CLK50 === 1'b1)
+            @(negedge CLK50);
+        #(2 * SETTLE_NS);
+        if (record_open && record_number == number)
+            close_access();
+    endtask
+
+    // RESET
+    int edges = 0;                  // CLK50 edges since RST_N rose
+    bit previous_high = 1'b0;       // CLK400 was high just after the last edge, so the sequencer starts the next access
+    bit previous_outside = 1'b0;    // the last edge was outside the window, so the macro may start the next access or not
+    bit previous_raced = 1'b0;      // the sequencer's sample of the last edge disagreed with the clocks
+    realtime previous_edge = 0.0;
+    int previous_rises = 0;
+
+    always @(RST_N) begin
+        if (RST_N === 1'b1 && !known({pre_b, wlen, sae, wen}))
+            report_error($sformatf("RST_N rose at %s, but the sequencer was never reset, so its outputs are unknown", ns($realtime)));
+        else if (!known(RST_N))
+            report_error($sformatf("RST_N is %b at %s", RST_N, ns($realtime)));
+        reset_n = RST_N;
+        if (RST_N !== 1'b1) begin
+            if (record_open && record_started) begin
+                report_warning($sformatf("RST_N fell at %s during the access of the CLK50 edge at %s, which leaves its result unknown",
+                                         ns($realtime), ns(record_edge)));
+                record_doubt = SPOILED;
+            end
+            if (record_open)
+                close_access();
+            edges = 0;
+            previous_high = 1'b0;
+            previous_outside = 1'b0;
+            previous_raced = 1'b0;
         end
     end
 
-    // The CLK400 edge may come in the same time step after CLK50's, so the check waits.
-    always @(posedge CLK50) if (RST_N === 1'b1) begin
-        realtime rise;
-        rise = $realtime;
-        #(ALIGN_NS);
-        if (clk400_rise < rise - ALIGN_NS || clk400_rise > rise + ALIGN_NS)
-            $error("baolatch_model: CLK50 rose at %0t with no CLK400 rising edge within %0.2f ns", rise, ALIGN_NS);
+    // A reset held from time 0 has no falling edge, so the flops never see it. The macro resets
+    // on the level, and so does the model, one step later.
+    initial begin
+        #(SETTLE_NS);
+        if (RST_N === 1'b0 && !known({pre_b, wlen, sae, wen})) begin
+            report_warning($sformatf("RST_N has been low from 0.000 ns with no falling edge, so the sequencer's flops were never reset; the model resets them at %s, as the macro would",
+                                     ns($realtime)));
+            reset_n = 1'b1;
+            #0 reset_n = 1'b0;
+        end
     end
 
-    function automatic bit in_window();
-        return $realtime - edge_time < HOLD_NS;
-    endfunction
+    // CLOCK HISTORY
+    realtime clk400_rise = -1.0e9;    // last CLK400 rising edge
+    realtime clk400_before = -1.0e9;  // the one before it
+    int clk400_rises = 0;
+
+    always @(posedge CLK400) if (CLK400 === 1'b1) begin
+        clk400_before = clk400_rise;
+        clk400_rise = $realtime;
+        clk400_rises++;
+    end
+
+    // INPUT HISTORY
+    realtime ce_change = -1.0e9, we_change = -1.0e9, a_change = -1.0e9, d_change = -1.0e9;
+    logic ce_last = 1'bx, we_last = 1'bx, ce_before = 1'bx, we_before = 1'bx;
+    logic [3:0] a_last = 'x, a_before = 'x;
+    logic [15:0] d_last = 'x, d_before = 'x;
 
     always @(CE) begin
+        ce_before = ce_last;
+        ce_last = CE;
         ce_change = $realtime;
-        if (in_window())
-            $error("baolatch_model: CE changed to %b at %0t, inside the hold window of the CLK50 edge at %0t", CE, $realtime, edge_time);
+        // CE rising while CLK50 is still high after a CE-low edge opens phase 0.
+        if (record_open && ($realtime - record_edge < HOLD_NS
+                            || ($realtime - record_edge > HOLD_NS && CLK50 === 1'b1 && record_may_run && !record_started))) begin
+            report_error($sformatf("CE changed to %b at %s, inside the hold window of the CLK50 edge at %s", CE, ns($realtime), ns(record_edge)));
+            record_ce = merge(record_ce, CE);
+            doubt(SPOILED);
+        end
     end
 
     always @(WE) begin
+        we_before = we_last;
+        we_last = WE;
         we_change = $realtime;
-        if (in_window() && edge_ce !== 1'b0)
-            $error("baolatch_model: WE changed to %b at %0t, inside the hold window of the CLK50 edge at %0t", WE, $realtime, edge_time);
+        if (record_open && record_ce !== 1'b0 && $realtime - record_edge < HOLD_NS) begin
+            report_error($sformatf("WE changed to %b at %s, inside the hold window of the CLK50 edge at %s", WE, ns($realtime), ns(record_edge)));
+            record_we = merge(record_we, WE);
+            doubt(SPOILED);
+        end
     end
 
     always @(A) begin
+        a_before = a_last;
+        a_last = A;
         a_change = $realtime;
-        if (in_window() && edge_ce !== 1'b0)
-            $error("baolatch_model: A changed to %b at %0t, inside the hold window of the CLK50 edge at %0t", A, $realtime, edge_time);
+        if (record_open && record_ce !== 1'b0 && $realtime - record_edge < HOLD_NS) begin
+            report_error($sformatf("A changed to %b at %s, inside the hold window of the CLK50 edge at %s", A, ns($realtime), ns(record_edge)));
+            record_a = merge(record_a, A);
+            doubt(SPOILED);
+        end
     end
 
     always @(D) begin
+        d_before = d_last;
+        d_last = D;
         d_change = $realtime;
-        if (in_window() && edge_ce !== 1'b0 && edge_we !== 1'b0)
-            $error("baolatch_model: D changed at %0t, inside the hold window of the write at %0t", $realtime, edge_time);
+        if (record_open && record_ce !== 1'b0 && record_we !== 1'b0 && $realtime - record_edge < HOLD_NS) begin
+            report_error($sformatf("D changed at %s, inside the hold window of the write at %s", ns($realtime), ns(record_edge)));
+            record_d = merge(record_d, D);
+            doubt(SPOILED);
+        end
     end
+
+    // CLK50 EDGE
+    task automatic open_access();
+        realtime edge_time = $realtime;
+        record_open = 1'b1;
+        record_number++;
+        record_edge = edge_time;
+        record_ce = CE;
+        record_we = WE;
+        record_a = A;
+        record_d = D;
+        record_q = Q;
+        foreach (memory[word])
+            record_words[word] = memory[word];
+        record_may_run = edges > 0 && (previous_high || previous_outside);
+        record_started = !known({pre_b, wlen, sae, wen});
+        record_doubt = record_started ? EITHER : CLEAR;
+
+        if (!known(CE)) begin
+            report_error($sformatf("CE is %b at the CLK50 edge at %s", CE, ns(edge_time)));
+            doubt(EITHER);
+        end
+        if (edge_time - ce_change < SETUP_NS) begin
+            report_error($sformatf("CE changed %0.3f ns before the CLK50 edge at %s", edge_time - ce_change, ns(edge_time)));
+            record_ce = merge(ce_before, CE);
+            doubt(EITHER);
+        end
+        if (record_ce !== 1'b0) begin
+            if (!known(WE)) begin
+                report_error($sformatf("WE is %b at the CLK50 edge at %s", WE, ns(edge_time)));
+                doubt(EITHER);
+            end
+            if (!known(A)) begin
+                report_error($sformatf("A is %b at the CLK50 edge at %s", A, ns(edge_time)));
+                doubt(EITHER);
+            end
+            if (edge_time - we_change < SETUP_NS) begin
+                report_error($sformatf("WE changed %0.3f ns before the CLK50 edge at %s", edge_time - we_change, ns(edge_time)));
+                record_we = merge(we_before, WE);
+                doubt(SPOILED);
+            end
+            if (edge_time - a_change < SETUP_NS) begin
+                report_error($sformatf("A changed %0.3f ns before the CLK50 edge at %s", edge_time - a_change, ns(edge_time)));
+                record_a = merge(a_before, A);
+                doubt(SPOILED);
+            end
+            if (record_we !== 1'b0 && edge_time - d_change < SETUP_NS) begin
+                report_error($sformatf("D changed %0.3f ns before the CLK50 edge at %s", edge_time - d_change, ns(edge_time)));
+                record_d = merge(d_before, D);
+                doubt(SPOILED);
+            end
+        end
+        if (record_ce === 1'b1 && edges == 0)
+            report_warning($sformatf("CE is high at the CLK50 edge at %s, the first since RST_N rose, which starts no access", ns(edge_time)));
+    endtask
+
+    // The lag is measured once every process of the edge's time step has run, because CLK400
+    // may rise in the same step after CLK50.
+    task automatic check_edge();
+        realtime edge_time, rise, lag, period;
+        int periods;
+        bit high, outside, asked, checkable, raced;
+
+        edge_time = record_edge;
+        rise = (clk400_rise <= edge_time) ? clk400_rise : clk400_before;
+        period = clk400_rise - clk400_before;
+        lag = edge_time - rise;
+        high = (CLK400 === 1'b1);
+        outside = lag > WINDOW_NS + 1.0e-6;
+        asked = record_ce !== 1'b0;
+        periods = clk400_rises - previous_rises;
+        checkable = record_doubt == CLEAR;
+        raced = 1'b0;
+        if (previous_raced && (record_may_run || record_started))
+            doubt(EITHER);
+
+        // WINDOW
+        if (asked && outside) begin
+            if (lag < period / 2.0 || period <= 0.0)
+                report_error($sformatf("CLK50 rose at %s, %0.3f ns after the CLK400 rising edge at %s, outside the lag of 0 to %0.3f ns",
+                                       ns(edge_time), lag, ns(rise), WINDOW_NS));
+            else
+                report_error($sformatf("CLK50 rose at %s, %0.3f ns ahead of the CLK400 rising edge at %s, outside the lag of 0 to %0.3f ns",
+                                       ns(edge_time), period - lag, ns(rise + period), WINDOW_NS));
+            if (record_may_run)
+                doubt(SPOILED);
+        end
+        if (asked && record_may_run && previous_outside) begin
+            report_error($sformatf("the access at %s follows the CLK50 edge at %s, which was outside the window, so the macro may start it or not",
+                                   ns(edge_time), ns(previous_edge)));
+            doubt(EITHER);
+        end
+
+        // CYCLE
+        if (asked && record_may_run && periods > CYCLE_PERIODS)
+            report_warning($sformatf("CLK50 rose at %s, %0d CLK400 periods after the edge at %s, not %0d (a late or stopped CLK50); the access runs as usual",
+                                     ns(edge_time), periods, ns(previous_edge), CYCLE_PERIODS));
+        if (asked && record_may_run && periods < CYCLE_PERIODS) begin
+            report_error($sformatf("CLK50 rose at %s, %0d CLK400 periods after the edge at %s, not %0d, which cuts the precharge short",
+                                   ns(edge_time), periods, ns(previous_edge), CYCLE_PERIODS));
+            doubt(SPOILED);
+        end
+
+        // The sequencer must agree, or its own sample of CLK400 raced.
+        if (checkable && record_ce === 1'b1 && known(WE) && !outside && !previous_outside && (edges == 0 || periods >= CYCLE_PERIODS)
+                && (pre_b === 1'b1) != (edges > 0 && previous_high)) begin
+            report_error($sformatf("the sequencer %s the access at %s, although CLK400 was %s just after the CLK50 edge at %s; CLK50 and CLK400 rising in the same time step from two processes race in the sequencer's sample",
+                                   pre_b === 1'b1 ? "started" : "did not start", ns(edge_time), previous_high ? "high" : "low", ns(previous_edge)));
+            doubt(EITHER);
+            raced = 1'b1;
+        end
+
+        edges++;
+        previous_high = high;
+        previous_outside = outside;
+        previous_raced = raced;
+        previous_edge = edge_time;
+        previous_rises = clk400_rises;
+        record_rises = clk400_rises;
+    endtask
+
+    always @(posedge CLK50) if (RST_N === 1'b1 && CLK50 === 1'b1) begin
+        if (record_open)
+            close_access();
+        open_access();
+        fork
+            close_later(record_number);
+        join_none
+        #(SETTLE_NS);
+        check_edge();
+    end
+
+    // CLK50 HIGH TIME
+    always @(negedge CLK50) if (RST_N === 1'b1 && CLK50 === 1'b0 && record_open) begin
+        int number, periods;
+        number = record_number;
+        #(SETTLE_NS);
+        periods = clk400_rises - record_rises;
+        if (record_open && record_number == number && record_ce !== 1'b0 && (record_may_run || record_started)) begin
+            if (periods == 0) begin
+                report_error($sformatf("CLK50 fell at %s, before the first CLK400 rising edge after its edge at %s, which cuts phase 0 short",
+                                       ns($realtime - SETTLE_NS), ns(record_edge)));
+                doubt(SPOILED);
+            end else if (periods != HIGH_PERIODS)
+                report_warning($sformatf("CLK50 fell at %s after %0d CLK400 periods high from its edge at %s, not %0d; the sequencer runs the phases from CLK400 as usual",
+                                         ns($realtime - SETTLE_NS), periods, ns(record_edge), HIGH_PERIODS));
+        end
+    end
+
+    always @(posedge wlen or posedge wen or posedge sae)
+        if (record_open)
+            record_started = 1'b1;
+
+    always @(pre_b or wlen or sae or wen)
+        if (!known({pre_b, wlen, sae, wen}))
+            doubt(EITHER);
 
     // ACCESS
     logic [3:0] row;
@@ -438,42 +770,52 @@ module baolatch_model (
         wordline_time = $realtime + (timed ? wlen_ns + wl_ns : 0.0);
     end
 
-    // WEN rises with WLEN in a write and never in a read.
+    // WEN rises with WLEN in a write and never in a read. An unknown address or WEN may write
+    // any word it could select. Inside an access record that merge waits for the record to close,
+    // so that a read in the same access still sees the old word.
     always @(posedge wen) begin
         logic [3:0] address;
         logic [15:0] data;
+        bit sure;
         address = A;
+        sure = (wen === 1'b1) && known(address);
         #(timed ? wlen_ns + wl_ns : 0.0);
         data = D;
-        if (!known(address)) begin
-            foreach (memory[word])
-                memory[word] = 'x;
-        end else begin
-            for (int bit_index = 0; bit_index < 16; bit_index++)
-                if (data[bit_index] === 1'b1)
-                    memory[address][bit_index] <= #(timed ? write1_ns : 0.0) 1'b1;
-                else if (data[bit_index] === 1'b0)
-                    memory[address][bit_index] <= #(timed ? write0_ns : 0.0) 1'b0;
-                else
-                    memory[address][bit_index] <= 1'bx;
-        end
+        for (int word = 0; word < 16; word++)
+            if (!sure && !record_open && selects(address, word))
+                memory[word] = merge(memory[word], data);
+            else if (sure && word == address)
+                for (int bit_index = 0; bit_index < 16; bit_index++)
+                    if (data[bit_index] === 1'b1)
+                        memory[word][bit_index] <= #(timed ? write1_ns : 0.0) 1'b1;
+                    else if (data[bit_index] === 1'b0)
+                        memory[word][bit_index] <= #(timed ? write0_ns : 0.0) 1'b0;
+                    else
+                        memory[word][bit_index] <= 1'bx;
     end
 
     always @(posedge sae) begin
         logic [15:0] word;
         real split [2];
         realtime delay [2];
-        word = known(row) ? memory[row] : 'x;
+        word = word_at(row);
         delay = '{0.0, 0.0};
         if (timed) begin
             for (int value = 0; value < 2; value++) begin
                 split[value] = split_at($realtime + sae_ns - wordline_time, value[0]);
-                if (split[value] < sense_mv[0])
-                    $error("baolatch_model: a read of %0d at %0t has a %0.1f mV split, below the sensed range from %0.1f mV",
-                           value, $realtime, split[value], sense_mv[0]);
                 delay[value] = sae_ns + sense_at(split[value], value[0]) + (value ? out1_ns : out0_ns);
             end
+            // A read that is already spoiled has had its message.
+            if ((split[0] < sense_mv[0] || split[1] < sense_mv[0]) && !(record_open && record_doubt == SPOILED)) begin
+                report_error($sformatf("the read with SAE at %s has a split of %0.1f mV (reading 0) and %0.1f mV (reading 1), below the sensed range from %0.1f mV",
+                                       ns($realtime), split[0], split[1], sense_mv[0]));
+                doubt(SPOILED);
+            end
         end
+        if (sae !== 1'b1 || (record_open && record_doubt == EITHER))
+            word = merge(word, Q);
+        if (record_open && record_doubt == SPOILED)
+            word = 'x;
         // An unknown bit is read at the later of the two delays.
         for (int bit_index = 0; bit_index < 16; bit_index++)
             if (word[bit_index] === 1'b1)
@@ -489,7 +831,7 @@ module baolatch_model (
 
     always @(UPSET) begin
         if (UPSET === 1'b1 && upset_level !== 1'b0)
-            $error("baolatch_model: UPSET rose from %b at %0t; no upset injected", upset_level, $realtime);
+            report_error($sformatf("UPSET rose from %b at %s; no upset injected", upset_level, ns($realtime)));
         else if (UPSET === 1'b1)
             strike();
         upset_level = UPSET;
@@ -501,21 +843,23 @@ module baolatch_model (
         string nodes;
 
         if (!known({UPSET_WORD, UPSET_BIT, UPSET_NODES})) begin
-            $error("baolatch_model: UPSET_WORD, UPSET_BIT or UPSET_NODES unknown at the upset at %0t", $realtime);
+            report_error($sformatf("UPSET_WORD, UPSET_BIT or UPSET_NODES unknown at the upset at %s", ns($realtime)));
             return;
         end
         if ($countones(UPSET_NODES) < 1 || $countones(UPSET_NODES) > 2) begin
-            $error("baolatch_model: UPSET_NODES = %b at %0t must mark one or two nodes", UPSET_NODES, $realtime);
+            report_error($sformatf("UPSET_NODES = %b at %s must mark one or two nodes", UPSET_NODES, ns($realtime)));
             return;
         end
-        if (UPSET_FC != UPSET_FC || UPSET_FC < 0.0) begin
-            $error("baolatch_model: UPSET_FC = %g at %0t is not a charge", UPSET_FC, $realtime);
+        // Infinity minus itself is not a number, so this catches both.
+        if (UPSET_FC - UPSET_FC != 0.0 || UPSET_FC < 0.0) begin
+            report_error($sformatf("UPSET_FC = %g at %s is not a charge; the struck bit is unknown", UPSET_FC, ns($realtime)));
+            memory[UPSET_WORD][UPSET_BIT] = 1'bx;
             return;
         end
         if (!qcrit_read)
             read_qcrit();
         if (!qcrit_good) begin
-            $error("baolatch_model: no usable critical-charge table for the upset at %0t", $realtime);
+            report_error($sformatf("no usable critical-charge table for the upset at %s", ns($realtime)));
             return;
         end
 
@@ -525,12 +869,12 @@ module baolatch_model (
         nodes = node_name(UPSET_NODES);
         index = {stored, UPSET_NODES};
         case (qcrit_above[index])
-            MISSING: $error("baolatch_model: %s has no case %s storing %b at %s (upset at %0t)",
-                            qcrit_path, nodes, stored, corner, $realtime);
+            MISSING: report_error($sformatf("%s has no case %s storing %b at %s (upset at %s)",
+                                            qcrit_path, nodes, stored, corner, ns($realtime)));
             FLIP: if (UPSET_FC > qcrit_fc[index]) memory[UPSET_WORD][UPSET_BIT] = ~stored;
             UNKNOWN: if (UPSET_FC > qcrit_fc[index]) memory[UPSET_WORD][UPSET_BIT] = 1'bx;
-            UNSEARCHED: $error("baolatch_model: %s has no critical charge for %s storing %b at %s, its search failed (upset at %0t)",
-                               qcrit_path, nodes, stored, corner, $realtime);
+            UNSEARCHED: report_error($sformatf("%s has no critical charge for %s storing %b at %s, its search failed (upset at %s)",
+                                               qcrit_path, nodes, stored, corner, ns($realtime)));
             NONE: ;
         endcase
     endtask

@@ -9,9 +9,6 @@ hierarchy -check -top sequencer
 
 synth -top sequencer -flatten
 dfflibmap -liberty $liberty
-# The count flops drive every output edge after phase 0, so they take the stronger Q stage.
-chtype -set sg13g2_dfrbpq_2 w:count %ci1:+sg13g2_dfrbpq_1\[Q\] t:sg13g2_dfrbpq_1 %i
-select -assert-count 2 t:sg13g2_dfrbpq_2
 # The heaviest output load, the input of a sg13g2_buf_16 (17 fF), is set on every output.
 set constraints build/sequencer/abc.constr
 set handle [open $constraints w]

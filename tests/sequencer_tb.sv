@@ -4,7 +4,7 @@ module sequencer_tb;
 
     logic CLK400 = 1'b1;
     logic CLK50 = 1'b0;
-    logic RST_N = 1'b0;
+    logic RST_N;
     logic CE = 1'b0;
     logic WE = 1'b0;
     wire  PRE_B, WLEN, SAE, WEN;
@@ -21,10 +21,10 @@ module sequencer_tb;
     int passed = 0;
     int failed = 0;
     bit checking = 1'b1;
-    // {count, late_sample, edge_sample} forced in phase 5 of a read, where 4'b0110 is in sequence
-    logic [3:0] upset_states [15] = '{4'b0000, 4'b0001, 4'b0010, 4'b0011, 4'b0100, 4'b0101, 4'b0111,
-                                      4'b1000, 4'b1001, 4'b1010, 4'b1011, 4'b1100, 4'b1101, 4'b1110,
-                                      4'b1111};
+    // {count, run, aligned} forced in phase 5 of a read, where 4'b0001 is in sequence. The count
+    // and done are held in reset there while run and CLK50 are low, so only run can free the count.
+    logic [3:0] upset_states [9] = '{4'b0000, 4'b0010, 4'b0011, 4'b0110, 4'b0111, 4'b1110, 4'b1111,
+                                     4'b1010, 4'b1011};
 
 
     // CHECK EVERY PHASE
@@ -46,9 +46,11 @@ module sequencer_tb;
 
     // STIMULUS
     // One CLK50 period starting at the current time. CE and WE are valid from 1.0 ns before
-    // the rising edge to the end of phase 3 and carry the opposite values in between.
-    task automatic cycle(input logic ce, input logic we, input access_t kind, input bit pulse = 1);
-        #9.0;
+    // the rising edge to the end of phase 3 and carry the opposite values in between. The
+    // stimulus runs 0.1 ns behind CLK400, so that CLK50 lags it as a divided clock does.
+    task automatic cycle(input logic ce, input logic we, input access_t kind, input bit pulse = 1,
+                         input realtime lead = 10.0);
+        #(lead - 1.0);
         CE = ce;
         WE = we;
         #1.0;
@@ -62,8 +64,9 @@ module sequencer_tb;
     endtask
 
     initial begin
+        RST_N = 1'b0;
         #13.3 RST_N = 1'b1;
-        #6.7;
+        #6.8;
 
         // ALIGNMENT AND ACCESSES
         cycle(1, 1, NONE);
@@ -75,21 +78,33 @@ module sequencer_tb;
         cycle(1, 0, READ);
 
         // STOPPED CLK50
+        // The count waits for CLK50, so the first edge after the stop runs its access.
         cycle(1, 1, NONE, 0);
         cycle(1, 0, NONE, 0);
         cycle(1, 1, NONE, 0);
-        cycle(1, 1, NONE);
+        cycle(1, 1, WRITE);
         cycle(1, 1, WRITE);
 
         // CLK50 LATE BY THREE CLK400 PERIODS
         #7.5;
-        cycle(1, 0, NONE);
+        cycle(1, 0, READ);
         cycle(1, 0, READ);
 
         // CLK50 EARLY BY THREE CLK400 PERIODS
-        #12.5;
-        cycle(1, 1, NONE);
+        // Phase 4 of the last read has passed, so the early edge runs its access.
+        cycle(1, 1, WRITE, 1, 2.5);
         cycle(1, 1, WRITE);
+
+        // CLK50 HALF A CLK400 PERIOD LATE
+        // CLK400 is low just after this edge. Its access runs with a short phase 0 and is not
+        // checked, and the next edge, back on time, starts nothing.
+        #1.25;
+        checking = 1'b0;
+        cycle(1, 0, NONE);
+        checking = 1'b1;
+        #1.25;
+        cycle(1, 0, NONE);
+        cycle(1, 0, READ);
 
         // CLK50 STOPPED HIGH AFTER A WRITE
         #9.0;
@@ -102,7 +117,7 @@ module sequencer_tb;
         #50.0;
         CLK50 = 1'b0;
         #10.0;
-        cycle(1, 0, NONE);
+        cycle(1, 0, READ);
         cycle(1, 0, READ);
         cycle(1, 1, WRITE);
 
@@ -136,9 +151,8 @@ module sequencer_tb;
 
 `ifndef GATES
         // COUNTER UPSET
-        // The two-bit count has no unused values, so every value of the count and its two CLK50
-        // samples but the one in sequence is forced in phase 5 of a read. Outputs are not checked
-        // for the two idle cycles that follow.
+        // Each value of the count, run and aligned that an upset can leave in phase 5 of a read is
+        // forced there. Outputs are not checked for the two idle cycles that follow.
         foreach (upset_states[index]) begin
             cycle(1, 0, READ);
             checking = 1'b0;
@@ -147,12 +161,12 @@ module sequencer_tb;
                 begin
                     #2.75;
                     force dut.count = upset_states[index][3:2];
-                    force dut.late_sample = upset_states[index][1];
-                    force dut.edge_sample = upset_states[index][0];
+                    force dut.run = upset_states[index][1];
+                    force dut.aligned = upset_states[index][0];
                     #0.5;
                     release dut.count;
-                    release dut.late_sample;
-                    release dut.edge_sample;
+                    release dut.run;
+                    release dut.aligned;
                 end
             join
             cycle(0, 0, NONE);

@@ -5,9 +5,15 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+sys.path.insert(0, str(ROOT / "qcrit"))
 import make_decks  # noqa: E402
+import model  # noqa: E402
+import strikes  # noqa: E402
 
 CELL = (ROOT / "cells" / "rhbd10t.spice").read_text()
+TOP = (ROOT / "cells" / "baolatch.spice").read_text()
+CELLS = "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
 
 
 # MARCH ORDER
@@ -83,67 +89,6 @@ def test_garbled_cell_fails():
         make_decks.noisy_cell("", 1)
 
 
-# COLUMNS 0 TO 14 AS ONE
-TOP = (ROOT / "cells" / "baolatch.spice").read_text()
-CELLS = "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
-ONE_GROUP = {"G": list(range(15))}
-
-
-def test_grouped_top_keeps_column_15_and_merges_the_rest():
-    lines = make_decks.grouped_top(TOP, CELLS, ONE_GROUP, "access_macro")
-    assert lines[0].split()[1:] == (["access_macro", "CLK400", "CLK50", "RST_N", "CE", "WE", "A0", "A1", "A2", "A3",
-                                     "DG", "D15", "QG", "Q15", "VDD", "VDDD", "VSS"])
-    assert "XR15CG BLG BLBG WL15 VDDC15 VDD VSS rhbd10t m=15" in lines
-    assert "XSAG BLG BLBG SAE_COL QG VDD VSS senseamp m=15" in lines
-    assert "XWDG BLG BLBG DG WEN_COL VDD VSS writedrv m=15" in lines
-    # bitline_load holds the kit's cparasitic, which takes no m, so it is repeated.
-    assert sum(line.startswith("XBLLG") and line.endswith("bitline_load") for line in lines) == 15
-    assert any(line.startswith("XSA15 BL15 BLB15") for line in lines)
-    nets = {word for line in lines[1:] for word in line.split()}
-    assert not nets & {f"{net}{column}" for net in ("BL", "BLB", "D", "Q") for column in range(15)}
-
-
-def test_grouped_top_refuses_columns_that_differ():
-    with pytest.raises(make_decks.DeckError, match="differ"):
-        make_decks.grouped_top(TOP.replace("XSA3 BL3 BLB3 SAE_COL Q3", "XSA3 BL3 BLB3 PRE_COL Q3"), CELLS, ONE_GROUP, "top")
-    with pytest.raises(make_decks.DeckError, match="another column"):
-        make_decks.grouped_top(TOP.replace("XSA3 BL3 BLB3 SAE_COL Q3", "XSA3 BL3 BLB4 SAE_COL Q3"), CELLS, ONE_GROUP, "top")
-    with pytest.raises(make_decks.DeckError, match="every column"):
-        make_decks.grouped_top(TOP.replace("XSA3 BL3 BLB3 SAE_COL Q3 VDD VSS senseamp\n", ""), CELLS, ONE_GROUP, "top")
-
-
-def test_grouped_top_refuses_a_stray_column_net():
-    stray = TOP.replace(".ends baolatch", "XCX BL4 VSS cparasitic c=1f\n.ends baolatch")
-    with pytest.raises(make_decks.DeckError, match="not one of its parts"):
-        make_decks.grouped_top(stray, CELLS, ONE_GROUP, "top")
-
-
-def test_grouped_top_by_parity_keeps_each_group_apart():
-    lines = make_decks.grouped_top(TOP, CELLS, {"E": list(range(0, 15, 2)), "O": list(range(1, 15, 2))}, "top")
-    assert lines[0].split()[11:18] == ["DE", "DO", "D15", "QE", "QO", "Q15", "VDD"]
-    assert "XR15CE BLE BLBE WL15 VDDC15 VDD VSS rhbd10t m=8" in lines
-    assert "XSAO BLO BLBO SAE_COL QO VDD VSS senseamp m=7" in lines
-    assert sum(line.startswith("XBLLO_") for line in lines) == 7
-
-
-def test_idle_rows_share_one_supply_and_rail():
-    lines = make_decks.merged_idle_rows(make_decks.grouped_top(TOP, CELLS, ONE_GROUP, "top"), list(range(15)))
-    assert "XRSI VSS WEN_COL VDDCI VDD VSS rowsupply m=15" in lines
-    assert not any(line.startswith("XRS") and line.split()[0] not in ("XRSI", "XRS15") for line in lines)
-    column = next(line for line in lines if line.startswith("XCOL15")).split()
-    assert column[19:34] == ["VDDCI"] * 15 and column[34] == "VDDC15"
-    assert lines[-1] == ".ends top"
-    with pytest.raises(make_decks.DeckError, match="differ"):
-        make_decks.merged_idle_rows([line.replace("XRS3 WL3 WEN_COL", "XRS3 WL3 PRE_COL") for line in lines[:1]]
-                                    + make_decks.grouped_top(TOP.replace("XRS3 WL3 WEN_COL", "XRS3 WL3 PRE_COL"),
-                                                             CELLS, ONE_GROUP, "top")[1:], list(range(15)))
-
-
-def test_takes_m_only_where_every_element_does():
-    assert make_decks.takes_m(CELLS, "senseamp")
-    assert not make_decks.takes_m(CELLS, "bitline_load")
-
-
 # SUPPLY CHARGE BY BLOCK
 NESTED = """
 .subckt inner A Y SUP VSS
@@ -174,7 +119,7 @@ def test_supply_pmos_refuses_a_missing_or_miswired_cell():
 
 
 def test_power_groups_cover_the_macro():
-    cells = "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
+    cells = CELLS
     kit = (Path(make_decks.os.environ.get("PDK_ROOT", "/opt/pdk")) / make_decks.KIT_CELLS)
     if not kit.exists():
         pytest.fail(f"the kit's cell netlist is missing: {kit}")
@@ -208,3 +153,124 @@ def test_rowwrite_deck_judges_every_cell_in_both_directions():
     lines = make_decks.rowwrite_deck()
     assert sum(line.startswith("let flip") for line in lines) == 32
     assert sum(line.startswith("XC") and line.endswith("rhbd10t") for line in lines) == 16
+
+
+def test_upset_neighbours_are_repeated_cells():
+    lines = make_decks.upset_deck()
+    body = lines[lines.index(".subckt strikerow VDD VSS PRE_B WEN WL D q1=0 q2=0 q3=0 q4=0"):lines.index(".ends strikerow")]
+    neighbours = [line for line in body if line.startswith("XL")]
+    assert len(neighbours) == 15 and all(line.endswith("rhbd10t") for line in neighbours)
+    assert sum(line.startswith(".ic v(x0.xl") for line in lines) == 15
+
+
+# NO M ON OUR OWN SUBCIRCUITS
+def model_decks():
+    common = (TOP, CELLS, "header.lib", "cells.spice", "/opt/pdk")
+    lines, _ = model.sense_deck(*common, 1.2)
+    return {"control": model.control_deck(*common), "column": model.column_deck(*common), "sense": lines,
+            "reference": model.reference_deck(*common)}
+
+
+def strike_decks():
+    trials = [(case, 20.0) for case in strikes.all_cases()[:3]]
+    return {"strikes": strikes.strike_deck(trials, "header.lib", "cells.spice", "strike check")}
+
+
+def test_no_deck_multiplies_a_subcircuit_of_ours(tmp_path):
+    make_decks.main(tmp_path)
+    decks = {path.name: path.read_text() for path in sorted(tmp_path.glob("*.sp"))}
+    assert {"macro.sp", "access.sp", "deselect.sp", "upset.sp", "upsetmc.sp"} <= set(decks)
+    decks.update({name: "\n".join(lines) for name, lines in {**model_decks(), **strike_decks()}.items()})
+    for name, text in decks.items():
+        assert make_decks.multiplied_instances(text, CELLS) == [], name
+
+
+@pytest.mark.parametrize("line", ["X1 a b c rhbd10t m=2", "X1 a b c RHBD10T M = 2", "X1 a b c rhbd10t\n+ m=2",
+                                  "XROW WL VDDC VSS row_load m=15", "XT a b local_part m=3"])
+def test_planted_multiplier_is_found(line):
+    deck = "title\n.subckt local_part A B\nR1 A B 1k\n.ends local_part\n" + line + "\n.end\n"
+    assert make_decks.multiplied_instances(deck, CELLS) == [line.replace("\n+", "")]
+
+
+def test_kit_cells_may_carry_a_multiplier():
+    deck = "title\nXI a b VDRV 0 sg13g2_buf_2 m=15\nXN d g s b sg13_lv_nmos w=1u l=0.13u m=2\n.end\n"
+    assert make_decks.multiplied_instances(deck, CELLS) == []
+
+
+def test_a_deck_with_a_multiplier_is_not_written(tmp_path, monkeypatch):
+    monkeypatch.setattr(make_decks, "standby_deck", lambda: ["title", "X1 a b c rhbd10t m=2", ".end"])
+    with pytest.raises(make_decks.DeckError, match="standby.sp"):
+        make_decks.main(tmp_path)
+
+
+# REDUCED TOP LEVEL
+def test_reduced_top_keeps_column_15_and_loads_the_rest():
+    lines = make_decks.reduced_top(TOP, CELLS)
+    assert lines[0] == ".subckt access_macro CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D15 Q15 VDD VDDD VSS"
+    names = [line.split()[0] for line in lines[1:-1] if not line.startswith("*")]
+    assert {"XSEQ", "XDEC", "XCOL15", "XPRE15", "XWD15", "XSA15", "XRS15", "XROW15"} <= set(names)
+    assert sum(name.startswith("XRS") for name in names) == 16
+    assert sum(name.startswith("XRL") for name in names) == 15
+    assert "XCG0 PRE_COL SAE_COL WEN_COL VDD VSS column_gates" in lines
+    assert sum(line.endswith("column_gates") for line in lines) == 15
+    nets = {word.upper() for line in lines[1:] for word in line.split()}
+    assert not nets & {f"{net}{column}" for net in ("BL", "BLB", "D", "Q") for column in range(15)}
+    assert "XCWL15" not in names and "XCVC15" not in names
+
+
+def test_reduced_top_refuses_a_stray_column_net():
+    stray = TOP.replace(".ends baolatch", "XCX BL4 VSS cparasitic c=1f\n.ends baolatch")
+    with pytest.raises(make_decks.DeckError, match="XCX"):
+        make_decks.reduced_top(stray, CELLS)
+    with pytest.raises(make_decks.DeckError, match="XSA3"):
+        make_decks.reduced_top(TOP.replace("XSA3 BL3 BLB3 SAE_COL Q3 VDD VSS senseamp\n", ""), CELLS)
+
+
+def test_column_gates_hold_every_control_gate_of_a_column():
+    lines = make_decks.column_gates(CELLS)
+    devices = [line.split() for line in lines if line.startswith("X")]
+    by_gate = {}
+    for words in devices:
+        by_gate.setdefault(words[2], []).append(words)
+        rail = "VSS" if words[5] == "sg13_lv_nmos" else "VDD"
+        assert words[1] == words[3] == words[4] == rail
+        assert {"ad", "as", "pd", "ps"} <= {word.split("=")[0] for word in words[6:]}
+    assert len(by_gate["PRE_B"]) == 1 and len(by_gate["SAE"]) == 2 and len(by_gate["WEN"]) == 2
+    assert "w=2.5u" in by_gate["PRE_B"][0]    # XP1, XP2 and XP3 of the precharge
+    assert sorted(words[6] for words in by_gate["WEN"]) == ["w=1u", "w=2.4u"]
+
+
+def test_column_gates_refuse_a_parameter_they_would_drop():
+    with pytest.raises(make_decks.DeckError, match="XP3"):
+        make_decks.column_gates(CELLS.replace("XP3 BL PRE_B BLB VDD sg13_lv_pmos w=0.5u", "XP3 BL PRE_B BLB VDD sg13_lv_pmos ng=2 w=0.5u"))
+
+
+# LAGGED ACCESSES
+def test_second_group_runs_at_the_later_lag():
+    cycles = make_decks.lagged_cycles([("lag0", make_decks.ACCESSES), ("lag08", make_decks.ACCESSES)])
+    assert [edge for edge, _, _, _ in cycles[:4]] == [40.0, 60.0, 80.0, 100.0]
+    assert [round(edge, 3) for edge, _, _, _ in cycles[4:]] == [120.8, 140.8, 160.8, 180.8]
+    lines = make_decks.lagged_stimulus(cycles, 200.0)
+    clock = next(line for line in lines if line.startswith("VCLK50 "))
+    assert "120.8n 0 120.85n {vdd}" in clock and "100n 0 100.05n {vdd}" in clock
+    we = next(line for line in lines if line.startswith("VWE "))
+    assert "112.8n 0 112.85n {vdd}" in we
+
+
+def test_access_deck_prints_both_lags():
+    lines = make_decks.access_deck(TOP, CELLS)
+    printed = next(line for line in lines if line.startswith("print read_ns")).split()[1:]
+    for name in ("read_ns", "split_mv", "write_ns", "read_lag0_ns", "read_lag08_ns", "split_lag0_mv",
+                 "split_lag08_mv", "write_lag0_ns", "write_lag08_ns"):
+        assert name in printed
+    assert sum(line.startswith("meas tran q_lag08_") for line in lines) == 2
+    assert any("xdut.xcol15.xc15_i1" in line for line in lines if line.startswith("meas"))
+
+
+def test_deselect_deck_watches_every_ce_low_cycle():
+    lines = make_decks.deselect_deck(TOP, CELLS)
+    windows = [line for line in lines if line.startswith("let window")]
+    assert len(windows) == 4
+    assert sum("v(xdut.wl" in line for line in lines if line.startswith("let above")) == 16 * 4
+    printed = next(line for line in lines if line.startswith("print deselect_pulses")).split()[1:]
+    assert {"deselect_errors", "deselect_wl_max_mv", "deselect_pre_max_mv"} <= set(printed)

@@ -14,6 +14,25 @@ CELLS = """\
 .ends
 .subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
 .ends
+.subckt sg13g2_buf_1 X A VDD VSS
+.ends
+"""
+
+MODELS = """\
+//*****************************************************************
+module sg13g2_nand2b_1 (Y, A_N, B);
+  output Y;
+  input A_N, B;
+endmodule
+/* a flop */
+module sg13g2_dfrbpq_1 (Q, CLK, D, RESET_B);
+  output Q;
+  input CLK, D, RESET_B;
+endmodule
+module sg13g2_buf_1 (X, A);
+  output X;
+  input A;
+endmodule
 """
 
 NETLIST = """\
@@ -49,23 +68,84 @@ Xkeep_reg Y CLK state_0 RST_N VDD VSS sg13g2_dfrbpq_1
 """
 
 
+# The Y net is named by the register's bit and reaches the port through the assign.
+SPEF_NETS = {
+    "*1": ("CLK", [0.0005, 0.0007], []),
+    "*2": ("RST_N", [0.0008], []),
+    "*3": ("A", [0.0005], []),
+    "*4": ("B", [0.0004], []),
+    "*5": ("state\\[1\\]", [0.0009], [("*6:1", 0.0003)]),
+    "*6": ("state\\[0\\]", [0.0001], [("*5:1", 0.0003)]),
+}
+
+SPEF_HEADER = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "tiny"
+*PROGRAM "OpenROAD"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+"""
+
+
+def spef(nets=SPEF_NETS, header=SPEF_HEADER):
+    lines = [header, "*NAME_MAP"]
+    lines += [f"{index} {name}" for index, (name, _, _) in nets.items()]
+    lines += ["", "*PORTS", "CLK I", "RST_N I", "A I", "B I", "Y O", ""]
+    for index, (name, grounded, coupled) in nets.items():
+        total = sum(grounded) + sum(value for _, value in coupled)
+        lines += [f"*D_NET {index} {total:.6g}", "*CONN", f"*I *9:Y O *D sg13g2_nand2b_1", "*CAP"]
+        number = 1
+        for node, value in enumerate(grounded, start=1):
+            lines.append(f"{number} {index}:{node} {value:g}")
+            number += 1
+        for other, value in coupled:
+            lines.append(f"{number} {index}:1 {other} {value:g}")
+            number += 1
+        lines += ["*RES", f"1 {index}:1 {index}:2 10.0", "*END", ""]
+    return "\n".join(lines)
+
+
+WIRES = """\
+Xwire_A A VSS cparasitic c=0.5f
+Xwire_B B VSS cparasitic c=0.4f
+Xwire_CLK CLK VSS cparasitic c=1.2f
+Xwire_RST_N RST_N VSS cparasitic c=0.8f
+Xwire_Y Y VSS cparasitic c=1.2f
+Xwire_state_0 state_0 VSS cparasitic c=0.4f
+"""
+
+
 @pytest.fixture
 def cells(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(CELLS)
+    (tmp_path / "models.v").write_text(MODELS)
     return path
 
 
-def run(tmp_path, cells, text, ports="RST_N CLK A B Y VDD VSS"):
+def run(tmp_path, cells, text, ports="RST_N CLK A B Y VDD VSS", extra=()):
     source = tmp_path / "in.v"
     source.write_text(text)
     target = tmp_path / "out.spice"
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(source), str(target), "--cells", str(cells), "--ports", ports],
+        [sys.executable, str(SCRIPT), str(source), str(target), "--cells", str(cells),
+         "--models", str(tmp_path / "models.v"), "--ports", ports, *extra],
         capture_output=True,
         text=True,
     )
     return result, target
+
+
+def run_spef(tmp_path, cells, spef_text, netlist=NETLIST):
+    path = tmp_path / "in.spef"
+    path.write_text(spef_text)
+    return run(tmp_path, cells, netlist, extra=("--spef", str(path)))
 
 
 def test_known_netlist(tmp_path, cells):
@@ -110,12 +190,83 @@ def test_garbled_input(tmp_path, cells, garbled):
 
 def test_missing_input(tmp_path, cells):
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(tmp_path / "absent.v"), str(tmp_path / "out.spice"), "--cells", str(cells)],
+        [sys.executable, str(SCRIPT), str(tmp_path / "absent.v"), str(tmp_path / "out.spice"), "--cells", str(cells),
+         "--models", str(tmp_path / "models.v")],
         capture_output=True,
         text=True,
     )
     assert result.returncode != 0
     assert "absent.v" in result.stderr
+
+
+# OPEN OUTPUTS
+DUMMY_LOAD = NETLIST.replace("  assign Y", "  sg13g2_buf_1 clkload0 (.A(CLK));\n  assign Y")
+
+
+def test_open_output_gets_own_net(tmp_path, cells):
+    result, target = run(tmp_path, cells, DUMMY_LOAD)
+    assert result.returncode == 0, result.stderr
+    assert target.read_text() == EXPECTED.replace(
+        ".ends tiny", "Xclkload0 clkload0_X_open CLK VDD VSS sg13g2_buf_1\n.ends tiny")
+
+
+def test_open_input_still_fails(tmp_path, cells):
+    result, _ = run(tmp_path, cells, NETLIST.replace("  assign Y", "  sg13g2_buf_1 clkload0 (.X(B));\n  assign Y"))
+    assert result.returncode != 0
+    assert "pin A of sg13g2_buf_1 is unconnected" in result.stderr
+
+
+# WIRE CAPACITANCE
+def test_spef_known_answer(tmp_path, cells):
+    result, target = run_spef(tmp_path, cells, spef())
+    assert result.returncode == 0, result.stderr
+    assert target.read_text() == EXPECTED.replace(".ends tiny", WIRES + ".ends tiny")
+
+
+def test_spef_in_femtofarad(tmp_path, cells):
+    text = spef().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    result, target = run_spef(tmp_path, cells, text)
+    assert result.returncode == 0, result.stderr
+    assert "Xwire_CLK CLK VSS cparasitic c=0.0012f" in target.read_text()
+
+
+def test_spef_open_output_has_no_load(tmp_path, cells):
+    result, target = run_spef(tmp_path, cells, spef(), netlist=DUMMY_LOAD)
+    assert result.returncode == 0, result.stderr
+    assert "clkload0_X_open VSS" not in target.read_text()
+
+
+def without(index):
+    return {key: value for key, value in SPEF_NETS.items() if key != index}
+
+
+@pytest.mark.parametrize(
+    "garbled, message",
+    [
+        ("", "no *C_UNIT"),
+        (spef().replace("*C_UNIT 1 PF", "*C_UNIT 1 PICO"), "unreadable '*C_UNIT 1 PICO'"),
+        (spef().replace('"PIN_CAP NONE"', '"PIN_CAP C_ONLY"'), "PIN_CAP is C_ONLY"),
+        (spef().replace(' "PIN_CAP NONE"', ""), "PIN_CAP is not given"),
+        (spef(without("*4")), "net B has no capacitance in the SPEF"),
+        (spef({**SPEF_NETS, "*7": ("stray", [0.0001], [])}), "net stray of the SPEF is not in the netlist"),
+        (spef().replace("*D_NET *2 0.0008", "*D_NET *2 0.0x08"), "unreadable capacitance"),
+        (spef().replace("*D_NET *2 0.0008", "*D_NET *2 0.0018"), "net RST_N totals"),
+        (spef().replace("*D_NET *2 0.0008", "*D_NET *8 0.0008"), "*8 is not in the name map"),
+        (spef().rsplit("*END", 1)[0], "has no *END"),
+        (spef({**SPEF_NETS, "*7": ("Y", [0.0001], [])}), "are one net in the netlist"),
+    ],
+)
+def test_garbled_spef(tmp_path, cells, garbled, message):
+    result, _ = run_spef(tmp_path, cells, garbled)
+    assert result.returncode != 0
+    assert result.stderr.startswith("verilog_to_spice: ")
+    assert message in result.stderr
+
+
+def test_missing_spef(tmp_path, cells):
+    result, _ = run(tmp_path, cells, NETLIST, extra=("--spef", str(tmp_path / "absent.spef")))
+    assert result.returncode != 0
+    assert "absent.spef" in result.stderr
 
 
 def test_port_order_must_match(tmp_path, cells):

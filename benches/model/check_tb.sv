@@ -5,7 +5,7 @@ module check_tb;
 
     logic CLK400 = 1'b0;
     logic CLK50 = 1'b0;
-    logic RST_N = 1'b0;
+    logic RST_N;  // falls at 1 ns, so the sequencer sees a reset edge
     logic CE = 1'b0;
     logic WE = 1'b0;
     logic [3:0] A = 4'd0;
@@ -18,12 +18,16 @@ module check_tb;
     baolatch_model dut (.*);
 
     string name = "good";
-    realtime clock_shift = 0.0;
+    realtime buffer_ns = 0.0;
     int check_failures = 0;
 
     // CLOCKS
+    // CLK400 starts at 20 ns. CLK50 is CLK400 divided by 8 in a flip-flop and then buffered, with
+    // no delay except in the misaligned case.
     initial begin
         void'($value$plusargs("case=%s", name));
+        if (name == "misaligned")
+            buffer_ns = 1.0;
         #20;
         forever begin
             CLK400 = 1'b1;
@@ -32,16 +36,16 @@ module check_tb;
         end
     end
 
-    initial begin
-        #20;
-        if (name == "misaligned")
-            #1.0;
-        forever begin
-            CLK50 = 1'b1;
-            #10 CLK50 = 1'b0;
-            #10;
-        end
+    int divider = 7;
+    logic divided = 1'b0;
+
+    always @(posedge CLK400) begin
+        divider <= (divider + 1) % 8;
+        divided <= (divider + 1) % 8 < 4;
     end
+
+    always @(divided)
+        CLK50 <= #(buffer_ns) divided;
 
     // ACCESSES
     localparam realtime SETUP = 8.0;
@@ -91,7 +95,8 @@ module check_tb;
 
     // CASES
     initial begin
-        #25 RST_N = 1'b1;
+        #1 RST_N = 1'b0;
+        #24 RST_N = 1'b1;
         access(1'b1, 4'd3, 16'hA5A5);
         idle();
         // Icarus can't switch on a string, so the cases are an if chain.
@@ -118,6 +123,16 @@ module check_tb;
             wait_until(next_edge - SETUP);
             CE = 1'bx;
         end
+        else if (name == "x_we") begin
+            wait_until(next_edge - SETUP);
+            CE = 1'b1;
+            WE = 1'bx;
+        end
+        else if (name == "late_data") begin
+            access(1'b1, 4'd2, 16'h1234);
+            wait_until(next_edge - 20.0 - 0.5);
+            D = 16'h4321;
+        end
         else if (name == "late_address") begin
             access(1'b0, 4'd2, 'x);
             wait_until(next_edge - 20.0 - 0.5);
@@ -141,6 +156,9 @@ module check_tb;
         end
         else if (name == "nan_charge") begin
             strike(4'd3, 4'd0, 4'b0001, $bitstoreal(64'h7ff8000000000000));
+        end
+        else if (name == "infinite_charge") begin
+            strike(4'd3, 4'd0, 4'b0001, $bitstoreal(64'h7ff0000000000000));
         end
         else if (name == "no_nodes") begin
             strike(4'd3, 4'd0, 4'b0000, 30.0);

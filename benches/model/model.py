@@ -378,8 +378,9 @@ def run_spice(folder, name, lines, figures):
     return read_figures(text, figures)
 
 
-def write_timing(path, parameters):
+def write_timing(path, corner, parameters):
     with open(path, "w") as handle:
+        handle.write(f"corner {corner}\n")
         for name, value in parameters.items():
             handle.write(f"{name} {value:.6g}\n")
 
@@ -468,7 +469,7 @@ def main():
     for name in ("write1_ns", "write0_ns"):
         parameters[name] = column[name]
     timing = folder / "timing.txt"
-    write_timing(timing, parameters)
+    write_timing(timing, settings["SIGNOFF_CORNER"], parameters)
 
     # MODEL AND REFERENCE
     model = run_model(folder, timing, settings["PDK_ROOT"], settings["SIGNOFF_CORNER"])

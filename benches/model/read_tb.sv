@@ -5,7 +5,7 @@ module read_tb;
 
     logic CLK400 = 1'b0;
     logic CLK50 = 1'b0;
-    logic RST_N = 1'b0;
+    logic RST_N;  // falls at 1 ns, so the sequencer sees a reset edge
     logic CE = 1'b0;
     logic WE = 1'b0;
     logic [3:0] A = 4'd15;
@@ -18,7 +18,8 @@ module read_tb;
     baolatch_model dut (.*);
 
     // CLOCKS
-    // Both start rising at 2.5 ns steps from 20 ns, so every CLK50 edge meets a CLK400 edge.
+    // CLK400 starts at 20 ns. CLK50 is CLK400 divided by 8 in a flip-flop, so each CLK50 edge
+    // comes in the time step of a CLK400 rising edge, just after it.
     initial begin
         #20;
         forever begin
@@ -28,13 +29,11 @@ module read_tb;
         end
     end
 
-    initial begin
-        #20;
-        forever begin
-            CLK50 = 1'b1;
-            #10 CLK50 = 1'b0;
-            #10;
-        end
+    int divider = 7;
+
+    always @(posedge CLK400) begin
+        divider <= (divider + 1) % 8;
+        CLK50 <= (divider + 1) % 8 < 4;
     end
 
     // ACCESSES
@@ -47,7 +46,8 @@ module read_tb;
     realtime read_ns [2];
 
     initial begin
-        #25 RST_N = 1'b1;
+        #1 RST_N = 1'b0;
+        #24 RST_N = 1'b1;
         #(FIRST - 25.0 - SETUP);
         foreach (writes[index]) begin
             CE = 1'b1;

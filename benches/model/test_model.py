@@ -139,7 +139,8 @@ def run_vvp(binary, *arguments):
     return result.stdout + result.stderr
 
 
-def known_timing(path, vdd_mv=1200.0):
+# Written here rather than by model.write_timing, so that the corner line can be left out or changed.
+def known_timing(path, vdd_mv=1200.0, corner="tt"):
     parameters = {"wlen_ns": 0.4, "wl_ns": 0.5, "sae_ns": 0.6}
     for index, offset in enumerate(model.SPLIT_OFFSETS):
         parameters[f"split_ns_{index}"] = offset
@@ -150,7 +151,9 @@ def known_timing(path, vdd_mv=1200.0):
         parameters[f"sense1_ns_{index}"] = 0.3 - 0.02 * index
         parameters[f"sense0_ns_{index}"] = 0.25 - 0.02 * index
     parameters.update(out1_ns=0.2, out0_ns=0.15, write1_ns=0.4, write0_ns=0.35)
-    model.write_timing(path, parameters)
+    lines = [f"corner {corner}"] if corner else []
+    lines += [f"{name} {value:.6g}" for name, value in parameters.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def test_model_read_time_known_answer(icarus):
@@ -163,6 +166,28 @@ def test_model_read_time_known_answer(icarus):
     assert figures["model_read1_ns"] == pytest.approx(2.5 + 0.6 + 0.22 + 0.2, abs=1e-3)
     assert figures["model_read0_ns"] == pytest.approx(2.5 + 0.6 + (0.19 - 0.02 * 580 / 700) + 0.15, abs=1e-3)
     assert figures["read_errors"] == 0
+
+
+@pytest.mark.parametrize("corner, arguments, message", [
+    ("ss", ["+corner=tt"], "was measured at corner ss, but +corner=tt"),
+    (None, ["+corner=tt"], "names no corner"),
+    ("typical", [], "names corner typical, which is not one of"),
+])
+def test_model_rejects_a_timing_file_of_another_or_no_corner(icarus, corner, arguments, message):
+    folder, binaries = icarus
+    known_timing(folder / "corner.txt", corner=corner)
+    text = run_vvp(binaries["read_tb"], f"+timing={folder / 'corner.txt'}", *arguments)
+    assert "ERROR" in text and message in text
+    assert "every delay is zero" in text
+
+
+@pytest.mark.parametrize("arguments", [["+corner=ss"], []])
+def test_model_takes_a_timing_file_of_its_corner(icarus, arguments):
+    folder, binaries = icarus
+    known_timing(folder / "ss.txt", corner="ss")
+    text = run_vvp(binaries["read_tb"], f"+timing={folder / 'ss.txt'}", *arguments)
+    assert "ERROR" not in text
+    assert model.read_figures(text, ["read_errors"])["read_errors"] == 0
 
 
 def test_model_without_timing_reads_at_the_phase_edge(icarus):
@@ -189,12 +214,15 @@ def test_upsets_follow_the_table(icarus):
 @pytest.mark.parametrize("case, arguments, message", [
     ("x_address", [], "A is xxxx at the CLK50 edge"),
     ("x_ce", [], "CE is x at the CLK50 edge"),
+    ("x_we", [], "WE is x at the CLK50 edge at 100.000 ns"),
     ("late_address", [], "A changed 0.500 ns before the CLK50 edge"),
-    ("address_in_window", [], "A changed to 0100 at 105000, inside the hold window"),
-    ("data_in_window", [], "D changed at 105000, inside the hold window"),
-    ("misaligned", [], "with no CLK400 rising edge"),
+    ("late_data", [], "D changed 0.500 ns before the CLK50 edge"),
+    ("address_in_window", [], "A changed to 0100 at 105.000 ns, inside the hold window"),
+    ("data_in_window", [], "D changed at 105.000 ns, inside the hold window"),
+    ("misaligned", [], "1.000 ns after the CLK400 rising edge at 60.000 ns"),
     ("negative_charge", [], "UPSET_FC = -1"),
     ("nan_charge", [], "UPSET_FC = nan"),
+    ("infinite_charge", [], "UPSET_FC = inf"),
     ("no_nodes", [], "UPSET_NODES = 0000"),
     ("three_nodes", [], "UPSET_NODES = 0111"),
     ("missing_case", [], "has no case I2 storing 1 at tt"),

@@ -1,0 +1,450 @@
+control pulses in CE-low cycles after a write and a read, row 15, CLK50 lagging by 0 and 0.8 ns
+* Written by benches/make_decks.py; edit that script, not this deck.
+
+.include build/sequencer/sequencer.spice
+.include cells/baolatch.spice
+
+* The bench's drivers and loads have a supply of their own, so VDD feeds the macro alone.
+* VDDD is the macro's sequencer supply, tied to the same level.
+VDD VDD 0 {vdd}
+VDDD VDDD 0 {vdd}
+VDRV VDRV 0 {vdd}
+
+* REDUCED TOP LEVEL
+.subckt access_macro CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D15 Q15 VDD VDDD VSS
+XSEQ CLK400 CLK50 RST_N CE WE PRE_B WLEN SAE WEN VDDD VSS sequencer
+XDPRE PRE_COL PRE_B VDD VSS sg13g2_buf_16
+XDSAE SAE_COL SAE VDD VSS sg13g2_buf_16
+XDWEN WEN_COL WEN VDD VSS sg13g2_buf_8
+XDWLEN WLEN_ROW WLEN VDD VSS sg13g2_buf_4
+XCPRE PRE_COL VSS cparasitic c=19.2f
+XCSAE SAE_COL VSS cparasitic c=19.2f
+XCWEN WEN_COL VSS cparasitic c=19.2f
+XDEC A0 A1 A2 A3 WLEN_ROW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS decoder
+XRS0 WL0 WEN_COL VDDC0 VDD VSS rowsupply
+XRS1 WL1 WEN_COL VDDC1 VDD VSS rowsupply
+XRS2 WL2 WEN_COL VDDC2 VDD VSS rowsupply
+XRS3 WL3 WEN_COL VDDC3 VDD VSS rowsupply
+XRS4 WL4 WEN_COL VDDC4 VDD VSS rowsupply
+XRS5 WL5 WEN_COL VDDC5 VDD VSS rowsupply
+XRS6 WL6 WEN_COL VDDC6 VDD VSS rowsupply
+XRS7 WL7 WEN_COL VDDC7 VDD VSS rowsupply
+XRS8 WL8 WEN_COL VDDC8 VDD VSS rowsupply
+XRS9 WL9 WEN_COL VDDC9 VDD VSS rowsupply
+XRS10 WL10 WEN_COL VDDC10 VDD VSS rowsupply
+XRS11 WL11 WEN_COL VDDC11 VDD VSS rowsupply
+XRS12 WL12 WEN_COL VDDC12 VDD VSS rowsupply
+XRS13 WL13 WEN_COL VDDC13 VDD VSS rowsupply
+XRS14 WL14 WEN_COL VDDC14 VDD VSS rowsupply
+XRS15 WL15 WEN_COL VDDC15 VDD VSS rowsupply
+XCOL15 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15 VDD VSS bitcol
+XRL0 WL0 VDDC0 VSS row_load
+XRL1 WL1 VDDC1 VSS row_load
+XRL2 WL2 VDDC2 VSS row_load
+XRL3 WL3 VDDC3 VSS row_load
+XRL4 WL4 VDDC4 VSS row_load
+XRL5 WL5 VDDC5 VSS row_load
+XRL6 WL6 VDDC6 VSS row_load
+XRL7 WL7 VDDC7 VSS row_load
+XRL8 WL8 VDDC8 VSS row_load
+XRL9 WL9 VDDC9 VSS row_load
+XRL10 WL10 VDDC10 VSS row_load
+XRL11 WL11 VDDC11 VSS row_load
+XRL12 WL12 VDDC12 VSS row_load
+XRL13 WL13 VDDC13 VSS row_load
+XRL14 WL14 VDDC14 VSS row_load
+XPRE15 BL15 BLB15 PRE_COL VDD precharge
+XWD15 BL15 BLB15 D15 WEN_COL VDD VSS writedrv
+XSA15 BL15 BLB15 SAE_COL Q15 VDD VSS senseamp
+* ROW 15 AND COLUMNS 0 TO 14 AS LOADS
+XROW15 WL15 VDDC15 VSS row_load
+XCG0 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG1 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG2 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG3 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG4 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG5 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG6 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG7 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG8 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG9 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG10 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG11 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG12 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG13 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+XCG14 PRE_COL SAE_COL WEN_COL VDD VSS column_gates
+.ends access_macro
+
+* CONTROL INPUTS OF ONE COLUMN
+* Stands for the precharge, sense amplifier and write driver of a column that the bench leaves out.
+.subckt column_gates PRE_B SAE WEN VDD VSS
+XPRECHARGE_0 VDD PRE_B VDD VDD sg13_lv_pmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=7.04u ps=7.04u
+XSENSEAMP_0 VSS SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSENSEAMP_1 VDD SAE VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.326p as=0.272p pd=3.92u ps=4.32u
+XWRITEDRV_0 VSS WEN VSS VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.408p pd=6.16u ps=3.08u
+XWRITEDRV_1 VDD WEN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=3.36u ps=3.36u
+.ends column_gates
+
+* CLOCKS AND RESET
+VCLK400 CLK400_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 1.2n 2.5n 93)
+VCLK50 CLK50_SRC 0 pwl(0n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd} 50n {vdd} 50.05n 0 60n 0 60.05n {vdd} 70n {vdd} 70.05n 0 80n 0 80.05n {vdd} 90n {vdd} 90.05n 0 100n 0 100.05n {vdd} 110n {vdd} 110.05n 0 120.8n 0 120.85n {vdd} 130.8n {vdd} 130.85n 0 140.8n 0 140.85n {vdd} 150.8n {vdd} 150.85n 0 160.8n 0 160.85n {vdd} 170.8n {vdd} 170.85n 0 180.8n 0 180.85n {vdd} 190.8n {vdd} 190.85n 0 200.8n 0 200.85n {vdd} 210.8n {vdd} 210.85n 0 220.8n 0 220.85n {vdd} 230.8n {vdd})
+VRST RST_SRC 0 pwl(0 0 5.0n 0 5.05n {vdd})
+
+* INPUTS
+VCE CE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 52n {vdd} 52.05n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112.8n 0 112.85n {vdd} 152.8n {vdd} 152.85n 0 172.8n 0 172.85n {vdd} 192.8n {vdd} 192.85n 0 212.8n 0 212.85n {vdd} 230.8n {vdd})
+VWE WE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112.8n {vdd} 112.85n 0 132.8n 0 132.85n {vdd} 172.8n {vdd} 172.85n 0 192.8n 0 192.85n {vdd} 212.8n {vdd} 212.85n 0 230.8n 0)
+VA0 A0_SRC 0 pwl(0n {vdd} 230.8n {vdd})
+VA1 A1_SRC 0 pwl(0n {vdd} 230.8n {vdd})
+VA2 A2_SRC 0 pwl(0n {vdd} 230.8n {vdd})
+VA3 A3_SRC 0 pwl(0n {vdd} 230.8n {vdd})
+VD15 D15_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 52n {vdd} 52.05n 0 152.8n 0 152.85n {vdd} 230.8n {vdd})
+
+* INPUT DRIVERS
+XICLK400 CLK400 CLK400_SRC VDRV 0 sg13g2_buf_2
+XICLK50 CLK50 CLK50_SRC VDRV 0 sg13g2_buf_2
+XIRST RST_N RST_SRC VDRV 0 sg13g2_buf_2
+XICE CE CE_SRC VDRV 0 sg13g2_buf_2
+XIWE WE WE_SRC VDRV 0 sg13g2_buf_2
+XIA0 A0 A0_SRC VDRV 0 sg13g2_buf_2
+XIA1 A1 A1_SRC VDRV 0 sg13g2_buf_2
+XIA2 A2 A2_SRC VDRV 0 sg13g2_buf_2
+XIA3 A3 A3_SRC VDRV 0 sg13g2_buf_2
+XID15 D15 D15_SRC VDRV 0 sg13g2_buf_2
+
+* MACRO AND OUTPUT LOAD
+XDUT CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D15 Q15 VDD VDDD 0 access_macro
+XLQ15 QL15 Q15 VDRV 0 sg13g2_inv_1
+XCQ15 Q15 0 cparasitic c=8f
+
+* STARTING STATE
+.ic v(xdut.xcol15.xc0_i1)=0 v(xdut.xcol15.xc0_i3)=0 v(xdut.xcol15.xc0_i2)={vdd} v(xdut.xcol15.xc0_i4)={vdd}
+.ic v(xdut.xcol15.xc1_i1)=0 v(xdut.xcol15.xc1_i3)=0 v(xdut.xcol15.xc1_i2)={vdd} v(xdut.xcol15.xc1_i4)={vdd}
+.ic v(xdut.xcol15.xc2_i1)=0 v(xdut.xcol15.xc2_i3)=0 v(xdut.xcol15.xc2_i2)={vdd} v(xdut.xcol15.xc2_i4)={vdd}
+.ic v(xdut.xcol15.xc3_i1)=0 v(xdut.xcol15.xc3_i3)=0 v(xdut.xcol15.xc3_i2)={vdd} v(xdut.xcol15.xc3_i4)={vdd}
+.ic v(xdut.xcol15.xc4_i1)=0 v(xdut.xcol15.xc4_i3)=0 v(xdut.xcol15.xc4_i2)={vdd} v(xdut.xcol15.xc4_i4)={vdd}
+.ic v(xdut.xcol15.xc5_i1)=0 v(xdut.xcol15.xc5_i3)=0 v(xdut.xcol15.xc5_i2)={vdd} v(xdut.xcol15.xc5_i4)={vdd}
+.ic v(xdut.xcol15.xc6_i1)=0 v(xdut.xcol15.xc6_i3)=0 v(xdut.xcol15.xc6_i2)={vdd} v(xdut.xcol15.xc6_i4)={vdd}
+.ic v(xdut.xcol15.xc7_i1)=0 v(xdut.xcol15.xc7_i3)=0 v(xdut.xcol15.xc7_i2)={vdd} v(xdut.xcol15.xc7_i4)={vdd}
+.ic v(xdut.xcol15.xc8_i1)=0 v(xdut.xcol15.xc8_i3)=0 v(xdut.xcol15.xc8_i2)={vdd} v(xdut.xcol15.xc8_i4)={vdd}
+.ic v(xdut.xcol15.xc9_i1)=0 v(xdut.xcol15.xc9_i3)=0 v(xdut.xcol15.xc9_i2)={vdd} v(xdut.xcol15.xc9_i4)={vdd}
+.ic v(xdut.xcol15.xc10_i1)=0 v(xdut.xcol15.xc10_i3)=0 v(xdut.xcol15.xc10_i2)={vdd} v(xdut.xcol15.xc10_i4)={vdd}
+.ic v(xdut.xcol15.xc11_i1)=0 v(xdut.xcol15.xc11_i3)=0 v(xdut.xcol15.xc11_i2)={vdd} v(xdut.xcol15.xc11_i4)={vdd}
+.ic v(xdut.xcol15.xc12_i1)=0 v(xdut.xcol15.xc12_i3)=0 v(xdut.xcol15.xc12_i2)={vdd} v(xdut.xcol15.xc12_i4)={vdd}
+.ic v(xdut.xcol15.xc13_i1)=0 v(xdut.xcol15.xc13_i3)=0 v(xdut.xcol15.xc13_i2)={vdd} v(xdut.xcol15.xc13_i4)={vdd}
+.ic v(xdut.xcol15.xc14_i1)=0 v(xdut.xcol15.xc14_i3)=0 v(xdut.xcol15.xc14_i2)={vdd} v(xdut.xcol15.xc14_i4)={vdd}
+.ic v(xdut.xcol15.xc15_i1)={vdd} v(xdut.xcol15.xc15_i3)={vdd} v(xdut.xcol15.xc15_i2)=0 v(xdut.xcol15.xc15_i4)=0
+.ic v(xdut.xsa15.latch)={vdd} v(xdut.xsa15.latch_b)=0
+
+.option method=gear klu
+.control
+save v(VDD) v(CLK400) v(CLK50) v(Q15) v(xdut.wen_col) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.sae_col) v(xdut.pre_col) v(xdut.xcol15.xc15_i1) v(xdut.xcol15.xc15_i2) v(xdut.xcol15.xc15_i3) v(xdut.xcol15.xc15_i4)
+tran 20p 230.8n 0 50p
+let supply = v(VDD)[0]
+let level = 0.1*supply
+let last = length(time) - 1
+let before = length(time) - 2
+meas tran clk50_lag0 when v(CLK50)=0.5*supply rise=1 td=39n
+meas tran clk400_lag0 when v(CLK400)=0.5*supply rise=1 td=38.8n
+let clk50_lag0_ns = (clk50_lag0 - clk400_lag0)*1e9
+meas tran clk50_lag08 when v(CLK50)=0.5*supply rise=1 td=119.8n
+meas tran clk400_lag08 when v(CLK400)=0.5*supply rise=1 td=119.6n
+let clk50_lag08_ns = (clk50_lag08 - clk400_lag08)*1e9
+let pulses = 0
+let errors = 0
+let wen_max = 0
+let wl_max = 0
+let sae_max = 0
+let pre_max = 0
+* CE-low cycle at 60 ns, lag0
+let window = (time gt 59n) and (time lt 80n)
+let above = (v(xdut.wen_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wen_max = max(wen_max, vecmax(v(xdut.wen_col)*window))
+let above = (v(xdut.wl0) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl0)*window))
+let above = (v(xdut.wl1) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl1)*window))
+let above = (v(xdut.wl2) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl2)*window))
+let above = (v(xdut.wl3) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl3)*window))
+let above = (v(xdut.wl4) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl4)*window))
+let above = (v(xdut.wl5) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl5)*window))
+let above = (v(xdut.wl6) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl6)*window))
+let above = (v(xdut.wl7) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl7)*window))
+let above = (v(xdut.wl8) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl8)*window))
+let above = (v(xdut.wl9) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl9)*window))
+let above = (v(xdut.wl10) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl10)*window))
+let above = (v(xdut.wl11) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl11)*window))
+let above = (v(xdut.wl12) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl12)*window))
+let above = (v(xdut.wl13) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl13)*window))
+let above = (v(xdut.wl14) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl14)*window))
+let above = (v(xdut.wl15) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl15)*window))
+let above = (v(xdut.sae_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let sae_max = max(sae_max, vecmax(v(xdut.sae_col)*window))
+let above = (v(xdut.pre_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let pre_max = max(pre_max, vecmax(v(xdut.pre_col)*window))
+meas tran i1_1 find v(xdut.xcol15.xc15_i1) at=79.9n
+meas tran i3_1 find v(xdut.xcol15.xc15_i3) at=79.9n
+meas tran i2_1 find v(xdut.xcol15.xc15_i2) at=79.9n
+meas tran i4_1 find v(xdut.xcol15.xc15_i4) at=79.9n
+let errors = errors + (i1_1 lt 0.9*supply)
+let errors = errors + (i3_1 lt 0.9*supply)
+let errors = errors + (i2_1 gt 0.1*supply)
+let errors = errors + (i4_1 gt 0.1*supply)
+meas tran qd_1 find v(Q15) at=79.9n
+let errors = errors + (qd_1 lt 0.9*supply)
+meas tran q_2 find v(Q15) at=89n
+let errors = errors + (q_2 lt 0.9*supply)
+* CE-low cycle at 100 ns, lag0
+let window = (time gt 99n) and (time lt 120.8n)
+let above = (v(xdut.wen_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wen_max = max(wen_max, vecmax(v(xdut.wen_col)*window))
+let above = (v(xdut.wl0) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl0)*window))
+let above = (v(xdut.wl1) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl1)*window))
+let above = (v(xdut.wl2) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl2)*window))
+let above = (v(xdut.wl3) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl3)*window))
+let above = (v(xdut.wl4) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl4)*window))
+let above = (v(xdut.wl5) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl5)*window))
+let above = (v(xdut.wl6) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl6)*window))
+let above = (v(xdut.wl7) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl7)*window))
+let above = (v(xdut.wl8) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl8)*window))
+let above = (v(xdut.wl9) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl9)*window))
+let above = (v(xdut.wl10) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl10)*window))
+let above = (v(xdut.wl11) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl11)*window))
+let above = (v(xdut.wl12) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl12)*window))
+let above = (v(xdut.wl13) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl13)*window))
+let above = (v(xdut.wl14) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl14)*window))
+let above = (v(xdut.wl15) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl15)*window))
+let above = (v(xdut.sae_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let sae_max = max(sae_max, vecmax(v(xdut.sae_col)*window))
+let above = (v(xdut.pre_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let pre_max = max(pre_max, vecmax(v(xdut.pre_col)*window))
+meas tran i1_3 find v(xdut.xcol15.xc15_i1) at=120.7n
+meas tran i3_3 find v(xdut.xcol15.xc15_i3) at=120.7n
+meas tran i2_3 find v(xdut.xcol15.xc15_i2) at=120.7n
+meas tran i4_3 find v(xdut.xcol15.xc15_i4) at=120.7n
+let errors = errors + (i1_3 lt 0.9*supply)
+let errors = errors + (i3_3 lt 0.9*supply)
+let errors = errors + (i2_3 gt 0.1*supply)
+let errors = errors + (i4_3 gt 0.1*supply)
+meas tran qd_3 find v(Q15) at=120.7n
+let errors = errors + (qd_3 lt 0.9*supply)
+meas tran q_4 find v(Q15) at=129.8n
+let errors = errors + (q_4 lt 0.9*supply)
+* CE-low cycle at 160.8 ns, lag08
+let window = (time gt 159.8n) and (time lt 180.8n)
+let above = (v(xdut.wen_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wen_max = max(wen_max, vecmax(v(xdut.wen_col)*window))
+let above = (v(xdut.wl0) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl0)*window))
+let above = (v(xdut.wl1) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl1)*window))
+let above = (v(xdut.wl2) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl2)*window))
+let above = (v(xdut.wl3) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl3)*window))
+let above = (v(xdut.wl4) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl4)*window))
+let above = (v(xdut.wl5) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl5)*window))
+let above = (v(xdut.wl6) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl6)*window))
+let above = (v(xdut.wl7) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl7)*window))
+let above = (v(xdut.wl8) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl8)*window))
+let above = (v(xdut.wl9) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl9)*window))
+let above = (v(xdut.wl10) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl10)*window))
+let above = (v(xdut.wl11) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl11)*window))
+let above = (v(xdut.wl12) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl12)*window))
+let above = (v(xdut.wl13) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl13)*window))
+let above = (v(xdut.wl14) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl14)*window))
+let above = (v(xdut.wl15) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl15)*window))
+let above = (v(xdut.sae_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let sae_max = max(sae_max, vecmax(v(xdut.sae_col)*window))
+let above = (v(xdut.pre_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let pre_max = max(pre_max, vecmax(v(xdut.pre_col)*window))
+meas tran i2_6 find v(xdut.xcol15.xc15_i2) at=180.7n
+meas tran i4_6 find v(xdut.xcol15.xc15_i4) at=180.7n
+meas tran i1_6 find v(xdut.xcol15.xc15_i1) at=180.7n
+meas tran i3_6 find v(xdut.xcol15.xc15_i3) at=180.7n
+let errors = errors + (i2_6 lt 0.9*supply)
+let errors = errors + (i4_6 lt 0.9*supply)
+let errors = errors + (i1_6 gt 0.1*supply)
+let errors = errors + (i3_6 gt 0.1*supply)
+meas tran qd_6 find v(Q15) at=180.7n
+let errors = errors + (qd_6 lt 0.9*supply)
+meas tran q_7 find v(Q15) at=189.8n
+let errors = errors + (q_7 gt 0.1*supply)
+* CE-low cycle at 200.8 ns, lag08
+let window = (time gt 199.8n) and (time lt 220.8n)
+let above = (v(xdut.wen_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wen_max = max(wen_max, vecmax(v(xdut.wen_col)*window))
+let above = (v(xdut.wl0) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl0)*window))
+let above = (v(xdut.wl1) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl1)*window))
+let above = (v(xdut.wl2) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl2)*window))
+let above = (v(xdut.wl3) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl3)*window))
+let above = (v(xdut.wl4) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl4)*window))
+let above = (v(xdut.wl5) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl5)*window))
+let above = (v(xdut.wl6) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl6)*window))
+let above = (v(xdut.wl7) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl7)*window))
+let above = (v(xdut.wl8) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl8)*window))
+let above = (v(xdut.wl9) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl9)*window))
+let above = (v(xdut.wl10) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl10)*window))
+let above = (v(xdut.wl11) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl11)*window))
+let above = (v(xdut.wl12) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl12)*window))
+let above = (v(xdut.wl13) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl13)*window))
+let above = (v(xdut.wl14) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl14)*window))
+let above = (v(xdut.wl15) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let wl_max = max(wl_max, vecmax(v(xdut.wl15)*window))
+let above = (v(xdut.sae_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let sae_max = max(sae_max, vecmax(v(xdut.sae_col)*window))
+let above = (v(xdut.pre_col) gt level)*window
+let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
+let pre_max = max(pre_max, vecmax(v(xdut.pre_col)*window))
+meas tran i2_8 find v(xdut.xcol15.xc15_i2) at=220.7n
+meas tran i4_8 find v(xdut.xcol15.xc15_i4) at=220.7n
+meas tran i1_8 find v(xdut.xcol15.xc15_i1) at=220.7n
+meas tran i3_8 find v(xdut.xcol15.xc15_i3) at=220.7n
+let errors = errors + (i2_8 lt 0.9*supply)
+let errors = errors + (i4_8 lt 0.9*supply)
+let errors = errors + (i1_8 gt 0.1*supply)
+let errors = errors + (i3_8 gt 0.1*supply)
+meas tran qd_8 find v(Q15) at=220.7n
+let errors = errors + (qd_8 gt 0.1*supply)
+meas tran q_9 find v(Q15) at=229.8n
+let errors = errors + (q_9 gt 0.1*supply)
+let deselect_pulses = pulses
+let deselect_errors = errors
+let deselect_wen_max_mv = wen_max*1e3
+let deselect_wl_max_mv = wl_max*1e3
+let deselect_sae_max_mv = sae_max*1e3
+let deselect_pre_max_mv = pre_max*1e3
+print deselect_pulses deselect_errors deselect_wen_max_mv deselect_wl_max_mv deselect_sae_max_mv deselect_pre_max_mv clk50_lag0_ns clk50_lag08_ns
+.endc
+.end

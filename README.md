@@ -28,13 +28,27 @@ Reads and unselected rows keep the header on. P2 and P3 stay on VDD, because the
 The cell (60.6 um2) and the 16-cell column are drawn by layout/bitcol.py, and every bench that holds the column or a lone cell simulates their extracted netlists (capacitance only).
 The sequencer has its own supply pin VDDD, tied to VDD outside the macro, so that a bench can read its current.
 
+The sequencer opens phase 0 on the CLK50 edge and times the rest of the access with a two-bit Gray count on CLK400, which runs for four CLK400 edges and then stops until the next access.
+Its clock is CLK400 through an AND gate whose enable changes only at a CLK400 fall.
+A flop samples CLK400 0.17 ns (tt) to 0.35 ns (ss, -40 C) after each CLK50 edge, behind a kit delay cell, and the sample is taken over when CLK50 falls, so it decides the next access.
+An access therefore runs only after an edge that lagged CLK400 by 0 to about 1 ns, and a cycle with CE low moves no output.
+
+## Clocking
+
+CLK50 must lag the CLK400 rising edge by 0 to 0.8 ns, as a divide-by-8 flip-flop of the same library and its buffer do at every corner, and stay high for four CLK400 periods.
+Setup and hold of CE, WE, A and D are taken from CLK50, the later clock: stable from 1.0 ns before its edge to 10 ns after it.
+Runs of the routed sequencer alone on transistors (with output loads, CLK50 lagged in steps) accepted a lag of up to 0.8 ns at ss, -40 C and refused 1.0 ns, accepted up to 1.1 ns at ff and refused 1.2 ns, and refused a lead of 0.2 ns at ss; a lead of 0.1 ns at ff sat on the sample's edge and was refused for two edges and then accepted.
+A refused edge starts nothing itself but makes the next edge start nothing, and a lag that jumps out of the window from one edge to the next can run one access with a short phase 0.
+After RST_N rises, the first CLK50 edge is an idle cycle. When CLK50 stops, its first edge after the stop runs an access if the edge before the stop was in the window.
+In zero-delay simulation the kit cells have no delay, so CLK50 must come from a flip-flop on CLK400 or lag it by some picoseconds.
+
 | Port | Direction | Description |
 |---|---|---|
 | CLK50 | input | access clock, an access starts at its rising edge |
-| CLK400 | input | phase clock, eight cycles a CLK50 cycle, rising edges aligned with CLK50's |
+| CLK400 | input | phase clock, eight cycles a CLK50 cycle; CLK50 lags its rising edge by 0 to 0.8 ns |
 | RST_N | input | sequencer reset, active low; one idle CLK50 cycle is needed after it |
 | CE, WE | input | access enable, and 1 to write or 0 to read |
-| A[3:0], D[15:0] | input | word address and write data, stable from 1.0 ns before the CLK50 edge to 10 ns after it |
+| A[3:0], D[15:0] | input | word address and write data, stable from 1.0 ns before the CLK50 edge to 10 ns after it (CE and WE too) |
 | Q[15:0] | output | read data, held until the next read |
 | VDD, VDDD, VSS | supply | 1.0 to 1.32 V; VDDD feeds the sequencer and is tied to VDD |
 
@@ -74,27 +88,24 @@ Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch row
 | column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV, cold and hot | transistors, extracted column alone |
 
 The model bench's transistor reference, the plan's reduced access circuit with one column, read 2.99 (ff), 3.51 (fs), 3.56 (sf), 3.95 (ss) and 3.17 ns (tt). That is within 11 ps of the access bench at the same temperature at ff, fs, sf and ss, and between its -40 and 125 C figures at tt.
-Equal copies run as one instance, with the loads and currents of them all.
-In the access bench every bit of a word is the same, so columns 0 to 14 run as one column of 15 (m = 15 on the cell, precharge, write driver and sense amplifier; the bitline loads, which hold the kit's cparasitic, are repeated) and the idle rows' supplies as one of 15.
-In the march the even and the odd columns of row 15 always hold one value each, so they run as two groups of 8 and 7, and a wrong output of a group counts as many wrong bits as it has columns.
-benches/make_decks.py writes these top levels from cells/baolatch.spice and stops with an error where the grouped columns are not wired alike.
-In the upset and qcrit benches the struck cell's 15 neighbours on the rail are one instance of 15; under mismatch the judged neighbour keeps a draw of its own and the other 14 are one instance of 14, whose draw the kit scales as the mean of 14 cells.
-Against the whole top level (clean-clone run of commit 51310d5), the grouped access bench read in 3.946 against 3.960 ns and wrote in 0.897 against 0.887 ns at ss, -40 C, and read in 3.563 against 3.576 ns and wrote in 0.915 against 0.882 ns at fs, -40 C.
-These differences are of the size of the step-control error at the bench's default tolerances: the same grouped deck at reltol 1e-4 and trtol 1 read in 3.879 ns and wrote in 0.902 ns at ss, -40 C, in 3.4 times the time.
-The grouped upset bench gave every case the same recovery as the whole one at ss, -40 C, and the march read 0 wrong bits at tt either way; the planted decoder alias read 11 wrong bits on the whole top level and 5 on the grouped one (not examined further; each aliased access opens two rows' cells on column 15 at once).
+Every copy of our own subcircuits is a repeated instance; no deck puts m on one (tests/test_make_decks.py checks every deck that benches/make_decks.py and the model bench write).
+The march and the power bench run the whole top level cells/baolatch.spice, and the march runs the sequencer RTL through d_cosim, since it judges function and not timing.
+The access and deselect benches run a reduced top level written by benches/make_decks.py from cells/baolatch.spice: the routed sequencer, the control drivers, the decoder with all 16 wordlines and row supplies, column 15 whole, and the other 15 columns as 15 instances of one load subcircuit holding their gates on PRE_B, SAE and WEN.
+Every bench that holds the sequencer as transistors (access, deselect, power, standby and the model bench's reference) runs the netlist that the OpenROAD flow routes, with each net's wire capacitance from its SPEF.
+The access bench runs a write of 0, a read, a write of 1 and a read with CLK50 on the CLK400 edge, then the same with CLK50 lagging by 0.8 ns, and judges the worse of the two.
 The drawn column has no DRC error in the kit's KLayout deck and matches its schematic in LVS (cell 60.6 um2, column 969.0 um2).
-Four planted faults are caught: a decoder alias fails function_tt, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, and a gate contact on the wrong node of the column fails LVS.
+Five planted faults are caught: a decoder alias fails decoder_selection, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, CE left out of the hold term of the phase 0 opening fails deselected_cycle, and a gate contact on the wrong node of the column fails LVS.
 
 The datasheet (doc/datasheet.md) adds the power by block, the critical charges and the known limits.
 
 ## Use
 
-`make` builds the sequencer and runs the function bench (the march) at the typical corner.
+`make` builds the sequencer RTL, the decks and the layout, and runs the function bench (the march) at the typical corner.
 `make layout` draws the bit cell and the 16-cell column (build/gds/rhbd10t.gds and bitcol.gds) with layout/bitcol.py.
 `make qcrit` searches the critical charge of every node and pair at every corner and rewrites qcrit/qcrit.csv, outside CI (about 10 min on 5 cores); it must be run again whenever the cell changes, and the qcrit bench in CI fails when the table no longer fits the cell.
-`make flow` runs the sequencer's OpenROAD flow, and `make seqbench` and `make resettest` its logic benches.
+`make flow` checks the sequencer's OpenROAD run, which make builds into build/flow before any transistor bench, and `make seqbench` (with the chip-level test of the model) and `make resettest` run its logic benches.
 `make test` builds everything from source, runs our own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
-CI runs `bash .ci/run`, which installs pytest and calls `make test`.
+CI runs `bash .ci/run`, which installs pytest, calls `make test` and prints its CPU minutes at the end; Icarus builds write their output to a log beside the program and print only errors.
 
 The project needs these tools from the machine: ngspice with its d_cosim library for Icarus (ivlng), Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, KLayout, Python 3 with pytest, the klayout Python module ($PYTHON_EXE), the IHP SG13G2 PDK under $PDK_ROOT and `signoff`.
 `signoff` is the sign-off command of this project. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
