@@ -1,4 +1,4 @@
-read access, bitline split and write time on the critical cell, row 15 of column 15, CLK50 lagging by 0 and 0.8 ns
+read access, bitline split and write time on the critical cell, row 15 of column 15, CLK50 lagging by 0 and 0.7 ns
 * Written by benches/make_decks.py; edit that script, not this deck.
 
 .include build/sequencer/sequencer.spice
@@ -87,17 +87,17 @@ XWRITEDRV_1 VDD WEN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=3.36u
 
 * CLOCKS AND RESET
 VCLK400 CLK400_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 1.2n 2.5n 78)
-VCLK50 CLK50_SRC 0 pwl(0n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd} 50n {vdd} 50.05n 0 60n 0 60.05n {vdd} 70n {vdd} 70.05n 0 80n 0 80.05n {vdd} 90n {vdd} 90.05n 0 100n 0 100.05n {vdd} 110n {vdd} 110.05n 0 120.8n 0 120.85n {vdd} 130.8n {vdd} 130.85n 0 140.8n 0 140.85n {vdd} 150.8n {vdd} 150.85n 0 160.8n 0 160.85n {vdd} 170.8n {vdd} 170.85n 0 180.8n 0 180.85n {vdd} 190.8n {vdd} 190.85n 0 192.8n 0)
+VCLK50 CLK50_SRC 0 pwl(0n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd} 50n {vdd} 50.05n 0 60n 0 60.05n {vdd} 70n {vdd} 70.05n 0 80n 0 80.05n {vdd} 90n {vdd} 90.05n 0 100n 0 100.05n {vdd} 110n {vdd} 110.05n 0 120.7n 0 120.75n {vdd} 130.7n {vdd} 130.75n 0 140.7n 0 140.75n {vdd} 150.7n {vdd} 150.75n 0 160.7n 0 160.75n {vdd} 170.7n {vdd} 170.75n 0 180.7n 0 180.75n {vdd} 190.7n {vdd} 190.75n 0 192.7n 0)
 VRST RST_SRC 0 pwl(0 0 5.0n 0 5.05n {vdd})
 
 * INPUTS
-VCE CE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 192.8n {vdd})
-VWE WE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 52n {vdd} 52.05n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112.8n 0 112.85n {vdd} 132.8n {vdd} 132.85n 0 152.8n 0 152.85n {vdd} 172.8n {vdd} 172.85n 0 192.8n 0)
-VA0 A0_SRC 0 pwl(0n {vdd} 192.8n {vdd})
-VA1 A1_SRC 0 pwl(0n {vdd} 192.8n {vdd})
-VA2 A2_SRC 0 pwl(0n {vdd} 192.8n {vdd})
-VA3 A3_SRC 0 pwl(0n {vdd} 192.8n {vdd})
-VD15 D15_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 112.8n {vdd} 112.85n 0 152.8n 0 152.85n {vdd} 192.8n {vdd})
+VCE CE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 192.7n {vdd})
+VWE WE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 52n {vdd} 52.05n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112.7n 0 112.75n {vdd} 132.7n {vdd} 132.75n 0 152.7n 0 152.75n {vdd} 172.7n {vdd} 172.75n 0 192.7n 0)
+VA0 A0_SRC 0 pwl(0n {vdd} 192.7n {vdd})
+VA1 A1_SRC 0 pwl(0n {vdd} 192.7n {vdd})
+VA2 A2_SRC 0 pwl(0n {vdd} 192.7n {vdd})
+VA3 A3_SRC 0 pwl(0n {vdd} 192.7n {vdd})
+VD15 D15_SRC 0 pwl(0n 0 72n 0 72.05n {vdd} 112.7n {vdd} 112.75n 0 152.7n 0 152.75n {vdd} 192.7n {vdd})
 
 * INPUT DRIVERS
 XICLK400 CLK400 CLK400_SRC VDRV 0 sg13g2_buf_2
@@ -138,14 +138,14 @@ XCQ15 Q15 0 cparasitic c=8f
 .option method=gear klu
 .control
 save v(VDD) v(CLK400) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) v(xdut.xcol15.xc15_i1) v(xdut.xcol15.xc15_i2) v(xdut.xcol15.xc15_i3) v(xdut.xcol15.xc15_i4)
-tran 20p 192.8n 0 50p
+tran 20p 192.7n 0 50p
 let supply = v(VDD)[0]
 meas tran clk50_lag0 when v(CLK50)=0.5*supply rise=1 td=39n
 meas tran clk400_lag0 when v(CLK400)=0.5*supply rise=1 td=38.8n
 let clk50_lag0_ns = (clk50_lag0 - clk400_lag0)*1e9
-meas tran clk50_lag08 when v(CLK50)=0.5*supply rise=1 td=119.8n
-meas tran clk400_lag08 when v(CLK400)=0.5*supply rise=1 td=119.6n
-let clk50_lag08_ns = (clk50_lag08 - clk400_lag08)*1e9
+meas tran clk50_lag07 when v(CLK50)=0.5*supply rise=1 td=119.7n
+meas tran clk400_lag07 when v(CLK400)=0.5*supply rise=1 td=119.5n
+let clk50_lag07_ns = (clk50_lag07 - clk400_lag07)*1e9
 meas tran wl_lag0_0 when v(xdut.wl15)=0.5*supply rise=1 td=39n
 meas tran i1_lag0_0 when v(xdut.xcol15.xc15_i1)=0.1*supply fall=1 td=39n
 meas tran i3_lag0_0 when v(xdut.xcol15.xc15_i3)=0.1*supply fall=1 td=39n
@@ -170,39 +170,39 @@ meas tran bl_lag0_3 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=
 meas tran blb_lag0_3 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=99n
 let read_lag0_3 = q_lag0_3 - clk_lag0_3
 let split_lag0_3 = abs(bl_lag0_3 - blb_lag0_3)
-meas tran wl_lag08_4 when v(xdut.wl15)=0.5*supply rise=1 td=119.8n
-meas tran i1_lag08_4 when v(xdut.xcol15.xc15_i1)=0.1*supply fall=1 td=119.8n
-meas tran i3_lag08_4 when v(xdut.xcol15.xc15_i3)=0.1*supply fall=1 td=119.8n
-meas tran i2_lag08_4 when v(xdut.xcol15.xc15_i2)=0.9*supply rise=1 td=119.8n
-meas tran i4_lag08_4 when v(xdut.xcol15.xc15_i4)=0.9*supply rise=1 td=119.8n
-let flip_lag08_4 = max(max(i1_lag08_4, i3_lag08_4), max(i2_lag08_4, i4_lag08_4)) - wl_lag08_4
-meas tran clk_lag08_5 when v(CLK50)=0.5*supply rise=1 td=139.8n
-meas tran q_lag08_5 when v(Q15)=0.5*supply fall=1 td=139.8n
-meas tran bl_lag08_5 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=139.8n
-meas tran blb_lag08_5 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=139.8n
-let read_lag08_5 = q_lag08_5 - clk_lag08_5
-let split_lag08_5 = abs(bl_lag08_5 - blb_lag08_5)
-meas tran wl_lag08_6 when v(xdut.wl15)=0.5*supply rise=1 td=159.8n
-meas tran i1_lag08_6 when v(xdut.xcol15.xc15_i1)=0.9*supply rise=1 td=159.8n
-meas tran i3_lag08_6 when v(xdut.xcol15.xc15_i3)=0.9*supply rise=1 td=159.8n
-meas tran i2_lag08_6 when v(xdut.xcol15.xc15_i2)=0.1*supply fall=1 td=159.8n
-meas tran i4_lag08_6 when v(xdut.xcol15.xc15_i4)=0.1*supply fall=1 td=159.8n
-let flip_lag08_6 = max(max(i1_lag08_6, i3_lag08_6), max(i2_lag08_6, i4_lag08_6)) - wl_lag08_6
-meas tran clk_lag08_7 when v(CLK50)=0.5*supply rise=1 td=179.8n
-meas tran q_lag08_7 when v(Q15)=0.5*supply rise=1 td=179.8n
-meas tran bl_lag08_7 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=179.8n
-meas tran blb_lag08_7 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=179.8n
-let read_lag08_7 = q_lag08_7 - clk_lag08_7
-let split_lag08_7 = abs(bl_lag08_7 - blb_lag08_7)
+meas tran wl_lag07_4 when v(xdut.wl15)=0.5*supply rise=1 td=119.7n
+meas tran i1_lag07_4 when v(xdut.xcol15.xc15_i1)=0.1*supply fall=1 td=119.7n
+meas tran i3_lag07_4 when v(xdut.xcol15.xc15_i3)=0.1*supply fall=1 td=119.7n
+meas tran i2_lag07_4 when v(xdut.xcol15.xc15_i2)=0.9*supply rise=1 td=119.7n
+meas tran i4_lag07_4 when v(xdut.xcol15.xc15_i4)=0.9*supply rise=1 td=119.7n
+let flip_lag07_4 = max(max(i1_lag07_4, i3_lag07_4), max(i2_lag07_4, i4_lag07_4)) - wl_lag07_4
+meas tran clk_lag07_5 when v(CLK50)=0.5*supply rise=1 td=139.7n
+meas tran q_lag07_5 when v(Q15)=0.5*supply fall=1 td=139.7n
+meas tran bl_lag07_5 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=139.7n
+meas tran blb_lag07_5 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=139.7n
+let read_lag07_5 = q_lag07_5 - clk_lag07_5
+let split_lag07_5 = abs(bl_lag07_5 - blb_lag07_5)
+meas tran wl_lag07_6 when v(xdut.wl15)=0.5*supply rise=1 td=159.7n
+meas tran i1_lag07_6 when v(xdut.xcol15.xc15_i1)=0.9*supply rise=1 td=159.7n
+meas tran i3_lag07_6 when v(xdut.xcol15.xc15_i3)=0.9*supply rise=1 td=159.7n
+meas tran i2_lag07_6 when v(xdut.xcol15.xc15_i2)=0.1*supply fall=1 td=159.7n
+meas tran i4_lag07_6 when v(xdut.xcol15.xc15_i4)=0.1*supply fall=1 td=159.7n
+let flip_lag07_6 = max(max(i1_lag07_6, i3_lag07_6), max(i2_lag07_6, i4_lag07_6)) - wl_lag07_6
+meas tran clk_lag07_7 when v(CLK50)=0.5*supply rise=1 td=179.7n
+meas tran q_lag07_7 when v(Q15)=0.5*supply rise=1 td=179.7n
+meas tran bl_lag07_7 find v(xdut.bl15) when v(xdut.sae_col)=0.5*supply rise=1 td=179.7n
+meas tran blb_lag07_7 find v(xdut.blb15) when v(xdut.sae_col)=0.5*supply rise=1 td=179.7n
+let read_lag07_7 = q_lag07_7 - clk_lag07_7
+let split_lag07_7 = abs(bl_lag07_7 - blb_lag07_7)
 let read_lag0_ns = max(read_lag0_1, read_lag0_3)*1e9
 let split_lag0_mv = min(split_lag0_1, split_lag0_3)*1e3
 let write_lag0_ns = max(flip_lag0_0, flip_lag0_2)*1e9
-let read_lag08_ns = max(read_lag08_5, read_lag08_7)*1e9
-let split_lag08_mv = min(split_lag08_5, split_lag08_7)*1e3
-let write_lag08_ns = max(flip_lag08_4, flip_lag08_6)*1e9
-let read_ns = max(read_lag0_ns, read_lag08_ns)
-let split_mv = min(split_lag0_mv, split_lag08_mv)
-let write_ns = max(write_lag0_ns, write_lag08_ns)
-print read_ns split_mv write_ns read_lag0_ns split_lag0_mv write_lag0_ns clk50_lag0_ns read_lag08_ns split_lag08_mv write_lag08_ns clk50_lag08_ns
+let read_lag07_ns = max(read_lag07_5, read_lag07_7)*1e9
+let split_lag07_mv = min(split_lag07_5, split_lag07_7)*1e3
+let write_lag07_ns = max(flip_lag07_4, flip_lag07_6)*1e9
+let read_ns = max(read_lag0_ns, read_lag07_ns)
+let split_mv = min(split_lag0_mv, split_lag07_mv)
+let write_ns = max(write_lag0_ns, write_lag07_ns)
+print read_ns split_mv write_ns read_lag0_ns split_lag0_mv write_lag0_ns clk50_lag0_ns read_lag07_ns split_lag07_mv write_lag07_ns clk50_lag07_ns
 .endc
 .end

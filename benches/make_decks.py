@@ -308,9 +308,9 @@ def reduced_top(top_text, cells_text, name="access_macro"):
 
 
 # LAGGED CLOCKS
-# CLK50 may lag CLK400 by 0 to 0.8 ns. The reduced benches run a group of accesses at each end of that
+# CLK50 may lag CLK400 by 0 to 0.7 ns. The reduced benches run a group of accesses at each end of that
 # window, changing the lag at the first edge of the second group, and the inputs follow each CLK50 edge.
-LAGS = (("lag0", 0.0), ("lag08", 0.8))
+LAGS = (("lag0", 0.0), ("lag07", 0.7))
 REDUCED_FIRST = 40.0     # ns; the CLK50 edge at 20 ns is the idle cycle
 REDUCED_RESET_END = 5.0  # ns
 REDUCED_INPUTS = ["CE", "WE", "A0", "A1", "A2", "A3", "D15"]
@@ -427,7 +427,7 @@ def access_deck(top_text, cells_text):
     # The run ends once the last read's output has settled, by phase 3.
     final = cycles[-1][0] + 12
     lines = reduced_bench("read access, bitline split and write time on the critical cell, row 15 of column 15, "
-                          "CLK50 lagging by 0 and 0.8 ns", top_text, cells_text, cycles, final)
+                          "CLK50 lagging by 0 and 0.7 ns", top_text, cells_text, cycles, final)
     lines += [KLU_GEAR, ".control",
               f"save v(VDD) v(CLK400) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) "
               + " ".join(f"v({CELL_15}i{node})" for node in range(1, 5)),
@@ -450,9 +450,9 @@ def access_deck(top_text, cells_text):
                   f"let split_{lag}_mv = min(split_{first}, split_{second})*1e3",
                   f"let write_{lag}_ns = max({writes[lag][0]}, {writes[lag][1]})*1e9"]
         figures += [f"read_{lag}_ns", f"split_{lag}_mv", f"write_{lag}_ns", f"clk50_{lag}_ns"]
-    lines += ["let read_ns = max(read_lag0_ns, read_lag08_ns)",
-              "let split_mv = min(split_lag0_mv, split_lag08_mv)",
-              "let write_ns = max(write_lag0_ns, write_lag08_ns)",
+    lines += ["let read_ns = max(read_lag0_ns, read_lag07_ns)",
+              "let split_mv = min(split_lag0_mv, split_lag07_mv)",
+              "let write_ns = max(write_lag0_ns, write_lag07_ns)",
               "print read_ns split_mv write_ns " + " ".join(figures), ".endc", ".end"]
     return lines
 
@@ -461,7 +461,7 @@ def access_deck(top_text, cells_text):
 # A CE-low cycle with WE high and the other data after a write and after a read, at each lag. Each group
 # ends with a read of the stored bit, and the cell and Q are checked at the end of every CE-low cycle.
 DESELECT = {"lag0": [("w", 1), ("d", 0), ("r", 1), ("d", 0)],
-            "lag08": [("r", 1), ("w", 0), ("d", 1), ("r", 0), ("d", 1), ("r", 0)]}
+            "lag07": [("r", 1), ("w", 0), ("d", 1), ("r", 0), ("d", 1), ("r", 0)]}
 DESELECT_LINES = {"wen": ["xdut.wen_col"], "wl": [f"xdut.wl{row}" for row in range(16)],
                   "sae": ["xdut.sae_col"], "pre": ["xdut.pre_col"]}
 PULSE_LEVEL = 0.1  # of VDD
@@ -472,7 +472,7 @@ def deselect_deck(top_text, cells_text):
     cycles = lagged_cycles([(name, DESELECT[name]) for name, _ in LAGS])
     final = cycles[-1][0] + READ_SAMPLE + 1
     lines = reduced_bench("control pulses in CE-low cycles after a write and a read, row 15, "
-                          "CLK50 lagging by 0 and 0.8 ns", top_text, cells_text, cycles, final)
+                          "CLK50 lagging by 0 and 0.7 ns", top_text, cells_text, cycles, final)
     probes = [net for nets in DESELECT_LINES.values() for net in nets]
     lines += [KLU_GEAR, ".control",
               "save v(VDD) v(CLK400) v(CLK50) v(Q15) " + " ".join(f"v({net})" for net in probes) + " "

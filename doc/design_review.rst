@@ -184,8 +184,8 @@ The landed design was reviewed as a whole, running what no bench of ours ran (LR
    * - LR-2
      - With CLK50 lagging CLK400, a CE-low cycle after a write pulsed WEN and raised the wordline, because the hold term of opening held from the CLK400 edge until CLK50 cleared active.
      - corrupts data once the pulse is long enough
-     - CE stands in both terms of opening. The accepted lag is stated (0 to 0.8 ns), and alignment is sampled just after each CLK50 edge and taken over at its fall, so it decides the next access and never moves an open phase 0.
-     - deselect bench (deselected_cycle, deselected_data at tt, ss and ff, lags 0 and 0.8 ns); flow bench (window_deselect_edges with the flow's delays); planted fault deselect_hold
+     - CE stands in both terms of opening. The accepted lag is stated (0 to 0.7 ns), and alignment is sampled just after each CLK50 edge and taken over at its fall, so it decides the next access and never moves an open phase 0.
+     - deselect bench (deselected_cycle, deselected_data at tt, ss and ff, lags 0 and 0.7 ns); flow bench (at 0 and 0.8 ns) (window_deselect_edges with the flow's delays); planted fault deselect_hold
    * - LR-3
      - The model accepted reset without an edge, unknown CE or WE, accesses outside the window and an infinite charge silently, and printed times without a unit.
      - a chip simulation passes where silicon would not
@@ -224,8 +224,8 @@ The landed design was reviewed as a whole, running what no bench of ours ran (LR
    * - RR-3
      - Phase 0 opens on CLK50 while SAE follows CLK400, so a late CLK50 takes its lag from the bitline's development time.
      - fails read_access or bitline_split at offsets the sequencer accepts
-     - The window is one-sided, CLK50 lagging by 0 to 0.8 ns, and read access, the split and the write are judged at both ends. A lead or a lag over about 1 ns at ss (1.1 ns at ff) clears the alignment sample, so the next edge starts nothing.
-     - access bench (read_access, bitline_split, write_time at lags 0 and 0.8 ns); tests/sequencer_tb.sv; deselect bench
+     - The window is one-sided, CLK50 lagging by 0 to 0.7 ns, and read access, the split and the write are judged at both ends. A lead or a lag over about 0.85 to 1 ns at ss (1.1 ns at ff) clears the alignment sample, so the next edge starts nothing.
+     - access bench (read_access, bitline_split, write_time at lags 0 and 0.7 ns); tests/sequencer_tb.sv; deselect bench
    * - RR-4
      - The 12T variant beside this periphery doubles its replica's discharge paths.
      - an own row that cannot be met

@@ -251,3 +251,16 @@ In attempt 3 the two count flops take 17 uW for their four clock edges an access
 A flop of this library costs about 40 fJ a clock edge with its output load, so the count alone, which must see four CLK400 edges an access, needs 17 uW.
 Keeping the count running for the CLK50 checks costs 8 uW more on the Yosys netlist (74.0 against 65.8 uW), far less than the 33 uW recorded before the clock gating was counted.
 The 45 uW share stays pending with these attempts.
+
+Window end too close at ss
+--------------------------
+
+In the clean-clone CI of commit c8d04bd the deselect bench at ss, 1.0 V, -40 C lost the write of its 0.8 ns group: the bench's CLK50 buffer carries more load than CLK400's, so the lag at the pins was 0.85 ns, and the alignment sample (0.38 ns behind CLK50 at ss) fell after the CLK400 fall.
+The access bench at the same corner and lag accepted the edge, so the end of the window was within tens of picoseconds of the sample.
+The stated window now ends at 0.7 ns, which still covers a divide-by-8 flip-flop and its buffer, and the access and deselect benches judge that lag; the deselect bench at ss then read 0 pulses and 0 wrong words.
+
+March raced on the alignment sample
+-----------------------------------
+
+The same CI run read 2 wrong bits in the march at tt. The march runs the sequencer RTL through d_cosim, whose digital CLK400 and CLK50 rise in the same step, and with the kit cells at zero delay the sample of CLK400 taken at the CLK50 edge raced.
+The d_cosim wrapper now lags CLK50 by 50 ps, as a divided clock would.

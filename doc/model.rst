@@ -116,8 +116,8 @@ Clocking
 --------
 
 The sequencer samples CLK400 just after each CLK50 rising edge (its sample_delay cell), and the sample decides whether the next edge starts an access.
-The datasheet accepts CLK50 lagging a CLK400 rising edge by 0 to 0.8 ns, as a divide-by-8 flip-flop and its buffer give.
-A lead, or a lag over 0.8 ns, is outside the window.
+The datasheet accepts CLK50 lagging a CLK400 rising edge by 0 to 0.7 ns, as a divide-by-8 flip-flop and its buffer give.
+A lead, or a lag over 0.7 ns, is outside the window.
 In zero-delay simulation the RTL still accepts a lag up to half a CLK400 period (1.25 ns) and refuses any lead, but the silicon's sample delay moves both limits, so outside the window the model can't know whether the next access starts.
 
 The model measures the lag in real time from the last CLK400 rising edge at or before the CLK50 edge, 1 ps after the edge, once every process of that time step has run.

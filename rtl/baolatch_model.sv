@@ -20,7 +20,7 @@ module baolatch_model (
     // INTERFACE TIMING
     localparam realtime SETUP_NS = 1.0;
     localparam realtime HOLD_NS = 10.0;      // end of phase 3
-    localparam realtime WINDOW_NS = 0.8;     // largest lag of CLK50 behind its CLK400 rising edge
+    localparam realtime WINDOW_NS = 0.7;     // largest lag of CLK50 behind its CLK400 rising edge
     localparam realtime SETTLE_NS = 0.001;   // clock checks wait until the edge's time step is over
     localparam int CYCLE_PERIODS = 8;        // CLK400 periods in a CLK50 cycle
     localparam int HIGH_PERIODS = 4;         // CLK400 periods with CLK50 high

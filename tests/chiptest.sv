@@ -283,8 +283,8 @@ module chiptest;
         expect_messages("reads after unknown inputs", 0, 0);
 
         // FAR END OF THE WINDOW
-        // A buffer of 0.8 ns after the divider, the largest lag the datasheet accepts.
-        buffer_ns = 0.8;
+        // A buffer of 0.69 ns after the divider, just inside the largest lag the datasheet accepts.
+        buffer_ns = 0.69;
         for (int word = 0; word < 4; word++)
             write(word, ~(16'h1111 * word));
         for (int word = 0; word < 4; word++)

@@ -247,23 +247,23 @@ def test_column_gates_refuse_a_parameter_they_would_drop():
 
 # LAGGED ACCESSES
 def test_second_group_runs_at_the_later_lag():
-    cycles = make_decks.lagged_cycles([("lag0", make_decks.ACCESSES), ("lag08", make_decks.ACCESSES)])
+    cycles = make_decks.lagged_cycles([("lag0", make_decks.ACCESSES), ("lag07", make_decks.ACCESSES)])
     assert [edge for edge, _, _, _ in cycles[:4]] == [40.0, 60.0, 80.0, 100.0]
-    assert [round(edge, 3) for edge, _, _, _ in cycles[4:]] == [120.8, 140.8, 160.8, 180.8]
+    assert [round(edge, 3) for edge, _, _, _ in cycles[4:]] == [120.7, 140.7, 160.7, 180.7]
     lines = make_decks.lagged_stimulus(cycles, 200.0)
     clock = next(line for line in lines if line.startswith("VCLK50 "))
-    assert "120.8n 0 120.85n {vdd}" in clock and "100n 0 100.05n {vdd}" in clock
+    assert "120.7n 0 120.75n {vdd}" in clock and "100n 0 100.05n {vdd}" in clock
     we = next(line for line in lines if line.startswith("VWE "))
-    assert "112.8n 0 112.85n {vdd}" in we
+    assert "112.7n 0 112.75n {vdd}" in we
 
 
 def test_access_deck_prints_both_lags():
     lines = make_decks.access_deck(TOP, CELLS)
     printed = next(line for line in lines if line.startswith("print read_ns")).split()[1:]
-    for name in ("read_ns", "split_mv", "write_ns", "read_lag0_ns", "read_lag08_ns", "split_lag0_mv",
-                 "split_lag08_mv", "write_lag0_ns", "write_lag08_ns"):
+    for name in ("read_ns", "split_mv", "write_ns", "read_lag0_ns", "read_lag07_ns", "split_lag0_mv",
+                 "split_lag07_mv", "write_lag0_ns", "write_lag07_ns"):
         assert name in printed
-    assert sum(line.startswith("meas tran q_lag08_") for line in lines) == 2
+    assert sum(line.startswith("meas tran q_lag07_") for line in lines) == 2
     assert any("xdut.xcol15.xc15_i1" in line for line in lines if line.startswith("meas"))
 
 

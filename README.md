@@ -35,9 +35,10 @@ An access therefore runs only after an edge that lagged CLK400 by 0 to about 1 n
 
 ## Clocking
 
-CLK50 must lag the CLK400 rising edge by 0 to 0.8 ns, as a divide-by-8 flip-flop of the same library and its buffer do at every corner, and stay high for four CLK400 periods.
+CLK50 must lag the CLK400 rising edge by 0 to 0.7 ns, as a divide-by-8 flip-flop of the same library and its buffer do at every corner, and stay high for four CLK400 periods.
 Setup and hold of CE, WE, A and D are taken from CLK50, the later clock: stable from 1.0 ns before its edge to 10 ns after it.
 Runs of the routed sequencer alone on transistors (with output loads, CLK50 lagged in steps) accepted a lag of up to 0.8 ns at ss, -40 C and refused 1.0 ns, accepted up to 1.1 ns at ff and refused 1.2 ns, and refused a lead of 0.2 ns at ss; a lead of 0.1 ns at ff sat on the sample's edge and was refused for two edges and then accepted.
+A later netlist (with the consensus term of the count's enable) refused one edge at ss, -40 C in the deselect bench at 0.85 ns between the pins, so the window is stated to 0.7 ns, where the benches judge it.
 A refused edge starts nothing itself but makes the next edge start nothing, and a lag that jumps out of the window from one edge to the next can run one access with a short phase 0.
 After RST_N rises, the first CLK50 edge is an idle cycle. When CLK50 stops, its first edge after the stop runs an access if the edge before the stop was in the window.
 In zero-delay simulation the kit cells have no delay, so CLK50 must come from a flip-flop on CLK400 or lag it by some picoseconds.
@@ -45,7 +46,7 @@ In zero-delay simulation the kit cells have no delay, so CLK50 must come from a 
 | Port | Direction | Description |
 |---|---|---|
 | CLK50 | input | access clock, an access starts at its rising edge |
-| CLK400 | input | phase clock, eight cycles a CLK50 cycle; CLK50 lags its rising edge by 0 to 0.8 ns |
+| CLK400 | input | phase clock, eight cycles a CLK50 cycle; CLK50 lags its rising edge by 0 to 0.7 ns |
 | RST_N | input | sequencer reset, active low; one idle CLK50 cycle is needed after it |
 | CE, WE | input | access enable, and 1 to write or 0 to read |
 | A[3:0], D[15:0] | input | word address and write data, stable from 1.0 ns before the CLK50 edge to 10 ns after it (CE and WE too) |
@@ -92,7 +93,7 @@ Every copy of our own subcircuits is a repeated instance; no deck puts m on one 
 The march and the power bench run the whole top level cells/baolatch.spice, and the march runs the sequencer RTL through d_cosim, since it judges function and not timing.
 The access and deselect benches run a reduced top level written by benches/make_decks.py from cells/baolatch.spice: the routed sequencer, the control drivers, the decoder with all 16 wordlines and row supplies, column 15 whole, and the other 15 columns as 15 instances of one load subcircuit holding their gates on PRE_B, SAE and WEN.
 Every bench that holds the sequencer as transistors (access, deselect, power, standby and the model bench's reference) runs the netlist that the OpenROAD flow routes, with each net's wire capacitance from its SPEF.
-The access bench runs a write of 0, a read, a write of 1 and a read with CLK50 on the CLK400 edge, then the same with CLK50 lagging by 0.8 ns, and judges the worse of the two.
+The access bench runs a write of 0, a read, a write of 1 and a read with CLK50 on the CLK400 edge, then the same with CLK50 lagging by 0.7 ns, and judges the worse of the two.
 The drawn column has no DRC error in the kit's KLayout deck and matches its schematic in LVS (cell 60.6 um2, column 969.0 um2).
 Five planted faults are caught: a decoder alias fails decoder_selection, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, CE left out of the hold term of the phase 0 opening fails deselected_cycle, and a gate contact on the wrong node of the column fails LVS.
 

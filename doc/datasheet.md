@@ -10,7 +10,7 @@ Every analog block is hand-written SPICE on sg13_lv MOS, and the bit cell and it
 | Port | Direction | Description |
 |---|---|---|
 | CLK50 | input | access clock; an access starts at its rising edge |
-| CLK400 | input | phase clock, eight cycles a CLK50 cycle, rising edges aligned with CLK50's |
+| CLK400 | input | phase clock, eight cycles a CLK50 cycle; CLK50 lags its rising edge by 0 to 0.7 ns |
 | RST_N | input | sequencer reset, active low; one idle CLK50 cycle must follow it |
 | CE | input | access enable; with CE low no precharge is released and no wordline rises |
 | WE | input | 1 writes, 0 reads |
@@ -28,8 +28,12 @@ Every analog block is hand-written SPICE on sg13_lv MOS, and the bit cell and it
 | Junction temperature | -40 | 27 | 125 | C |
 | CLK50 frequency | | 50 | 50 | MHz |
 | CLK400 frequency | | 400 | 400 | MHz |
+| CLK50 lag after the CLK400 rising edge | 0 | | 0.7 | ns |
+| CLK50 high time | | 10 | | ns |
 | Setup of CE, WE, A, D before the CLK50 rising edge | 1.0 | | | ns |
 | Hold of CE, WE, A, D after the CLK50 rising edge | 10.0 | | | ns |
+
+Setup and hold are taken from CLK50, the later of the two clocks. A divide-by-8 flip-flop on CLK400 with one buffer makes such a CLK50 at every corner.
 | Output load on each Q | | 10 | | fF |
 
 The sign-off corners are tt (1.2 V, 27 C), ss (1.0 V, -40 C), ff (1.32 V, 125 C), sf (1.0 V, -40 C) and fs (1.0 V, 125 C), and rows marked with both temperatures are also run at -40 and 125 C at each corner.
@@ -57,7 +61,11 @@ The last phase 0 belongs to the next access. WLEN enables the decoder, whose sel
 In a read, precharge is released and the wordline rises in phase 0, and the sense amplifiers fire from phase 1 to the end of phase 2, so Q is valid before phase 3 begins.
 In a write, the wordline is high for phases 0 to 2 and the write drivers stay on through phase 3.
 While the wordline of a row rises in a write, that row's header cuts the supply of the holders P1 and P4 for a few hundred picoseconds, and the whole row of 16 bits is written at once.
-A CLK50 edge that does not fall on the expected CLK400 edge, or a stopped CLK50, leaves the macro precharged and starts no access.
+A cycle with CE low moves none of PRE_B, WLEN, SAE and WEN, anywhere in the CLK50 window.
+The sequencer samples CLK400 just after each CLK50 edge and takes the sample over when CLK50 falls, so an edge that leads CLK400 or lags it by more than about 1 ns makes the next edge start nothing.
+In transistor runs of the routed sequencer, a lag of 0.8 ns was accepted and 1.0 ns refused at ss, -40 C, and 1.1 ns accepted and 1.2 ns refused at ff; one run at ss refused 0.85 ns, so the stated window ends at 0.7 ns.
+A CLK50 that stops starts nothing, and its first edge after the stop runs an access if the edge before the stop was in the window. The count waits for CLK50, so an edge late by whole CLK400 periods still runs its access.
+After RST_N rises, the first CLK50 edge is an idle cycle.
 
 ## Results
 
@@ -104,7 +112,7 @@ Against the whole top level (clean-clone run of commit 51310d5), the grouped acc
 These differences are of the size of the step-control error at the bench's default tolerances: the same grouped deck at reltol 1e-4 and trtol 1 read in 3.879 ns and wrote in 0.902 ns at ss, -40 C, in 3.4 times the time.
 The grouped upset bench gave every case the same recovery as the whole one at ss, -40 C, and the march read 0 wrong bits at tt either way; the planted decoder alias read 11 wrong bits on the whole top level and 5 on the grouped one (not examined further; each aliased access opens two rows' cells on column 15 at once).
 The drawn column has no DRC error in the kit's KLayout deck and matches its schematic in LVS (cell 60.6 um2, column 969.0 um2).
-Four planted faults are caught: a decoder alias fails function_tt, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, and a gate contact on the wrong node of the column fails LVS.
+Five planted faults are caught: a decoder alias fails decoder_selection, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, CE left out of the hold term of the phase 0 opening fails deselected_cycle, and a gate contact on the wrong node of the column fails LVS.
 
 ## Power
 
@@ -122,7 +130,7 @@ The rest holds the cells and the charge that returns to VDD through gate and wel
 | rest | 1.50 | -0.57 |
 | all of VDD | 7.37 | 2.96 |
 
-The sequencer draws 74 uW from VDDD, and the whole macro 382 uW.
+The sequencer draws 76.6 uW from VDDD on its routed netlist, and the whole macro 377 uW (`signoff sim` of the power bench at tt on commit c8d04bd; transistors with the extracted column).
 
 ## Critical charge
 
@@ -154,11 +162,13 @@ signoff keeps the figures of each run but not its waveforms, so the bitline, wri
 
 ## Known limits
 
-- Active power is 382 uW at tt against the 200 uW limit. Every write and read swings one bitline of each column fully, each flip runs through the cell's stage fights with devices as wide as the upset rows need, and the sequencer's count runs through the idle phases to catch a late or stopped CLK50. The design failures give the three recorded attempts ("Active power attempts").
+- Active power is 377 uW at tt against the 200 uW limit. Every write and read swings one bitline of each column fully, and each flip runs through the cell's stage fights with devices as wide as the upset rows need. The design failures give the three recorded attempts ("Active power attempts").
+- The sequencer draws 76.6 uW against its 45 uW share, although its count now stops between accesses; a flip-flop of this library costs about 40 fJ an edge, and the count alone needs 17 uW ("Sequencer power attempts").
+- A CLK50 whose lag jumps out of the window from one edge to the next can run one access with a short phase 0, because the sample of an edge decides only the next access.
 - <I1,I2> storing 0 at 18 fC a node is lost at ss, -40 C (critical charge 17.5 fC), so the 18 fC margin row is not met there. The specification's 15 fC is met at every corner. P2 at 8 um recovers the case but slows a row write past 2 ns at fs, -40 C.
 - The unprotected pair <I3,I4> storing 1 upsets from 13.5 fC at ss, -40 C. Unprotected pairs are reported and not required.
 - Standby leakage is 329 nA a bit at ff, 1.32 V, 125 C, against the 2 nA stretch goal.
 - The model's read access is judged against the transistors at each corner's own temperature and supply. Its write time is modelled but not judged, and it models no power.
-- The sequencer's slack is judged with the stock slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty only. At ss, 1.0 V, -40 C the CLK50 sample reaches the count flop 0.45 ns before its clock edge, which the transistor benches cover. The flow's own routed netlist misses the 0.7 ns output budget by about 1 ns at the slow Liberty because of its clock tree, while the transistor benches run the Yosys netlist without one.
+- The sequencer's slack is judged with the stock slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty only; the transistor benches run its routed netlist at 1.0 V, -40 C. Its output budget of 0.7 ns is missed by 0.79 ns at the slow Liberty, where the count's paths to PRE_B, WLEN and WEN pass the phase 0 opening term, while read access on transistors is 4.20 ns at ss, -40 C.
 - The crossings (ss at -40 C and 1.0 V, ff at 125 C and 1.0 V, and MOS against capacitor corners) were run once outside CI with P2 at 6 um, before it was widened to 7 um, and doc/crossings.rst gives their results.
 - The four-access-transistor 12T variant is not built.
