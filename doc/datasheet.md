@@ -69,40 +69,48 @@ After RST_N rises, the first CLK50 edge is an idle cycle.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone of commit 536a985 (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`).
+Every figure below comes from one `bash .ci/run` in a clean clone of commit e322d81 (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`).
 Transistor figures come from the schematic of every block but the bit cell and the 16-cell column, which are simulated from their extracted layout (capacitance only) wherever a bench holds them; signoff's table calls all of them schematic.
 Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch rows use 30 fixed-seed samples.
 
 | Row | Limit | Worst figure | Where | Range | Source |
 |---|---|---|---|---|---|
-| function_tt | 0 bits | 0 | tt | | transistors, march with the sequencer RTL, columns 0 to 14 as an even and an odd group |
-| function_corners | 0 bits | 0 | every corner | | transistors, march with the sequencer RTL, columns 0 to 14 as an even and an odd group |
-| read_access | at most 5 ns | 3.95 ns | ss, -40 C | 2.94 to 3.95 ns, cold and hot | transistors, macro top level, columns 0 to 14 as one |
-| bitline_split | at least 120 mV | 1000 mV | fs, 125 C | 1000 to 1320 mV | transistors, macro top level, columns 0 to 14 as one |
-| write_time | at most 2 ns | 0.92 ns | fs, -40 C | 0.27 to 0.92 ns | transistors, macro top level, columns 0 to 14 as one |
-| snu_recovery | at most 2 ns | 0.134 ns | ss, 125 C | 0.037 to 0.134 ns | transistors, cell on its row rail |
-| dnu_recovery | 0 cases lost at 15 fC | 0 | every corner, cold and hot | | transistors, cell on its row rail |
-| read_snm | at least 100 mV | 280 mV | ss, 125 C, mismatch | 280 to 308 mV | transistors, lone cell |
-| active_power | at most 200 uW | 382 uW, not met | tt | sequencer 74 uW of it | transistors, whole macro |
-| standby_leakage (stretch) | at most 2 nA a bit | 329 nA a bit, not met | ff, 1.32 V, 125 C | | transistors, whole macro |
-| model_agreement | at most 10 % | 0.42 % | sf | 0.19 to 0.42 % | model against its own transistor reference |
-| sequencer_bench | 0 checks failed | 0 (298 passed) | | | sequencer RTL in the model |
-| reset_test | 0 unknown outputs | 0 | | | sequencer RTL and synthesised gates |
-| flow_violations | 0 | 0 | | | routed sequencer |
-| slack_slow | at least 0 ns | 0.163 ns | slow Liberty, 5% derate | | routed sequencer |
-| slack_fast | at least 0 ns | 0.143 ns | fast Liberty, 5% derate | | routed sequencer |
-| sense_margin (own) | 0 wrong reads at 120 mV | 0 | ss, mismatch, cold and hot | | transistors, sense amplifier |
-| dnu_recovery_ns (own) | at most 2 ns | 0.115 ns | ss, -40 C | | transistors, cell on its row rail |
-| dnu_18fc (own) | 0 cases lost at 18 fC | 1, not met | ss, -40 C | 0 elsewhere | transistors, cell on its row rail |
-| upset_mismatch (own) | 0 cases over 2 ns | 0, worst 0.161 ns | ss, mismatch, cold and hot | | transistors, cell on its row rail |
-| row_write (own) | 0 writes over 2 ns | 0, worst 1.47 ns | fs, -40 C, mismatch | worst 0.66 ns at ss, 0.44 ns at sf | transistors, 16 cells on one rail |
-| qcrit_agreement (own) | 0 strikes | 0 | every corner | | transistors, cell on its row rail |
-| model_read_access (own) | at most 5 ns | 3.96 ns | ss | 3.00 to 3.96 ns | model |
-| late_clk50_runts (own) | 0 runts | 0 | slow and fast delays | | routed sequencer, gate level |
-| late_clk50_levels (own) | 0 errors | 0 | slow and fast delays | | routed sequencer, gate level |
-| column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV, cold and hot | transistors, extracted column alone |
+| function_tt | 0 bits | 0 bits | tt |  | transistors, whole macro, march with the sequencer RTL |
+| function_corners | 0 bits | 0 bits | every run |  | transistors, whole macro, march with the sequencer RTL |
+| read_access | at most 5 ns | 4.204 ns | ss, -40 C | 3.042 to 4.204 ns | transistors, reduced top level with the routed sequencer, CLK50 lag 0 and 0.7 ns |
+| bitline_split | at least 120 mV | 994 mV | ss, 125 C | 994 to 1320 mV | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
+| write_time | at most 2 ns | 0.7264 ns | ss, -40 C | 0.2404 to 0.7264 ns | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
+| snu_recovery | at most 2 ns | 0.1338 ns | ss, 125 C | 0.03741 to 0.1338 ns | transistors, cell on its row rail |
+| dnu_recovery | 0 cases lost at 15 fC | 0 cases | every run |  | transistors, cell on its row rail |
+| read_snm | at least 100 mV | 280 mV | ss, 125 C , sample 24 | 280 to 308 mV | transistors, lone cell |
+| active_power | at most 200 uW | 377 uW | tt, not met |  | transistors, whole macro with the routed sequencer |
+| standby_leakage | at most 2 nA a bit (stretch) | 328 nA | ff, not met |  | transistors, whole macro |
+| model_agreement | at most 10 % | 0.8962 % | ss | 0.4553 to 0.8962 % | model against its own transistor reference |
+| sequencer_bench | 0 checks failed | 0 checks |  |  | sequencer RTL in the model, with the chip-level test |
+| reset_test | 0 unknown outputs | 0 outputs |  |  | sequencer RTL and synthesised gates |
+| flow_violations | 0 | 0 violations |  |  | routed sequencer |
+| slack_slow | at least 0 ns | 0.1017 ns |  |  | routed sequencer, slow Liberty, 5% derate |
+| slack_fast | at least 0 ns | 0.0515 ns |  |  | routed sequencer, fast Liberty, 5% derate |
+| read_access_margin (own) | at most 4.5 ns | 4.204 ns | ss temp=-40 |  | transistors, routed sequencer, ss, -40 C, CLK50 on the CLK400 edge |
+| sequencer_power (own) | at most 45 uW | 76.56 uW | tt, not met |  | transistors, routed sequencer, tt |
+| deselected_cycle (own) | 0 pulses | 0 pulses | every run |  | transistors, reduced top level, tt, ss and ff, CLK50 lag 0 and 0.7 ns |
+| deselected_data (own) | 0 words | 0 words | every run |  | transistors, reduced top level, tt, ss and ff |
+| decoder_selection (own) | 0 wordlines | 0 wordlines | every run |  | transistors, decoder on its row loads |
+| sense_margin (own) | 0 wrong reads at 120 mV | 0 reads | every run |  | transistors, sense amplifier, ss, mismatch |
+| dnu_recovery_ns (own) | at most 2 ns | 0.1147 ns | ss, -40 C | 0 to 0.1147 ns | transistors, cell on its row rail |
+| dnu_18fc (own) | 0 cases lost at 18 fC | 1 cases | ss, -40 C, not met | 0 to 1 cases | transistors, cell on its row rail |
+| upset_mismatch (own) | 0 cases over 2 ns | 0 cases | every run |  | transistors, cell on its row rail, ss, mismatch |
+| row_write (own) | 0 writes over 2 ns | 0 writes | every run |  | transistors, 16 cells on one rail, mismatch |
+| qcrit_agreement (own) | 0 strikes | 0 strikes | every run |  | transistors, cell on its row rail |
+| model_read_access (own) | at most 5 ns | 4.24 ns | ss | 3.111 to 4.24 ns | model |
+| late_clk50_runts (own) | 0 runts | 0 runts |  |  | routed sequencer, gate level, CLK50 lag 0 and 0.8 ns |
+| late_clk50_levels (own) | 0 errors | 0 errors |  |  | routed sequencer, gate level |
+| window_deselect_edges (own) | 0 edges | 0 edges |  |  | routed sequencer, gate level, CLK50 lag 0 and 0.8 ns |
+| output_budget_slow (own) | at least 0 ns | -0.7851 ns | not met |  | routed sequencer, slow Liberty |
+| output_budget_fast (own) | at least 0 ns | 0.0849 ns |  |  | routed sequencer, fast Liberty |
+| column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV | transistors, extracted column alone |
 
-The model bench's transistor reference, the plan's reduced access circuit with one column, read 2.99 (ff), 3.51 (fs), 3.56 (sf), 3.95 (ss) and 3.17 ns (tt). That is within 11 ps of the access bench at the same temperature at ff, fs, sf and ss, and between its -40 and 125 C figures at tt.
+The model bench's transistor reference, the plan's reduced access circuit with one column and the routed sequencer, read 3.10 (ff), 3.74 (fs), 3.80 (sf), 4.20 (ss) and 3.33 ns (tt) in the same run; the access bench read 4.20 ns at ss, -40 C.
 Equal copies run as one instance, with the loads and currents of them all.
 In the access bench every bit of a word is the same, so columns 0 to 14 run as one column of 15 (m = 15 on the cell, precharge, write driver and sense amplifier; the bitline loads, which hold the kit's cparasitic, are repeated) and the idle rows' supplies as one of 15.
 In the march the even and the odd columns of row 15 always hold one value each, so they run as two groups of 8 and 7, and a wrong output of a group counts as many wrong bits as it has columns.
@@ -130,7 +138,7 @@ The rest holds the cells and the charge that returns to VDD through gate and wel
 | rest | 1.50 | -0.57 |
 | all of VDD | 7.37 | 2.96 |
 
-The sequencer draws 76.6 uW from VDDD on its routed netlist, and the whole macro 377 uW (`signoff sim` of the power bench at tt on commit c8d04bd; transistors with the extracted column).
+The sequencer draws 76.6 uW from VDDD on its routed netlist, and the whole macro 377 uW (clean-clone CI of commit e322d81; transistors with the extracted column).
 
 ## Critical charge
 
