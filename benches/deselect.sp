@@ -86,18 +86,18 @@ XWRITEDRV_1 VDD WEN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=3.36u
 .ends column_gates
 
 * CLOCKS AND RESET
-VCLK400 CLK400_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 1.2n 2.5n 93)
-VCLK50 CLK50_SRC 0 pwl(0n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd} 50n {vdd} 50.05n 0 60n 0 60.05n {vdd} 70n {vdd} 70.05n 0 80n 0 80.05n {vdd} 90n {vdd} 90.05n 0 100n 0 100.05n {vdd} 110n {vdd} 110.05n 0 120.7n 0 120.75n {vdd} 130.7n {vdd} 130.75n 0 140.7n 0 140.75n {vdd} 150.7n {vdd} 150.75n 0 160.7n 0 160.75n {vdd} 170.7n {vdd} 170.75n 0 180.7n 0 180.75n {vdd} 190.7n {vdd} 190.75n 0 200.7n 0 200.75n {vdd} 210.7n {vdd} 210.75n 0 220.7n 0 220.75n {vdd} 230.7n {vdd})
+VCLK400 CLK400_SRC 0 pulse(0 {vdd} 0 0.05n 0.05n 1.2n 2.5n 85)
+VCLK50 CLK50_SRC 0 pwl(0n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd} 50n {vdd} 50.05n 0 60n 0 60.05n {vdd} 70n {vdd} 70.05n 0 80n 0 80.05n {vdd} 90n {vdd} 90.05n 0 100n 0 100.05n {vdd} 110n {vdd} 110.05n 0 120.7n 0 120.75n {vdd} 130.7n {vdd} 130.75n 0 140.7n 0 140.75n {vdd} 150.7n {vdd} 150.75n 0 160.7n 0 160.75n {vdd} 170.7n {vdd} 170.75n 0 180.7n 0 180.75n {vdd} 190.7n {vdd} 190.75n 0 200.7n 0 200.75n {vdd} 210.7n {vdd})
 VRST RST_SRC 0 pwl(0 0 5.0n 0 5.05n {vdd})
 
 * INPUTS
-VCE CE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 52n {vdd} 52.05n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112.7n 0 112.75n {vdd} 152.7n {vdd} 152.75n 0 172.7n 0 172.75n {vdd} 192.7n {vdd} 192.75n 0 212.7n 0 212.75n {vdd} 230.7n {vdd})
-VWE WE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 112.7n {vdd} 112.75n 0 132.7n 0 132.75n {vdd} 172.7n {vdd} 172.75n 0 192.7n 0 192.75n {vdd} 212.7n {vdd} 212.75n 0 230.7n 0)
-VA0 A0_SRC 0 pwl(0n {vdd} 230.7n {vdd})
-VA1 A1_SRC 0 pwl(0n {vdd} 230.7n {vdd})
-VA2 A2_SRC 0 pwl(0n {vdd} 230.7n {vdd})
-VA3 A3_SRC 0 pwl(0n {vdd} 230.7n {vdd})
-VD15 D15_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 52n {vdd} 52.05n 0 152.7n 0 152.75n {vdd} 230.7n {vdd})
+VCE CE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 52n {vdd} 52.05n 0 72n 0 72.05n {vdd} 92n {vdd} 92.05n 0 112.7n 0 112.75n {vdd} 132.7n {vdd} 132.75n 0 152.7n 0 152.75n {vdd} 172.7n {vdd} 172.75n 0 192.7n 0 192.75n {vdd} 210.7n {vdd})
+VWE WE_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 72n {vdd} 72.05n 0 92n 0 92.05n {vdd} 152.7n {vdd} 152.75n 0 172.7n 0 172.75n {vdd} 192.7n {vdd} 192.75n 0 210.7n 0)
+VA0 A0_SRC 0 pwl(0n {vdd} 210.7n {vdd})
+VA1 A1_SRC 0 pwl(0n {vdd} 210.7n {vdd})
+VA2 A2_SRC 0 pwl(0n {vdd} 210.7n {vdd})
+VA3 A3_SRC 0 pwl(0n {vdd} 210.7n {vdd})
+VD15 D15_SRC 0 pwl(0n 0 32n 0 32.05n {vdd} 52n {vdd} 52.05n 0 132.7n 0 132.75n {vdd} 210.7n {vdd})
 
 * INPUT DRIVERS
 XICLK400 CLK400 CLK400_SRC VDRV 0 sg13g2_buf_2
@@ -138,7 +138,7 @@ XCQ15 Q15 0 cparasitic c=8f
 .option method=gear klu
 .control
 save v(VDD) v(CLK400) v(CLK50) v(Q15) v(xdut.wen_col) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.sae_col) v(xdut.pre_col) v(xdut.xcol15.xc15_i1) v(xdut.xcol15.xc15_i2) v(xdut.xcol15.xc15_i3) v(xdut.xcol15.xc15_i4)
-tran 20p 230.7n 0 50p
+tran 20p 210.7n 0 50p
 let supply = v(VDD)[0]
 let level = 0.1*supply
 let last = length(time) - 1
@@ -295,10 +295,8 @@ let errors = errors + (i2_3 gt 0.1*supply)
 let errors = errors + (i4_3 gt 0.1*supply)
 meas tran qd_3 find v(Q15) at=120.6n
 let errors = errors + (qd_3 lt 0.9*supply)
-meas tran q_4 find v(Q15) at=129.7n
-let errors = errors + (q_4 lt 0.9*supply)
-* CE-low cycle at 160.7 ns, lag07
-let window = (time gt 159.7n) and (time lt 180.7n)
+* CE-low cycle at 140.7 ns, lag07
+let window = (time gt 139.7n) and (time lt 160.7n)
 let above = (v(xdut.wen_col) gt level)*window
 let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
 let wen_max = max(wen_max, vecmax(v(xdut.wen_col)*window))
@@ -356,20 +354,20 @@ let sae_max = max(sae_max, vecmax(v(xdut.sae_col)*window))
 let above = (v(xdut.pre_col) gt level)*window
 let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
 let pre_max = max(pre_max, vecmax(v(xdut.pre_col)*window))
-meas tran i2_6 find v(xdut.xcol15.xc15_i2) at=180.6n
-meas tran i4_6 find v(xdut.xcol15.xc15_i4) at=180.6n
-meas tran i1_6 find v(xdut.xcol15.xc15_i1) at=180.6n
-meas tran i3_6 find v(xdut.xcol15.xc15_i3) at=180.6n
-let errors = errors + (i2_6 lt 0.9*supply)
-let errors = errors + (i4_6 lt 0.9*supply)
-let errors = errors + (i1_6 gt 0.1*supply)
-let errors = errors + (i3_6 gt 0.1*supply)
-meas tran qd_6 find v(Q15) at=180.6n
-let errors = errors + (qd_6 lt 0.9*supply)
-meas tran q_7 find v(Q15) at=189.7n
-let errors = errors + (q_7 gt 0.1*supply)
-* CE-low cycle at 200.7 ns, lag07
-let window = (time gt 199.7n) and (time lt 220.7n)
+meas tran i2_5 find v(xdut.xcol15.xc15_i2) at=160.6n
+meas tran i4_5 find v(xdut.xcol15.xc15_i4) at=160.6n
+meas tran i1_5 find v(xdut.xcol15.xc15_i1) at=160.6n
+meas tran i3_5 find v(xdut.xcol15.xc15_i3) at=160.6n
+let errors = errors + (i2_5 lt 0.9*supply)
+let errors = errors + (i4_5 lt 0.9*supply)
+let errors = errors + (i1_5 gt 0.1*supply)
+let errors = errors + (i3_5 gt 0.1*supply)
+meas tran qd_5 find v(Q15) at=160.6n
+let errors = errors + (qd_5 lt 0.9*supply)
+meas tran q_6 find v(Q15) at=169.7n
+let errors = errors + (q_6 gt 0.1*supply)
+* CE-low cycle at 180.7 ns, lag07
+let window = (time gt 179.7n) and (time lt 200.7n)
 let above = (v(xdut.wen_col) gt level)*window
 let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
 let wen_max = max(wen_max, vecmax(v(xdut.wen_col)*window))
@@ -427,18 +425,18 @@ let sae_max = max(sae_max, vecmax(v(xdut.sae_col)*window))
 let above = (v(xdut.pre_col) gt level)*window
 let pulses = pulses + floor(mean(above[1,$&last] gt above[0,$&before])*$&last + 0.5)
 let pre_max = max(pre_max, vecmax(v(xdut.pre_col)*window))
-meas tran i2_8 find v(xdut.xcol15.xc15_i2) at=220.6n
-meas tran i4_8 find v(xdut.xcol15.xc15_i4) at=220.6n
-meas tran i1_8 find v(xdut.xcol15.xc15_i1) at=220.6n
-meas tran i3_8 find v(xdut.xcol15.xc15_i3) at=220.6n
-let errors = errors + (i2_8 lt 0.9*supply)
-let errors = errors + (i4_8 lt 0.9*supply)
-let errors = errors + (i1_8 gt 0.1*supply)
-let errors = errors + (i3_8 gt 0.1*supply)
-meas tran qd_8 find v(Q15) at=220.6n
-let errors = errors + (qd_8 gt 0.1*supply)
-meas tran q_9 find v(Q15) at=229.7n
-let errors = errors + (q_9 gt 0.1*supply)
+meas tran i2_7 find v(xdut.xcol15.xc15_i2) at=200.6n
+meas tran i4_7 find v(xdut.xcol15.xc15_i4) at=200.6n
+meas tran i1_7 find v(xdut.xcol15.xc15_i1) at=200.6n
+meas tran i3_7 find v(xdut.xcol15.xc15_i3) at=200.6n
+let errors = errors + (i2_7 lt 0.9*supply)
+let errors = errors + (i4_7 lt 0.9*supply)
+let errors = errors + (i1_7 gt 0.1*supply)
+let errors = errors + (i3_7 gt 0.1*supply)
+meas tran qd_7 find v(Q15) at=200.6n
+let errors = errors + (qd_7 gt 0.1*supply)
+meas tran q_8 find v(Q15) at=209.7n
+let errors = errors + (q_8 gt 0.1*supply)
 let deselect_pulses = pulses
 let deselect_errors = errors
 let deselect_wen_max_mv = wen_max*1e3

@@ -460,8 +460,10 @@ def access_deck(top_text, cells_text):
 # DESELECT
 # A CE-low cycle with WE high and the other data after a write and after a read, at each lag. Each group
 # ends with a read of the stored bit, and the cell and Q are checked at the end of every CE-low cycle.
+# Each CE-low cycle is judged on the cell's nodes and on Q at its end, so only the last one needs a
+# read behind it, which ends the run.
 DESELECT = {"lag0": [("w", 1), ("d", 0), ("r", 1), ("d", 0)],
-            "lag07": [("r", 1), ("w", 0), ("d", 1), ("r", 0), ("d", 1), ("r", 0)]}
+            "lag07": [("w", 0), ("d", 1), ("r", 0), ("d", 1), ("r", 0)]}
 DESELECT_LINES = {"wen": ["xdut.wen_col"], "wl": [f"xdut.wl{row}" for row in range(16)],
                   "sae": ["xdut.sae_col"], "pre": ["xdut.pre_col"]}
 PULSE_LEVEL = 0.1  # of VDD
@@ -845,12 +847,13 @@ def rowwrite_deck():
              "* Each block's supply has its own source, so the bench can split the write charge by path.",
              "VDD VDD 0 {vdd}", "VROW VROW 0 {vdd}", "VWD VWD 0 {vdd}", "VPC VPC 0 {vdd}", "VDRV VDRV 0 {vdd}", "",
              "* CONTROLS",
-             "* Writes start at 2 ns and 22 ns. PRE_B and WEN rise at the phase 0 edge, WL about 0.4 ns later",
-             "* as from the decoder, and WL stays high for phases 0 to 2.",
-             "VPRE PRE_SRC 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd} 32n {vdd} 32.05n 0)",
-             "VWEN WEN_SRC 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd} 32n {vdd} 32.05n 0)",
-             "VWL WL_SRC 0 pwl(0 0 2.4n 0 2.45n {vdd} 9.9n {vdd} 9.95n 0 22.4n 0 22.45n {vdd} 29.9n {vdd} 29.95n 0)",
-             "VD D_SRC 0 pwl(0 0 20n 0 20.05n {vdd})",
+             "* Writes start at 2 ns and 16 ns. PRE_B and WEN rise at the phase 0 edge, WL about 0.4 ns later",
+             "* as from the decoder, and WL stays high for phases 0 to 2. The 4 ns of precharge between the",
+             "* writes restore the bitlines; the macro has 10 ns there.",
+             "VPRE PRE_SRC 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 16n 0 16.05n {vdd} 26n {vdd} 26.05n 0)",
+             "VWEN WEN_SRC 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 16n 0 16.05n {vdd} 26n {vdd} 26.05n 0)",
+             "VWL WL_SRC 0 pwl(0 0 2.4n 0 2.45n {vdd} 9.9n {vdd} 9.95n 0 16.4n 0 16.45n {vdd} 23.9n {vdd} 23.95n 0)",
+             "VD D_SRC 0 pwl(0 0 14n 0 14.05n {vdd})",
              "XBPRE PRE_B PRE_SRC VDRV 0 sg13g2_buf_16", "XBWEN WEN WEN_SRC VDRV 0 sg13g2_buf_8",
              "XBWL WL WL_SRC VDRV 0 sg13g2_buf_8", "XBD D D_SRC VDRV 0 sg13g2_buf_4",
              "XCPRE PRE_B 0 cparasitic c=19.2f", "XCWEN WEN 0 cparasitic c=19.2f", "XCWL WL 0 cparasitic c=17f", "",
@@ -870,7 +873,7 @@ def rowwrite_deck():
     nodes = " ".join(f"v(xc{column}.i{node})" for column in range(16) for node in (1, 2, 3, 4))
     lines += ["", TIGHT_GEAR, ".control",
               f"save v(VDD) v(WL) v(VDDC) i(VDD) i(VROW) i(VWD) i(VPC) i(VDRV) {nodes}",
-              "tran 5p 32.5n 0 50p", "let supply = v(VDD)[0]",
+              "tran 5p 26.5n 0 50p", "let supply = v(VDD)[0]",
               "meas tran wl_0 when v(WL)=0.5*supply rise=1",
               "meas tran wl_1 when v(WL)=0.5*supply rise=2", "",
               "* WRITE TIME PER CELL",
@@ -879,7 +882,7 @@ def rowwrite_deck():
               "let write_worst = 0", "let slow_writes = 0"]
     for column in range(16):
         cell = f"xc{column}"
-        for stored, begin, end in ((0, "wl_0", 12e-9), (1, "wl_1", 32e-9)):
+        for stored, begin, end in ((0, "wl_0", 12e-9), (1, "wl_1", 26e-9)):
             high, low = (("gt", "lt") if stored else ("lt", "gt"))
             lines += [f"let new = (v({cell}.i1) {high} {0.9 if stored else 0.1}*supply)"
                       f" and (v({cell}.i3) {high} {0.9 if stored else 0.1}*supply)"
@@ -896,7 +899,7 @@ def rowwrite_deck():
               "meas tran q_rail integ i(VROW) from=2n to=12n",
               "meas tran q_cells integ i(VDD) from=2n to=12n",
               "meas tran q_drivers integ i(VWD) from=2n to=12n",
-              "meas tran q_restore integ i(VPC) from=12n to=22n",
+              "meas tran q_restore integ i(VPC) from=12n to=16n",
               "let rail_pc = -q_rail*1e12", "let cells_pc = -q_cells*1e12",
               "let drivers_pc = -q_drivers*1e12", "let restore_pc = -q_restore*1e12",
               "print write_ns slow_writes rail_pc cells_pc drivers_pc restore_pc", ".endc", ".end"]

@@ -9,12 +9,13 @@ VPC VPC 0 {vdd}
 VDRV VDRV 0 {vdd}
 
 * CONTROLS
-* Writes start at 2 ns and 22 ns. PRE_B and WEN rise at the phase 0 edge, WL about 0.4 ns later
-* as from the decoder, and WL stays high for phases 0 to 2.
-VPRE PRE_SRC 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd} 32n {vdd} 32.05n 0)
-VWEN WEN_SRC 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd} 32n {vdd} 32.05n 0)
-VWL WL_SRC 0 pwl(0 0 2.4n 0 2.45n {vdd} 9.9n {vdd} 9.95n 0 22.4n 0 22.45n {vdd} 29.9n {vdd} 29.95n 0)
-VD D_SRC 0 pwl(0 0 20n 0 20.05n {vdd})
+* Writes start at 2 ns and 16 ns. PRE_B and WEN rise at the phase 0 edge, WL about 0.4 ns later
+* as from the decoder, and WL stays high for phases 0 to 2. The 4 ns of precharge between the
+* writes restore the bitlines; the macro has 10 ns there.
+VPRE PRE_SRC 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 16n 0 16.05n {vdd} 26n {vdd} 26.05n 0)
+VWEN WEN_SRC 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 16n 0 16.05n {vdd} 26n {vdd} 26.05n 0)
+VWL WL_SRC 0 pwl(0 0 2.4n 0 2.45n {vdd} 9.9n {vdd} 9.95n 0 16.4n 0 16.45n {vdd} 23.9n {vdd} 23.95n 0)
+VD D_SRC 0 pwl(0 0 14n 0 14.05n {vdd})
 XBPRE PRE_B PRE_SRC VDRV 0 sg13g2_buf_16
 XBWEN WEN WEN_SRC VDRV 0 sg13g2_buf_8
 XBWL WL WL_SRC VDRV 0 sg13g2_buf_8
@@ -121,7 +122,7 @@ XCBLB BLB VSS cparasitic c=21f
 .option method=gear reltol=1e-4 trtol=1
 .control
 save v(VDD) v(WL) v(VDDC) i(VDD) i(VROW) i(VWD) i(VPC) i(VDRV) v(xc0.i1) v(xc0.i2) v(xc0.i3) v(xc0.i4) v(xc1.i1) v(xc1.i2) v(xc1.i3) v(xc1.i4) v(xc2.i1) v(xc2.i2) v(xc2.i3) v(xc2.i4) v(xc3.i1) v(xc3.i2) v(xc3.i3) v(xc3.i4) v(xc4.i1) v(xc4.i2) v(xc4.i3) v(xc4.i4) v(xc5.i1) v(xc5.i2) v(xc5.i3) v(xc5.i4) v(xc6.i1) v(xc6.i2) v(xc6.i3) v(xc6.i4) v(xc7.i1) v(xc7.i2) v(xc7.i3) v(xc7.i4) v(xc8.i1) v(xc8.i2) v(xc8.i3) v(xc8.i4) v(xc9.i1) v(xc9.i2) v(xc9.i3) v(xc9.i4) v(xc10.i1) v(xc10.i2) v(xc10.i3) v(xc10.i4) v(xc11.i1) v(xc11.i2) v(xc11.i3) v(xc11.i4) v(xc12.i1) v(xc12.i2) v(xc12.i3) v(xc12.i4) v(xc13.i1) v(xc13.i2) v(xc13.i3) v(xc13.i4) v(xc14.i1) v(xc14.i2) v(xc14.i3) v(xc14.i4) v(xc15.i1) v(xc15.i2) v(xc15.i3) v(xc15.i4)
-tran 5p 32.5n 0 50p
+tran 5p 26.5n 0 50p
 let supply = v(VDD)[0]
 meas tran wl_0 when v(WL)=0.5*supply rise=1
 meas tran wl_1 when v(WL)=0.5*supply rise=2
@@ -140,9 +141,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc0.i1) gt 0.9*supply) and (v(xc0.i3) gt 0.9*supply) and (v(xc0.i2) lt 0.1*supply) and (v(xc0.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -156,9 +157,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc1.i1) gt 0.9*supply) and (v(xc1.i3) gt 0.9*supply) and (v(xc1.i2) lt 0.1*supply) and (v(xc1.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -172,9 +173,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc2.i1) gt 0.9*supply) and (v(xc2.i3) gt 0.9*supply) and (v(xc2.i2) lt 0.1*supply) and (v(xc2.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -188,9 +189,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc3.i1) gt 0.9*supply) and (v(xc3.i3) gt 0.9*supply) and (v(xc3.i2) lt 0.1*supply) and (v(xc3.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -204,9 +205,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc4.i1) gt 0.9*supply) and (v(xc4.i3) gt 0.9*supply) and (v(xc4.i2) lt 0.1*supply) and (v(xc4.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -220,9 +221,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc5.i1) gt 0.9*supply) and (v(xc5.i3) gt 0.9*supply) and (v(xc5.i2) lt 0.1*supply) and (v(xc5.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -236,9 +237,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc6.i1) gt 0.9*supply) and (v(xc6.i3) gt 0.9*supply) and (v(xc6.i2) lt 0.1*supply) and (v(xc6.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -252,9 +253,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc7.i1) gt 0.9*supply) and (v(xc7.i3) gt 0.9*supply) and (v(xc7.i2) lt 0.1*supply) and (v(xc7.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -268,9 +269,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc8.i1) gt 0.9*supply) and (v(xc8.i3) gt 0.9*supply) and (v(xc8.i2) lt 0.1*supply) and (v(xc8.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -284,9 +285,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc9.i1) gt 0.9*supply) and (v(xc9.i3) gt 0.9*supply) and (v(xc9.i2) lt 0.1*supply) and (v(xc9.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -300,9 +301,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc10.i1) gt 0.9*supply) and (v(xc10.i3) gt 0.9*supply) and (v(xc10.i2) lt 0.1*supply) and (v(xc10.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -316,9 +317,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc11.i1) gt 0.9*supply) and (v(xc11.i3) gt 0.9*supply) and (v(xc11.i2) lt 0.1*supply) and (v(xc11.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -332,9 +333,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc12.i1) gt 0.9*supply) and (v(xc12.i3) gt 0.9*supply) and (v(xc12.i2) lt 0.1*supply) and (v(xc12.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -348,9 +349,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc13.i1) gt 0.9*supply) and (v(xc13.i3) gt 0.9*supply) and (v(xc13.i2) lt 0.1*supply) and (v(xc13.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -364,9 +365,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc14.i1) gt 0.9*supply) and (v(xc14.i3) gt 0.9*supply) and (v(xc14.i2) lt 0.1*supply) and (v(xc14.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -380,9 +381,9 @@ end
 let write_worst = max(write_worst, flip)
 let slow_writes = slow_writes + (flip gt 2n)
 let new = (v(xc15.i1) gt 0.9*supply) and (v(xc15.i3) gt 0.9*supply) and (v(xc15.i2) lt 0.1*supply) and (v(xc15.i4) lt 0.1*supply)
-let window = (time gt wl_1) and (time lt 3.2e-08)
+let window = (time gt wl_1) and (time lt 2.6e-08)
 let flip = vecmax((1 - new)*window*time) - wl_1
-if vecmax(window*(1 - new)*(time gt 3.2e-08-1n)) > 0
+if vecmax(window*(1 - new)*(time gt 2.6e-08-1n)) > 0
   let flip = 10n
 end
 let write_worst = max(write_worst, flip)
@@ -393,7 +394,7 @@ let write_ns = write_worst*1e9
 meas tran q_rail integ i(VROW) from=2n to=12n
 meas tran q_cells integ i(VDD) from=2n to=12n
 meas tran q_drivers integ i(VWD) from=2n to=12n
-meas tran q_restore integ i(VPC) from=12n to=22n
+meas tran q_restore integ i(VPC) from=12n to=16n
 let rail_pc = -q_rail*1e12
 let cells_pc = -q_cells*1e12
 let drivers_pc = -q_drivers*1e12

@@ -180,12 +180,12 @@ The landed design was reviewed as a whole, running what no bench of ours ran (LR
      - The benches ran the Yosys netlist of the sequencer. The routed one, with a 22-buffer clock tree for seven flip-flops, read in 5.07 ns at ss, -40 C and drew 223 uW.
      - blocks read_access and active_power on the design as built
      - make builds the flow's routed netlist and converts it with each net's wire capacitance from its SPEF. The flow builds no clock tree (the hand-placed gates are the tree), and the count stops from phase 4 until the next CLK50 edge. The access, power, standby and model benches run it.
-     - access bench (read_access, read_access_margin at most 4.5 ns at ss, -40 C); power bench (sequencer_power, pending); flow bench (output_budget_slow, output_budget_fast)
+     - access bench (read_access, read_access_margin at most 4.5 ns at ss, -40 C); power bench (sequencer_power, pending with four attempts); flow bench (output_budget_slow, pending with three attempts, and output_budget_fast)
    * - LR-2
      - With CLK50 lagging CLK400, a CE-low cycle after a write pulsed WEN and raised the wordline, because the hold term of opening held from the CLK400 edge until CLK50 cleared active.
      - corrupts data once the pulse is long enough
-     - CE stands in both terms of opening. The accepted lag is stated (0 to 0.7 ns), and alignment is sampled just after each CLK50 edge and taken over at its fall, so it decides the next access and never moves an open phase 0.
-     - deselect bench (deselected_cycle, deselected_data at tt, ss and ff, lags 0 and 0.7 ns); flow bench (at 0 and 0.8 ns) (window_deselect_edges with the flow's delays); planted fault deselect_hold
+     - CE (with the last alignment sample) and WE are held by latches that are open while CLK50 is low and closed by its rise, so phase 0 opens on CLK50 alone from values settled before the edge, and neither a CE-low cycle nor a CE that rises after the edge while CLK50 is still high moves an output. The accepted lag is stated (0 to 0.7 ns), and alignment is sampled just after each CLK50 edge, so it decides the next access and never moves an open phase 0.
+     - deselect bench (deselected_cycle, deselected_data at tt, ss and ff, lags 0 and 0.7 ns); flow bench (at 0 and 0.8 ns) (window_deselect_edges with the flow's delays); tests/sequencer_tb.sv and tests/chiptest.sv (CE rising after its hold with CLK50 still high; sequencer_bench); planted fault deselect_hold
    * - LR-3
      - The model accepted reset without an edge, unknown CE or WE, accesses outside the window and an infinite charge silently, and printed times without a unit.
      - a chip simulation passes where silicon would not

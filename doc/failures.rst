@@ -245,12 +245,17 @@ Every figure is the sequencer's own supply at tt, 1.2 V, 27 C, with alternating 
    * - 3
      - count stopping in phase 4, clocked by CLK400 through an AND gated at the CLK400 fall, alignment sampled once an edge, routed with no clock tree
      - 72.5 uW routed (65.8 uW on the Yosys netlist); 76.6 uW routed once the enable of run took its consensus term
+   * - 4
+     - CE and WE held by two latches closed at the CLK50 rise in place of the active, write and aligned flops; phase 0 ended by done at the CLK400 fall in phase 1, so the count reaches the outputs through two gates and the phase 0 decode shrinks to one gate; 39 cells in place of 49
+     - 67.9 uW routed with every cell at its smallest size; 70.0 uW routed with the count flops and three output drivers at the _2 size, which the power bench printed at tt
 
-The routed figure of attempt 1 is the review's, and its Yosys figure a run of the sequencer alone with the same loads as attempts 2 and 3; the routed figure of attempt 3 is the power bench's.
+The routed figure of attempt 1 is the review's, and its Yosys figure a run of the sequencer alone with the same loads as attempts 2 and 3; the routed figures of attempts 3 and 4 are the power bench's (the 67.9 uW of attempt 4 the same sequencer-alone run as attempt 2).
 In attempt 3 the two count flops take 17 uW for their four clock edges an access, the run flop and its gates 12 uW, the done flop and its gate 5 uW, the alignment sample and its delay cell 7 uW, and about 30 other gates 20 uW.
 A flop of this library costs about 40 fJ a clock edge with its output load, so the count alone, which must see four CLK400 edges an access, needs 17 uW.
 Keeping the count running for the CLK50 checks costs 8 uW more on the Yosys netlist (74.0 against 65.8 uW), far less than the 33 uW recorded before the clock gating was counted.
-The 45 uW share stays pending with these attempts.
+In attempt 4, measured cell by cell in the sequencer-alone run, the count flops and their clock gate take 23 uW, the run flop and its five gates 12 uW, the alignment sample and its delay cell 7 uW, done, its gate and its reset gate 6.5 uW, the two latches 2.8 uW and the output gates 9 uW.
+What remains is a clock edge on a flop for each of the count's four steps and for run's two, and the sample's input, which follows CLK400 while its clock is low; removing done, run or the sample would need the count to read CLK400 levels in the output decode, which brings back the long paths and runts that attempts 1 to 3 removed.
+The 45 uW share stays pending with these four attempts.
 
 Window end too close at ss
 --------------------------
@@ -264,3 +269,43 @@ March raced on the alignment sample
 
 The same CI run read 2 wrong bits in the march at tt. The march runs the sequencer RTL through d_cosim, whose digital CLK400 and CLK50 rise in the same step, and with the kit cells at zero delay the sample of CLK400 taken at the CLK50 edge raced.
 The d_cosim wrapper now lags CLK50 by 50 ps, as a divided clock would.
+
+CE rising while CLK50 was high started an access
+------------------------------------------------
+
+The model's chip-level test raised CE and WE just after their hold in a CE-low cycle whose CLK50 stayed high for one more CLK400 period.
+The sequencer started a write then: start and the phase 0 opening took the live CE with aligned, so phase 0 opened as soon as CE rose, and the count ran from the next CLK400 fall; the RTL bench, given the same case, read PRE_B, WLEN and WEN high from CE's rise to the next CLK400 rise.
+With a CLK50 that stays high exactly 10 ns, the same race sits at the end of the hold, where a divider's duty-cycle error would put it.
+CE (with the last sample) and WE are now held by latches that are open while CLK50 is low and closed by its rise, so phase 0 opens on CLK50 alone, from values settled before the edge, and an input that moves after the edge moves nothing.
+tests/sequencer_tb.sv and tests/chiptest.sv carry the case (CLK50 high for 15 ns and 12.5 ns, CE and WE rising 10.2 ns after the edge); the earlier RTL fails both.
+
+Model read the reset from the outputs
+-------------------------------------
+
+The model took a reset held from time 0 (no falling edge for the flops in simulation) from unknown sequencer outputs.
+With the latches, which the kit's models reset on the level, the outputs were known under such a reset while the count, run and sample flops were not, so the model gave no warning and every access after it read X.
+The model now reads the sample, run and count flops themselves; done is cleared again by every CLK50 fall and needs no edge.
+
+Output budget at the slow Liberty
+---------------------------------
+
+The output budget is 0.7 ns from the CLK400 edge that moves an output to that output, slow Liberty (1.08 V, 125 C) with 5% derate, 17 fF load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Worst slack
+   * - 1
+     - the sequencer of commit e322d81: PRE_B, WLEN and WEN leave the count through the phase 0 opening term (up to five gates), SAE through two gates behind a fanout buffer
+     - -0.785 ns
+   * - 2
+     - phase 0 ended by done in phase 1 and no count bit in the opening term, so every count path is two gates; count flops and drivers at the smallest size
+     - -0.333 ns
+   * - 3
+     - as 2, with the count flops (sg13g2_dfrbpq_2), the count clock gate (sg13g2_and2_2) and the WLEN and WEN drivers at the _2 size
+     - -0.212 ns (WEN and WLEN at the end of a write; SAE -0.13 ns)
+
+Of the 0.7 ns, the count's clock gate takes 0.17 ns and the flop's clock-to-output 0.37 ns at the slow Liberty, so two gates into 17 fF would have to switch in 0.16 ns.
+The read on transistors, which the budget serves, is 4.13 ns at ss, 1.0 V, -40 C on the netlist of attempt 3, within read_access_margin's 4.5 ns; the budget row stays pending with these three attempts.

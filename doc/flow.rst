@@ -62,7 +62,7 @@ Hand-placed cells
 They are connected to the supplies there, because the power grid's global connection skips dont_touch cells.
 Two more steps keep the resizer away from them:
 
-- A net that feeds hand-placed cells and has more than 8 loads (the kit's fanout limit) keeps those loads on its driver and the others move behind a dont_touch buffer. ``count[0]`` is split this way. The resizer stops with RSZ-3006 when it tries to buffer a net with a dont_touch load.
+- A net that feeds hand-placed cells and has more than 8 loads (the kit's fanout limit) keeps those loads on its driver and the others move behind a dont_touch buffer. No net of the present RTL needs it (``count[0]`` did before its flop was placed by hand). The resizer stops with RSZ-3006 when it tries to buffer a net with a dont_touch load.
 - Inverters in front of register clocks are dont_touch, because the clock tree step clones them next to each load, which took CLK50 to 9 loads.
 
 The check fails if a hand-placed cell is missing or has another cell type in ``6_final.v``.
@@ -85,6 +85,8 @@ Constraints
      - arrive 1.0 ns before the CLK50 rise (max 19 ns) and change 10 ns after it (min 10 ns)
    * - CE, WE to CLK400 logic and outputs
      - setup nine CLK400 periods and hold eight, since they act only from the CLK50 rise and must settle within phase 0
+   * - latches ``go_latch`` and ``write_latch``
+     - open while CLK50 is low; CE and WE reach them in that time and borrow it, so their setup slack is taken against the closing CLK50 rise (``flow/timing.tcl``); no path from them to an output is timed, since they move only while CLK50 is low, when every output term they feed is gated by CLK50 or by a count bit back at 0
    * - PRE_B, WLEN, SAE, WEN
      - settle within the phase in which they change (0 ns output delay on CLK400), 17 fF load, no hold check
    * - CLK400 sample
@@ -92,9 +94,9 @@ Constraints
    * - ``run_gate``
      - the arc from the enable B to the output is cut, because CLK50 and ``run`` itself reach the enable, and ``run`` is then clocked by the CLK400 fall alone
    * - reset of ``done``
-     - released by the CLK50 rise and checked against the CLK400 fall in phase 3 (setup four periods, hold three), the only fall that clocks ``done``
+     - released by the CLK50 rise and checked against the CLK400 fall in phase 1 (setup two periods, hold one), the only fall that clocks ``done``
    * - ``done`` to outputs
-     - false path, since ``done`` rises when ``opening`` is already low and falls with CLK50, which gates every term that ``opening`` drives
+     - false path, since ``done`` rises in phase 1, when the count's terms already hold every output that phase 0 holds, and falls with CLK50, which gates every term that ``opening`` drives
    * - RST_N
      - false path, because reset is released at any time and followed by one idle CLK50 cycle
    * - clock gates
@@ -119,7 +121,7 @@ Figures
    * - flow.violations
      - routing DRC markers, antenna nets from the router's last check, markers of the kit's KLayout deck on the final GDS, and max slew, capacitance and fanout violations in the flow's final report
    * - flow.slow_slack_ns, flow.fast_slack_ns
-     - worst setup or hold slack at that corner with the derate, from the routed database and its SPEF, clock gate checks included
+     - worst setup or hold slack at that corner with the derate, from the routed database and its SPEF, clock gate checks included; a latch that borrows is taken against its closing edge, since OpenSTA gives it 0
    * - flow.gate_hold_slow_ns, flow.gate_hold_fast_ns
      - worst hold slack of the enables at the clock gates
    * - flow.output_budget_slow_ns, flow.output_budget_fast_ns
@@ -150,8 +152,7 @@ A CE-low cycle runs from its input change to the next one.
 Results
 -------
 
-The run of the routed sequencer on the RTL in the tree holds 44 cells and no clock tree buffer.
-The only added buffer is the fanout split of ``count[0]``.
+The run of the routed sequencer on the RTL in the tree (``python3 flow/run.py --out build/flow --only check`` after ``make build/sequencer/sequencer.spice``) holds 39 cells, no clock tree buffer and no added buffer.
 
 .. list-table::
    :header-rows: 1
@@ -160,23 +161,26 @@ The only added buffer is the fanout split of ``count[0]``.
      - Slow
      - Fast
    * - worst setup or hold slack
-     - 0.109 ns (setup of the CLK400 rise at the sample)
-     - 0.054 ns (setup of the CLK400 rise at the sample)
+     - 0.097 ns (setup of the CLK400 rise at the sample)
+     - 0.049 ns (setup of the CLK400 rise at the sample)
    * - hold at the clock gates
-     - 0.390 ns
-     - 0.164 ns
+     - 0.395 ns
+     - 0.166 ns
    * - output budget
-     - -0.839 ns
-     - 0.063 ns
+     - -0.212 ns
+     - 0.319 ns
 
-Violations were 0 and no CE-low cycle moved an output.
-The gate-level case read 11 wrong levels in each of its four runs: the count never left 00.
+Violations were 0, the gate-level case read no wrong level and no runt, and no CE-low cycle moved an output, at both corners and both lags.
+
+The output budget at the slow corner is set by the count's own paths, each through two gates: WEN and WLEN at the end of a write (0.91 ns from the CLK400 edge), then PRE_B and SAE.
+Of the 0.7 ns, the clock gate takes 0.17 ns and the count flop's clock-to-output 0.37 ns, which leaves 0.16 ns for two gates into 17 fF.
+The phase 0 paths from CLK50 meet it.
+Three versions were tried (design failures, "Output budget at the slow Liberty"), and the row stays pending.
+
+An earlier netlist, in which the enable of ``run`` had no consensus term, read 11 wrong levels in each of the four runs: the count never left 00.
 At the CLK400 fall in phase 0, ``run`` rises and the term ``start & ~run`` of ``run_change`` falls one inverter before ``run & waiting`` rises.
-``run_change_n`` pulses high for 0.13 ns at the slow corner, ``run_gate`` passes a second rising edge, and ``run`` toggles back.
-With ``run_change`` built from kit NAND gates and the consensus term ``start & waiting`` (which Yosys removes from RTL), the case read no wrong level and no runt at either corner and lag.
-
-The output budget at the slow corner is set by the count through the ``opening`` decode to PRE_B, WLEN and WEN (about 1.5 ns).
-SAE, which leaves ``count[0]`` through ``sense_gate`` and ``sense_driver``, misses it by 0.13 ns.
+``run_change_n`` pulsed high for 0.13 ns at the slow corner, ``run_gate`` passed a second rising edge, and ``run`` toggled back.
+``run_change`` is now built from kit NAND gates with the consensus term ``start & waiting``, which Yosys would remove from RTL.
 
 Left out
 --------

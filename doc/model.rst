@@ -155,7 +155,7 @@ The model counts its messages in ``error_count`` and ``warning_count`` and keeps
    * - RST_N low from time 0 with no falling edge, so the sequencer's flops were never reset
      - warning
      - resets the sequencer 1 ps later, as the macro's level-sensitive reset would
-   * - RST_N rises while the sequencer's outputs are unknown (never reset), or RST_N is X or Z
+   * - RST_N rises while the sequencer's count, run or sample flop is unknown (never reset), or RST_N is X or Z
      - error
      - runs the RTL as it is, and an access that sees an unknown output is under either
    * - RST_N falls during an access that has started
@@ -176,9 +176,9 @@ The model counts its messages in ``error_count`` and ``warning_count`` and keeps
    * - CE, WE, A or D (in a write) changed from the edge to the end of phase 3
      - error
      - spoiled, with both values of the input
-   * - CE changed while CLK50 is still high after an edge whose access has not started
-     - error
-     - spoiled (the sequencer opens phase 0 there)
+   * - CE changed after the end of phase 3 while CLK50 is still high
+     - none
+     - nothing, as the sequencer holds CE from before the edge in a latch
    * - CLK50 edge of an access outside the window
      - error
      - spoiled

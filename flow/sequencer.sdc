@@ -56,17 +56,28 @@ if {[llength $sample_data] != 1} {
 set_multicycle_path -setup -start 0 -rise_from [get_clocks CLK400] -to $sample_data
 
 # DONE
-# done is clocked only by the CLK400 fall in phase 3. Its reset is released by the CLK50 rise,
-# which is timed against that fall, four periods on, and removed against the fall before it.
+# done is clocked only by the CLK400 fall in phase 1. Its reset is released by the CLK50 rise,
+# which is timed against that fall, two periods on, and removed against the fall before it.
 set done_register [get_cells -of_objects [get_pins -of_objects [get_nets -of_objects \
   [get_pins done_gate/Y]] -filter "direction == input"]]
 if {[llength $done_register] != 1} {
   error "expected one register clocked through done_gate, found [llength $done_register]"
 }
 set done_reset [get_pins -of_objects $done_register -filter "name == RESET_B"]
-set_multicycle_path -setup -end 4 -from [get_ports CLK50] -to $done_reset
-set_multicycle_path -hold -end 3 -from [get_ports CLK50] -to $done_reset
+set_multicycle_path -setup -end 2 -from [get_ports CLK50] -to $done_reset
+set_multicycle_path -hold -end 1 -from [get_ports CLK50] -to $done_reset
 
-# done rises in phase 3, when opening is already low, and falls with CLK50, which gates every
-# term that opening drives, so it moves no output.
+# done rises in phase 1, when the count's terms already hold every output that phase 0 holds,
+# and falls with CLK50, which gates every term that opening drives, so it moves no output.
 set_false_path -from $done_register -to [all_outputs]
+
+# ACCESS LATCHES
+# go and write are open while CLK50 is low and closed by its rise, and CE and WE reach them a
+# full setup before that rise, which is their own check. They move only while CLK50 is low,
+# when every output term that they feed is gated by CLK50 or by a count bit that is back at 0,
+# so no path from them to an output is timed.
+set access_latches [get_cells {go_latch write_latch}]
+if {[llength $access_latches] != 2} {
+  error "expected the latches go_latch and write_latch, found [llength $access_latches]"
+}
+set_false_path -from $access_latches -to [all_outputs]

@@ -18,10 +18,19 @@ sta::set_gated_clk_checks_enabled 1
 # OpenSTA takes the hold of a gate's enable against the clock edge one period before the edge
 # that launched it, and adds that period to the launch. The count must in fact hold until
 # the launching edge itself reaches the gate, so the shift is taken back.
+#
+# A latch whose data arrives while it is open borrows that time, and OpenSTA then gives it a
+# slack of 0. Its setup slack is taken against its closing edge instead, half a period after
+# the opening edge (every clock of the SDC has a 50% waveform).
 proc end_slack {delay end} {
   set slack [$end slack]
   if {$delay == "min" && [$end is_gated_clock]} {
     set slack [expr {$slack - ([$end data_arrival_time] - [[$end path] arrival])}]
+  }
+  if {$delay == "max" && [$end is_latch_check]} {
+    set period [sta::time_ui_sta [get_property [$end target_clk] period]]
+    set closing [expr {[[$end target_clk_path] arrival] + $period / 2.0}]
+    set slack [expr {$closing - [$end margin] - [$end data_arrival_time]}]
   }
   return $slack
 }
@@ -64,7 +73,8 @@ proc tied {pin} {
 set unconstrained {}
 foreach pin [concat [get_pins -of_objects [all_registers] -filter "direction == input"] [all_outputs]] {
   set name [get_full_name $pin]
-  if {[regexp {/(RESET_B|CLK)$} $name] || [tied $pin]} {
+  # Clock and reset pins of flip-flops and latches are no data endpoints.
+  if {[regexp {/(RESET_B|CLK|GATE_N)$} $name] || [tied $pin]} {
     continue
   }
   if {[llength [find_timing_paths -path_delay max -to $pin]] == 0} {

@@ -59,6 +59,10 @@ module baolatch_model (
         .PRE_B(pre_b), .WLEN(wlen), .SAE(sae), .WEN(wen)
     );
 
+    // The sequencer's flip-flops that only a reset edge sets. Its latches reset on the level, and
+    // done is reset again by each CLK50 fall, so its outputs can be known while these are not.
+    wire [3:0] sequencer_flops = {control.sample, control.run, control.count};
+
     // STORAGE
     logic [15:0] memory [16];
 
@@ -510,7 +514,7 @@ module baolatch_model (
     int previous_rises = 0;
 
     always @(RST_N) begin
-        if (RST_N === 1'b1 && !known({pre_b, wlen, sae, wen}))
+        if (RST_N === 1'b1 && !known(sequencer_flops))
             report_error($sformatf("RST_N rose at %s, but the sequencer was never reset, so its outputs are unknown", ns($realtime)));
         else if (!known(RST_N))
             report_error($sformatf("RST_N is %b at %s", RST_N, ns($realtime)));
@@ -534,7 +538,7 @@ module baolatch_model (
     // on the level, and so does the model, one step later.
     initial begin
         #(SETTLE_NS);
-        if (RST_N === 1'b0 && !known({pre_b, wlen, sae, wen})) begin
+        if (RST_N === 1'b0 && !known(sequencer_flops)) begin
             report_warning($sformatf("RST_N has been low from 0.000 ns with no falling edge, so the sequencer's flops were never reset; the model resets them at %s, as the macro would",
                                      ns($realtime)));
             reset_n = 1'b1;
@@ -563,9 +567,9 @@ module baolatch_model (
         ce_before = ce_last;
         ce_last = CE;
         ce_change = $realtime;
-        // CE rising while CLK50 is still high after a CE-low edge opens phase 0.
-        if (record_open && ($realtime - record_edge < HOLD_NS
-                            || ($realtime - record_edge > HOLD_NS && CLK50 === 1'b1 && record_may_run && !record_started))) begin
+        // The sequencer latches CE at the CLK50 edge, so a change past the hold moves nothing,
+        // even while CLK50 is still high.
+        if (record_open && $realtime - record_edge < HOLD_NS) begin
             report_error($sformatf("CE changed to %b at %s, inside the hold window of the CLK50 edge at %s", CE, ns($realtime), ns(record_edge)));
             record_ce = merge(record_ce, CE);
             doubt(SPOILED);

@@ -255,6 +255,28 @@ module chiptest;
         check_memory("CE-low cycles");
         expect_messages("CE-low cycles", 0, 0);
 
+        // CE RISING LATE IN A CE-LOW CYCLE
+        // CLK50 stays high for five CLK400 periods, and CE, WE, A and D move 10.2 ns after its
+        // edge, past their hold, while it is still high. The edge found CE low, so no output rises.
+        high_periods = 5;
+        quiet = 1'b1;
+        await_setup();
+        CE = 1'b0;
+        WE = 1'b0;
+        A = 4'd5;
+        D = 16'h0000;
+        @(posedge CLK50);
+        #10.2;
+        CE = 1'b1;
+        WE = 1'b1;
+        D = 16'hffff;
+        @(negedge CLK50);
+        high_periods = 4;
+        #1.0 quiet = 1'b0;
+        read(4'd5);
+        check_memory("CE rising late in a CE-low cycle");
+        expect_messages("CE rising late in a CE-low cycle", 0, 0);
+
         // UNKNOWN CE, WE AND A
         // A write with unknown CE may or may not happen, and one with unknown WE may be a read
         // instead. An unknown address bit may select either word.

@@ -21,7 +21,7 @@ module sequencer_tb;
     int passed = 0;
     int failed = 0;
     bit checking = 1'b1;
-    // {count, run, aligned} forced in phase 5 of a read, where 4'b0001 is in sequence. The count
+    // {count, run, sample} forced in phase 5 of a read, where 4'b0001 is in sequence. The count
     // and done are held in reset there while run and CLK50 are low, so only run can free the count.
     logic [3:0] upset_states [9] = '{4'b0000, 4'b0010, 4'b0011, 4'b0110, 4'b0111, 4'b1110, 4'b1111,
                                      4'b1010, 4'b1011};
@@ -61,6 +61,17 @@ module sequencer_tb;
         CLK50 = 1'b0;
         CE = ~ce;
         WE = ~we;
+    endtask
+
+    // A CLK50 rise 10 ns from now, with CE and WE set 1.0 ns before it, left high for the caller.
+    task automatic rise(input logic ce, input logic we, input access_t kind);
+        #9.0;
+        CE = ce;
+        WE = we;
+        #1.0;
+        CLK50 = 1'b1;
+        edge_time = $realtime;
+        expected = kind;
     endtask
 
     initial begin
@@ -107,17 +118,25 @@ module sequencer_tb;
         cycle(1, 0, READ);
 
         // CLK50 STOPPED HIGH AFTER A WRITE
-        #9.0;
-        CE = 1'b1;
-        WE = 1'b1;
-        #1.0;
-        CLK50 = 1'b1;
-        edge_time = $realtime;
-        expected = WRITE;
+        rise(1, 1, WRITE);
         #50.0;
         CLK50 = 1'b0;
         #10.0;
         cycle(1, 0, READ);
+        cycle(1, 0, READ);
+        cycle(1, 1, WRITE);
+
+        // CE RISING WHILE CLK50 IS STILL HIGH AFTER A CE-LOW EDGE
+        // CLK50 stays high for 15 ns, and CE and WE rise 10.2 ns after its edge, past their hold and
+        // 0.3 ns before an output check. The edge found CE low, so nothing starts; the next edge
+        // runs its access.
+        rise(0, 0, NONE);
+        #10.2;
+        CE = 1'b1;
+        WE = 1'b1;
+        #4.8;
+        CLK50 = 1'b0;
+        #5.0;
         cycle(1, 0, READ);
         cycle(1, 1, WRITE);
 
@@ -151,7 +170,7 @@ module sequencer_tb;
 
 `ifndef GATES
         // COUNTER UPSET
-        // Each value of the count, run and aligned that an upset can leave in phase 5 of a read is
+        // Each value of the count, run and sample that an upset can leave in phase 5 of a read is
         // forced there. Outputs are not checked for the two idle cycles that follow.
         foreach (upset_states[index]) begin
             cycle(1, 0, READ);
@@ -162,11 +181,11 @@ module sequencer_tb;
                     #2.75;
                     force dut.count = upset_states[index][3:2];
                     force dut.run = upset_states[index][1];
-                    force dut.aligned = upset_states[index][0];
+                    force dut.sample = upset_states[index][0];
                     #0.5;
                     release dut.count;
                     release dut.run;
-                    release dut.aligned;
+                    release dut.sample;
                 end
             join
             cycle(0, 0, NONE);

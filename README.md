@@ -29,15 +29,18 @@ The cell (60.6 um2) and the 16-cell column are drawn by layout/bitcol.py, and ev
 The sequencer has its own supply pin VDDD, tied to VDD outside the macro, so that a bench can read its current.
 
 The sequencer opens phase 0 on the CLK50 edge and times the rest of the access with a two-bit Gray count on CLK400, which runs for four CLK400 edges and then stops until the next access.
-Its clock is CLK400 through an AND gate whose enable changes only at a CLK400 fall.
-A flop samples CLK400 0.17 ns (tt) to 0.35 ns (ss, -40 C) after each CLK50 edge, behind a kit delay cell, and the sample is taken over when CLK50 falls, so it decides the next access.
-An access therefore runs only after an edge that lagged CLK400 by 0 to about 1 ns, and a cycle with CE low moves no output.
+Its clock is CLK400 through an AND gate whose enable changes only at a CLK400 fall, and every output edge after phase 0 leaves a count flop through two gates.
+A flop samples CLK400 0.17 ns (tt) to 0.35 ns (ss, -40 C) after each CLK50 edge, behind a kit delay cell, so it decides the next access.
+CE (with that sample) and WE are held by latches that are open while CLK50 is low and closed by its rise.
+An access therefore runs only after an edge that lagged CLK400 by 0 to about 1 ns, with CE high before the edge, and a cycle with CE low moves no output, even if CE rises while CLK50 is still high.
 
 ## Clocking
 
 CLK50 must lag the CLK400 rising edge by 0 to 0.7 ns, as a divide-by-8 flip-flop of the same library and its buffer do at every corner, and stay high for four CLK400 periods.
 Setup and hold of CE, WE, A and D are taken from CLK50, the later clock: stable from 1.0 ns before its edge to 10 ns after it.
-Runs of the routed sequencer alone on transistors (with output loads, CLK50 lagged in steps) accepted a lag of up to 0.8 ns at ss, -40 C and refused 1.0 ns, accepted up to 1.1 ns at ff and refused 1.2 ns, and refused a lead of 0.2 ns at ss; a lead of 0.1 ns at ff sat on the sample's edge and was refused for two edges and then accepted.
+The sequencer takes CE and WE at the edge, so a change after the hold moves nothing, even while CLK50 is still high.
+Runs of the routed sequencer alone on transistors (with output loads, CLK50 lagged in steps, outside the benches) accepted a lag of up to 0.8 ns at ss, -40 C and refused 1.0 ns, and accepted up to 1.1 ns at ff and refused 1.2 ns, on the netlist of the results below and on that of commit e322d81, which has the same sample.
+On the netlist of commit e322d81 they also refused a lead of 0.2 ns at ss; a lead of 0.1 ns at ff sat on the sample's edge and was refused for two edges and then accepted.
 A later netlist (with the consensus term of the count's enable) refused one edge at ss, -40 C in the deselect bench at 0.85 ns between the pins, so the window is stated to 0.7 ns, where the benches judge it.
 A refused edge starts nothing itself but makes the next edge start nothing, and a lag that jumps out of the window from one edge to the next can run one access with a short phase 0.
 After RST_N rises, the first CLK50 edge is an idle cycle. When CLK50 stops, its first edge after the stop runs an access if the edge before the stop was in the window.
@@ -103,7 +106,7 @@ The access and deselect benches run a reduced top level written by benches/make_
 Every bench that holds the sequencer as transistors (access, deselect, power, standby and the model bench's reference) runs the netlist that the OpenROAD flow routes, with each net's wire capacitance from its SPEF.
 The access bench runs a write of 0, a read, a write of 1 and a read with CLK50 on the CLK400 edge, then the same with CLK50 lagging by 0.7 ns, and judges the worse of the two.
 The drawn column has no DRC error in the kit's KLayout deck and matches its schematic in LVS (cell 60.6 um2, column 969.0 um2).
-Five planted faults are caught: a decoder alias fails decoder_selection, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, CE left out of the hold term of the phase 0 opening fails deselected_cycle, and a gate contact on the wrong node of the column fails LVS.
+Five planted faults are caught: a decoder alias fails decoder_selection, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, CE taken by a flip-flop at the CLK50 rise in place of its latch (as the old phase 0 hold term took it) fails deselected_cycle, and a gate contact on the wrong node of the column fails LVS.
 
 The datasheet (doc/datasheet.md) adds the power by block, the critical charges and the known limits.
 

@@ -32,9 +32,10 @@ Every analog block is hand-written SPICE on sg13_lv MOS, and the bit cell and it
 | CLK50 high time | | 10 | | ns |
 | Setup of CE, WE, A, D before the CLK50 rising edge | 1.0 | | | ns |
 | Hold of CE, WE, A, D after the CLK50 rising edge | 10.0 | | | ns |
+| Output load on each Q | | 10 | | fF |
 
 Setup and hold are taken from CLK50, the later of the two clocks. A divide-by-8 flip-flop on CLK400 with one buffer makes such a CLK50 at every corner.
-| Output load on each Q | | 10 | | fF |
+The sequencer takes CE and WE at the edge in latches that the CLK50 rise closes, so a change after the hold moves nothing, even while CLK50 is still high.
 
 The sign-off corners are tt (1.2 V, 27 C), ss (1.0 V, -40 C), ff (1.32 V, 125 C), sf (1.0 V, -40 C) and fs (1.0 V, 125 C), and rows marked with both temperatures are also run at -40 and 125 C at each corner.
 
@@ -61,9 +62,9 @@ The last phase 0 belongs to the next access. WLEN enables the decoder, whose sel
 In a read, precharge is released and the wordline rises in phase 0, and the sense amplifiers fire from phase 1 to the end of phase 2, so Q is valid before phase 3 begins.
 In a write, the wordline is high for phases 0 to 2 and the write drivers stay on through phase 3.
 While the wordline of a row rises in a write, that row's header cuts the supply of the holders P1 and P4 for a few hundred picoseconds, and the whole row of 16 bits is written at once.
-A cycle with CE low moves none of PRE_B, WLEN, SAE and WEN, anywhere in the CLK50 window.
-The sequencer samples CLK400 just after each CLK50 edge and takes the sample over when CLK50 falls, so an edge that leads CLK400 or lags it by more than about 1 ns makes the next edge start nothing.
-In transistor runs of the routed sequencer, a lag of 0.8 ns was accepted and 1.0 ns refused at ss, -40 C, and 1.1 ns accepted and 1.2 ns refused at ff; one run at ss refused 0.85 ns, so the stated window ends at 0.7 ns.
+A cycle with CE low moves none of PRE_B, WLEN, SAE and WEN, anywhere in the CLK50 window, and neither does a CE that rises after its hold while CLK50 is still high.
+The sequencer samples CLK400 just after each CLK50 edge, and the sample decides the next access, so an edge that leads CLK400 or lags it by more than about 1 ns makes the next edge start nothing.
+In transistor runs of the routed sequencer alone, a lag of 0.8 ns was accepted and 1.0 ns refused at ss, -40 C, and 1.1 ns accepted and 1.2 ns refused at ff; one run of an earlier netlist at ss refused 0.85 ns in the deselect bench, so the stated window ends at 0.7 ns.
 A CLK50 that stops starts nothing, and its first edge after the stop runs an access if the edge before the stop was in the window. The count waits for CLK50, so an edge late by whole CLK400 periods still runs its access.
 After RST_N rises, the first CLK50 edge is an idle cycle.
 
@@ -120,7 +121,7 @@ Against the whole top level (clean-clone run of commit 51310d5), the grouped acc
 These differences are of the size of the step-control error at the bench's default tolerances: the same grouped deck at reltol 1e-4 and trtol 1 read in 3.879 ns and wrote in 0.902 ns at ss, -40 C, in 3.4 times the time.
 The grouped upset bench gave every case the same recovery as the whole one at ss, -40 C, and the march read 0 wrong bits at tt either way; the planted decoder alias read 11 wrong bits on the whole top level and 5 on the grouped one (not examined further; each aliased access opens two rows' cells on column 15 at once).
 The drawn column has no DRC error in the kit's KLayout deck and matches its schematic in LVS (cell 60.6 um2, column 969.0 um2).
-Five planted faults are caught: a decoder alias fails decoder_selection, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, CE left out of the hold term of the phase 0 opening fails deselected_cycle, and a gate contact on the wrong node of the column fails LVS.
+Five planted faults are caught: a decoder alias fails decoder_selection, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, CE taken by a flip-flop at the CLK50 rise in place of its latch (as the old phase 0 hold term took it) fails deselected_cycle, and a gate contact on the wrong node of the column fails LVS.
 
 ## Power
 
@@ -177,6 +178,6 @@ signoff keeps the figures of each run but not its waveforms, so the bitline, wri
 - The unprotected pair <I3,I4> storing 1 upsets from 13.5 fC at ss, -40 C. Unprotected pairs are reported and not required.
 - Standby leakage is 329 nA a bit at ff, 1.32 V, 125 C, against the 2 nA stretch goal.
 - The model's read access is judged against the transistors at each corner's own temperature and supply. Its write time is modelled but not judged, and it models no power.
-- The sequencer's slack is judged with the stock slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty only; the transistor benches run its routed netlist at 1.0 V, -40 C. Its output budget of 0.7 ns is missed by 0.79 ns at the slow Liberty, where the count's paths to PRE_B, WLEN and WEN pass the phase 0 opening term, while read access on transistors is 4.20 ns at ss, -40 C.
+- The sequencer's slack is judged with the stock slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty only; the transistor benches run its routed netlist at 1.0 V, -40 C. Its output budget of 0.7 ns is missed by 0.21 ns at the slow Liberty, where the count's clock gate and flop take 0.54 ns before the two gates to each output (three attempts in the design failures), while read access on transistors is 4.13 ns at ss, -40 C.
 - The crossings (ss at -40 C and 1.0 V, ff at 125 C and 1.0 V, and MOS against capacitor corners) were run once outside CI with P2 at 6 um, before it was widened to 7 um, and doc/crossings.rst gives their results.
 - The four-access-transistor 12T variant is not built.
