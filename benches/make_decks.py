@@ -18,7 +18,9 @@ INPUTS = CONTROL_INPUTS + [f"D{i}" for i in range(16)]
 # the strike that turns every device off (protected <I1,I2> storing 0, ss, -40 C) recovered in 0.11 to
 # 2.7 ns as the step limit changed. With these tolerances and a 50 ps limit it came within 40 ps of runs
 # with a 5 ps limit (within 100 ps in one mismatch sample), and the row write within 5 ps.
-TIGHT_GEAR = ".option method=gear reltol=1e-4 trtol=1"
+# The tight-tolerance decks (upsets and the row write) solve with KLU too; the row write's 30 samples at
+# fs read the same figures with it in 6% less CPU time.
+TIGHT_GEAR = ".option method=gear reltol=1e-4 trtol=1 klu"
 # The whole-macro benches solve with KLU. On 300 ns of the march it took 2342 time points against the
 # default solver's 2356, with the same reads, and 13% less time.
 KLU_GEAR = ".option method=gear klu"

@@ -119,7 +119,7 @@ XCBLB BLB VSS cparasitic c=21f
 .ic v(xc14.i1)={vdd} v(xc14.i2)=0 v(xc14.i3)={vdd} v(xc14.i4)=0
 .ic v(xc15.i1)={vdd} v(xc15.i2)=0 v(xc15.i3)={vdd} v(xc15.i4)=0
 
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu
 .control
 save v(VDD) v(WL) v(VDDC) i(VDD) i(VROW) i(VWD) i(VPC) i(VDRV) v(xc0.i1) v(xc0.i2) v(xc0.i3) v(xc0.i4) v(xc1.i1) v(xc1.i2) v(xc1.i3) v(xc1.i4) v(xc2.i1) v(xc2.i2) v(xc2.i3) v(xc2.i4) v(xc3.i1) v(xc3.i2) v(xc3.i3) v(xc3.i4) v(xc4.i1) v(xc4.i2) v(xc4.i3) v(xc4.i4) v(xc5.i1) v(xc5.i2) v(xc5.i3) v(xc5.i4) v(xc6.i1) v(xc6.i2) v(xc6.i3) v(xc6.i4) v(xc7.i1) v(xc7.i2) v(xc7.i3) v(xc7.i4) v(xc8.i1) v(xc8.i2) v(xc8.i3) v(xc8.i4) v(xc9.i1) v(xc9.i2) v(xc9.i3) v(xc9.i4) v(xc10.i1) v(xc10.i2) v(xc10.i3) v(xc10.i4) v(xc11.i1) v(xc11.i2) v(xc11.i3) v(xc11.i4) v(xc12.i1) v(xc12.i2) v(xc12.i3) v(xc12.i4) v(xc13.i1) v(xc13.i2) v(xc13.i3) v(xc13.i4) v(xc14.i1) v(xc14.i2) v(xc14.i3) v(xc14.i4) v(xc15.i1) v(xc15.i2) v(xc15.i3) v(xc15.i4)
 tran 5p 26.5n 0 50p

@@ -268,7 +268,7 @@ X11 VDD 0 PRE_B WEN WL D strikerow q3=-15 q4=15  ; protected, stored 0
 .ic v(x11.xl14.i1)=0 v(x11.xl14.i2)={vdd} v(x11.xl14.i3)=0 v(x11.xl14.i4)={vdd}
 .ic v(x11.xl15.i1)=0 v(x11.xl15.i2)={vdd} v(x11.xl15.i3)=0 v(x11.xl15.i4)={vdd}
 
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu
 .control
 save v(VDD) v(x0.xcell.i1) v(x0.xl1.i1) v(x0.xcell.i2) v(x0.xcell.i3) v(x0.xcell.i4) v(x1.xcell.i1) v(x1.xl1.i1) v(x1.xcell.i2) v(x1.xcell.i3) v(x1.xcell.i4) v(x2.xcell.i1) v(x2.xl1.i1) v(x2.xcell.i2) v(x2.xcell.i3) v(x2.xcell.i4) v(x3.xcell.i1) v(x3.xl1.i1) v(x3.xcell.i2) v(x3.xcell.i3) v(x3.xcell.i4) v(x4.xcell.i1) v(x4.xl1.i1) v(x4.xcell.i2) v(x4.xcell.i3) v(x4.xcell.i4) v(x5.xcell.i1) v(x5.xl1.i1) v(x5.xcell.i2) v(x5.xcell.i3) v(x5.xcell.i4) v(x6.xcell.i1) v(x6.xl1.i1) v(x6.xcell.i2) v(x6.xcell.i3) v(x6.xcell.i4) v(x7.xcell.i1) v(x7.xl1.i1) v(x7.xcell.i2) v(x7.xcell.i3) v(x7.xcell.i4) v(x8.xcell.i1) v(x8.xl1.i1) v(x8.xcell.i2) v(x8.xcell.i3) v(x8.xcell.i4) v(x9.xcell.i1) v(x9.xl1.i1) v(x9.xcell.i2) v(x9.xcell.i3) v(x9.xcell.i4) v(x10.xcell.i1) v(x10.xl1.i1) v(x10.xcell.i2) v(x10.xcell.i3) v(x10.xcell.i4) v(x11.xcell.i1) v(x11.xl1.i1) v(x11.xcell.i2) v(x11.xcell.i3) v(x11.xcell.i4)
 tran 1p 5.2n 0 50p uic

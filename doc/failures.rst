@@ -273,8 +273,8 @@ The d_cosim wrapper now lags CLK50 by 50 ps, as a divided clock would.
 CE rising while CLK50 was high started an access
 ------------------------------------------------
 
-The model's chip-level test raised CE and WE just after their hold in a CE-low cycle whose CLK50 stayed high for one more CLK400 period.
-The sequencer started a write then: start and the phase 0 opening took the live CE with aligned, so phase 0 opened as soon as CE rose, and the count ran from the next CLK400 fall; the RTL bench, given the same case, read PRE_B, WLEN and WEN high from CE's rise to the next CLK400 rise.
+The model's chip-level test showed that the sequencer started an access when CE rose while CLK50 was still high after a CE-low edge: start and the phase 0 opening took the live CE with aligned, so phase 0 opened as soon as CE rose, and the count ran from the next CLK400 fall.
+The RTL bench, given CE and WE rising 10.2 ns after a CE-low edge with CLK50 high for 15 ns, read PRE_B, WLEN and WEN high from CE's rise to the next CLK400 rise, and the chip-level test's write in the same case took.
 With a CLK50 that stays high exactly 10 ns, the same race sits at the end of the hold, where a divider's duty-cycle error would put it.
 CE (with the last sample) and WE are now held by latches that are open while CLK50 is low and closed by its rise, so phase 0 opens on CLK50 alone, from values settled before the edge, and an input that moves after the edge moves nothing.
 tests/sequencer_tb.sv and tests/chiptest.sv carry the case (CLK50 high for 15 ns and 12.5 ns, CE and WE rising 10.2 ns after the edge); the earlier RTL fails both.
