@@ -178,6 +178,12 @@ The clean-clone CI of commit 536a985 exited 0 in 19 min 45 s: 13.8 min of spec (
 The power bench still runs the whole top level, and the row write (a third of the spec's CPU time) is as it was.
 The row write's worst sample (fs, -40 C, sample 30) read 1.469 ns as committed, 1.469 ns at a 200 ps step limit in 6% less time, and 1.178 ns (0.29 ns short) at ngspice's default tolerances; it keeps its tolerances and its 50 ps limit.
 
+With repeated instances in place of m (RR-5), the clean-clone CI of commit e322d81 took 160.9 CPU-minutes, over the aim of about 150.
+The deselect bench has since lost a read that only repeated its node checks, the row write 6 ns of its precharge between the two writes (4 ns restore the bitlines), and the upset and row-write decks solve with KLU, which left the row write's 30 samples at fs unchanged.
+The clean-clone CI of commit de593d9 still took 169.8 CPU-minutes and that of commit 5d2bfca 162.9, in 26 min; the same decks ran up to 8% slower per run than in the run of e322d81 (march 37.9 against 35.1 minutes, summed over the runs' wall times).
+In the run of 5d2bfca the march took 37.3, the row write 25.7, the access bench 22.8, the mismatch upset 22.1, the upset bench 10.5, the deselect bench 7.1, the model bench 6.7 and qcrit 5.4 minutes, and the planted faults' reruns of the flow and the deselect bench about 8 and of the model bench about 7.
+Each of the large ones is set by a row's own count (5 corners for the march, 90 samples for the row write, 60 for the mismatch upset), so the aim is missed by about 13 CPU-minutes; spread over 2 cores the same work is about 82 minutes, inside the 120-minute limit of such a machine.
+
 Late CLK50 left runts on the routed sequencer
 ---------------------------------------------
 

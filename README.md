@@ -58,7 +58,7 @@ In zero-delay simulation the kit cells have no delay, so CLK50 must come from a 
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone of commit e322d81 (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`), which exited 0 in about 25 min on this machine with 160.9 CPU-minutes, with SIGNOFF OPEN for the macro (active_power, sequencer_power, dnu_18fc and output_budget_slow are in signoff/pending), every planted fault caught, and SIGNOFF PASS for the column.
+Every figure below comes from one `bash .ci/run` in a clean clone of commit 5d2bfca (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`), which exited 0 in 26 min on this machine with 162.9 CPU-minutes, with SIGNOFF OPEN for the macro (active_power, sequencer_power, dnu_18fc and output_budget_slow are in signoff/pending), every planted fault caught, and SIGNOFF PASS for the column.
 Transistor figures come from the schematic of every block but the bit cell and the 16-cell column, which are simulated from their extracted layout (capacitance only) wherever a bench holds them; signoff's table calls all of them schematic.
 Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch rows use 30 fixed-seed samples.
 
@@ -66,22 +66,22 @@ Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch row
 |---|---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt |  | transistors, whole macro, march with the sequencer RTL |
 | function_corners | 0 bits | 0 bits | every run |  | transistors, whole macro, march with the sequencer RTL |
-| read_access | at most 5 ns | 4.204 ns | ss, -40 C | 3.042 to 4.204 ns | transistors, reduced top level with the routed sequencer, CLK50 lag 0 and 0.7 ns |
-| bitline_split | at least 120 mV | 994 mV | ss, 125 C | 994 to 1320 mV | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
-| write_time | at most 2 ns | 0.7264 ns | ss, -40 C | 0.2404 to 0.7264 ns | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
+| read_access | at most 5 ns | 4.13 ns | ss, -40 C | 3.021 to 4.13 ns | transistors, reduced top level with the routed sequencer, CLK50 lag 0 and 0.7 ns |
+| bitline_split | at least 120 mV | 1000 mV | fs, 125 C | 1000 to 1320 mV | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
+| write_time | at most 2 ns | 0.7451 ns | ss, -40 C | 0.2463 to 0.7451 ns | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
 | snu_recovery | at most 2 ns | 0.1338 ns | ss, 125 C | 0.03741 to 0.1338 ns | transistors, cell on its row rail |
 | dnu_recovery | 0 cases lost at 15 fC | 0 cases | every run |  | transistors, cell on its row rail |
 | read_snm | at least 100 mV | 280 mV | ss, 125 C , sample 24 | 280 to 308 mV | transistors, lone cell |
-| active_power | at most 200 uW | 377 uW | tt, not met |  | transistors, whole macro with the routed sequencer |
+| active_power | at most 200 uW | 367 uW | tt, not met |  | transistors, whole macro with the routed sequencer |
 | standby_leakage | at most 2 nA a bit (stretch) | 328 nA | ff, not met |  | transistors, whole macro |
-| model_agreement | at most 10 % | 0.8962 % | ss | 0.4553 to 0.8962 % | model against its own transistor reference |
+| model_agreement | at most 10 % | 0.9153 % | ss | 0.426 to 0.9153 % | model against its own transistor reference |
 | sequencer_bench | 0 checks failed | 0 checks |  |  | sequencer RTL in the model, with the chip-level test |
 | reset_test | 0 unknown outputs | 0 outputs |  |  | sequencer RTL and synthesised gates |
 | flow_violations | 0 | 0 violations |  |  | routed sequencer |
-| slack_slow | at least 0 ns | 0.1017 ns |  |  | routed sequencer, slow Liberty, 5% derate |
-| slack_fast | at least 0 ns | 0.0515 ns |  |  | routed sequencer, fast Liberty, 5% derate |
-| read_access_margin (own) | at most 4.5 ns | 4.204 ns | ss temp=-40 |  | transistors, routed sequencer, ss, -40 C, CLK50 on the CLK400 edge |
-| sequencer_power (own) | at most 45 uW | 76.56 uW | tt, not met |  | transistors, routed sequencer, tt |
+| slack_slow | at least 0 ns | 0.0973 ns |  |  | routed sequencer, slow Liberty, 5% derate |
+| slack_fast | at least 0 ns | 0.0494 ns |  |  | routed sequencer, fast Liberty, 5% derate |
+| read_access_margin (own) | at most 4.5 ns | 4.13 ns | ss temp=-40 |  | transistors, routed sequencer, ss, -40 C, CLK50 on the CLK400 edge |
+| sequencer_power (own) | at most 45 uW | 69.95 uW | tt, not met |  | transistors, routed sequencer, tt |
 | deselected_cycle (own) | 0 pulses | 0 pulses | every run |  | transistors, reduced top level, tt, ss and ff, CLK50 lag 0 and 0.7 ns |
 | deselected_data (own) | 0 words | 0 words | every run |  | transistors, reduced top level, tt, ss and ff |
 | decoder_selection (own) | 0 wordlines | 0 wordlines | every run |  | transistors, decoder on its row loads |
@@ -91,15 +91,15 @@ Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch row
 | upset_mismatch (own) | 0 cases over 2 ns | 0 cases | every run |  | transistors, cell on its row rail, ss, mismatch |
 | row_write (own) | 0 writes over 2 ns | 0 writes | every run |  | transistors, 16 cells on one rail, mismatch |
 | qcrit_agreement (own) | 0 strikes | 0 strikes | every run |  | transistors, cell on its row rail |
-| model_read_access (own) | at most 5 ns | 4.24 ns | ss | 3.111 to 4.24 ns | model |
+| model_read_access (own) | at most 5 ns | 4.162 ns | ss | 3.088 to 4.162 ns | model |
 | late_clk50_runts (own) | 0 runts | 0 runts |  |  | routed sequencer, gate level, CLK50 lag 0 and 0.8 ns |
 | late_clk50_levels (own) | 0 errors | 0 errors |  |  | routed sequencer, gate level |
 | window_deselect_edges (own) | 0 edges | 0 edges |  |  | routed sequencer, gate level, CLK50 lag 0 and 0.8 ns |
-| output_budget_slow (own) | at least 0 ns | -0.7851 ns | not met |  | routed sequencer, slow Liberty |
-| output_budget_fast (own) | at least 0 ns | 0.0849 ns |  |  | routed sequencer, fast Liberty |
+| output_budget_slow (own) | at least 0 ns | -0.2117 ns | not met |  | routed sequencer, slow Liberty |
+| output_budget_fast (own) | at least 0 ns | 0.3193 ns |  |  | routed sequencer, fast Liberty |
 | column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV | transistors, extracted column alone |
 
-The model bench's transistor reference, the plan's reduced access circuit with one column and the routed sequencer, read 3.10 (ff), 3.74 (fs), 3.80 (sf), 4.20 (ss) and 3.33 ns (tt) in the same run; the access bench read 4.20 ns at ss, -40 C.
+The model bench's transistor reference, the plan's reduced access circuit with one column and the routed sequencer, read 3.07 (ff), 3.68 (fs), 3.76 (sf), 4.13 (ss) and 3.29 ns (tt) in the same run; the access bench read 4.13 ns at ss, -40 C.
 Every copy of our own subcircuits is a repeated instance; no deck puts m on one (tests/test_make_decks.py checks every deck that benches/make_decks.py and the model bench write).
 The march and the power bench run the whole top level cells/baolatch.spice, and the march runs the sequencer RTL through d_cosim, since it judges function and not timing.
 The access and deselect benches run a reduced top level written by benches/make_decks.py from cells/baolatch.spice: the routed sequencer, the control drivers, the decoder with all 16 wordlines and row supplies, column 15 whole, and the other 15 columns as 15 instances of one load subcircuit holding their gates on PRE_B, SAE and WEN.

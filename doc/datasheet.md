@@ -70,7 +70,7 @@ After RST_N rises, the first CLK50 edge is an idle cycle.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone of commit e322d81 (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`).
+Every figure below comes from one `bash .ci/run` in a clean clone of commit 5d2bfca (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`).
 Transistor figures come from the schematic of every block but the bit cell and the 16-cell column, which are simulated from their extracted layout (capacitance only) wherever a bench holds them; signoff's table calls all of them schematic.
 Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch rows use 30 fixed-seed samples.
 
@@ -78,22 +78,22 @@ Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch row
 |---|---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt |  | transistors, whole macro, march with the sequencer RTL |
 | function_corners | 0 bits | 0 bits | every run |  | transistors, whole macro, march with the sequencer RTL |
-| read_access | at most 5 ns | 4.204 ns | ss, -40 C | 3.042 to 4.204 ns | transistors, reduced top level with the routed sequencer, CLK50 lag 0 and 0.7 ns |
-| bitline_split | at least 120 mV | 994 mV | ss, 125 C | 994 to 1320 mV | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
-| write_time | at most 2 ns | 0.7264 ns | ss, -40 C | 0.2404 to 0.7264 ns | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
+| read_access | at most 5 ns | 4.13 ns | ss, -40 C | 3.021 to 4.13 ns | transistors, reduced top level with the routed sequencer, CLK50 lag 0 and 0.7 ns |
+| bitline_split | at least 120 mV | 1000 mV | fs, 125 C | 1000 to 1320 mV | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
+| write_time | at most 2 ns | 0.7451 ns | ss, -40 C | 0.2463 to 0.7451 ns | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
 | snu_recovery | at most 2 ns | 0.1338 ns | ss, 125 C | 0.03741 to 0.1338 ns | transistors, cell on its row rail |
 | dnu_recovery | 0 cases lost at 15 fC | 0 cases | every run |  | transistors, cell on its row rail |
 | read_snm | at least 100 mV | 280 mV | ss, 125 C , sample 24 | 280 to 308 mV | transistors, lone cell |
-| active_power | at most 200 uW | 377 uW | tt, not met |  | transistors, whole macro with the routed sequencer |
+| active_power | at most 200 uW | 367 uW | tt, not met |  | transistors, whole macro with the routed sequencer |
 | standby_leakage | at most 2 nA a bit (stretch) | 328 nA | ff, not met |  | transistors, whole macro |
-| model_agreement | at most 10 % | 0.8962 % | ss | 0.4553 to 0.8962 % | model against its own transistor reference |
+| model_agreement | at most 10 % | 0.9153 % | ss | 0.426 to 0.9153 % | model against its own transistor reference |
 | sequencer_bench | 0 checks failed | 0 checks |  |  | sequencer RTL in the model, with the chip-level test |
 | reset_test | 0 unknown outputs | 0 outputs |  |  | sequencer RTL and synthesised gates |
 | flow_violations | 0 | 0 violations |  |  | routed sequencer |
-| slack_slow | at least 0 ns | 0.1017 ns |  |  | routed sequencer, slow Liberty, 5% derate |
-| slack_fast | at least 0 ns | 0.0515 ns |  |  | routed sequencer, fast Liberty, 5% derate |
-| read_access_margin (own) | at most 4.5 ns | 4.204 ns | ss temp=-40 |  | transistors, routed sequencer, ss, -40 C, CLK50 on the CLK400 edge |
-| sequencer_power (own) | at most 45 uW | 76.56 uW | tt, not met |  | transistors, routed sequencer, tt |
+| slack_slow | at least 0 ns | 0.0973 ns |  |  | routed sequencer, slow Liberty, 5% derate |
+| slack_fast | at least 0 ns | 0.0494 ns |  |  | routed sequencer, fast Liberty, 5% derate |
+| read_access_margin (own) | at most 4.5 ns | 4.13 ns | ss temp=-40 |  | transistors, routed sequencer, ss, -40 C, CLK50 on the CLK400 edge |
+| sequencer_power (own) | at most 45 uW | 69.95 uW | tt, not met |  | transistors, routed sequencer, tt |
 | deselected_cycle (own) | 0 pulses | 0 pulses | every run |  | transistors, reduced top level, tt, ss and ff, CLK50 lag 0 and 0.7 ns |
 | deselected_data (own) | 0 words | 0 words | every run |  | transistors, reduced top level, tt, ss and ff |
 | decoder_selection (own) | 0 wordlines | 0 wordlines | every run |  | transistors, decoder on its row loads |
@@ -103,15 +103,15 @@ Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch row
 | upset_mismatch (own) | 0 cases over 2 ns | 0 cases | every run |  | transistors, cell on its row rail, ss, mismatch |
 | row_write (own) | 0 writes over 2 ns | 0 writes | every run |  | transistors, 16 cells on one rail, mismatch |
 | qcrit_agreement (own) | 0 strikes | 0 strikes | every run |  | transistors, cell on its row rail |
-| model_read_access (own) | at most 5 ns | 4.24 ns | ss | 3.111 to 4.24 ns | model |
+| model_read_access (own) | at most 5 ns | 4.162 ns | ss | 3.088 to 4.162 ns | model |
 | late_clk50_runts (own) | 0 runts | 0 runts |  |  | routed sequencer, gate level, CLK50 lag 0 and 0.8 ns |
 | late_clk50_levels (own) | 0 errors | 0 errors |  |  | routed sequencer, gate level |
 | window_deselect_edges (own) | 0 edges | 0 edges |  |  | routed sequencer, gate level, CLK50 lag 0 and 0.8 ns |
-| output_budget_slow (own) | at least 0 ns | -0.7851 ns | not met |  | routed sequencer, slow Liberty |
-| output_budget_fast (own) | at least 0 ns | 0.0849 ns |  |  | routed sequencer, fast Liberty |
+| output_budget_slow (own) | at least 0 ns | -0.2117 ns | not met |  | routed sequencer, slow Liberty |
+| output_budget_fast (own) | at least 0 ns | 0.3193 ns |  |  | routed sequencer, fast Liberty |
 | column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV | transistors, extracted column alone |
 
-The model bench's transistor reference, the plan's reduced access circuit with one column and the routed sequencer, read 3.10 (ff), 3.74 (fs), 3.80 (sf), 4.20 (ss) and 3.33 ns (tt) in the same run; the access bench read 4.20 ns at ss, -40 C.
+The model bench's transistor reference, the plan's reduced access circuit with one column and the routed sequencer, read 3.07 (ff), 3.68 (fs), 3.76 (sf), 4.13 (ss) and 3.29 ns (tt) in the same run; the access bench read 4.13 ns at ss, -40 C.
 Equal copies run as one instance, with the loads and currents of them all.
 In the access bench every bit of a word is the same, so columns 0 to 14 run as one column of 15 (m = 15 on the cell, precharge, write driver and sense amplifier; the bitline loads, which hold the kit's cparasitic, are repeated) and the idle rows' supplies as one of 15.
 In the march the even and the odd columns of row 15 always hold one value each, so they run as two groups of 8 and 7, and a wrong output of a group counts as many wrong bits as it has columns.
@@ -130,16 +130,16 @@ The rest holds the cells and the charge that returns to VDD through gate and wel
 
 | Block | Write | Read |
 |---|---|---|
-| precharge restore | 2.05 | 1.37 |
-| write drivers | 1.73 | 0.17 |
-| row header (rail) | 0.93 | 0.11 |
+| precharge restore | 2.01 | 1.37 |
+| write drivers | 1.66 | 0.17 |
+| row header (rail) | 0.89 | 0.11 |
 | sense amplifiers, latches and outputs | 0.06 | 0.80 |
-| control-line buffers | 0.55 | 0.54 |
+| control-line buffers | 0.56 | 0.54 |
 | decoder and row supplies' logic | 0.54 | 0.53 |
-| rest | 1.50 | -0.57 |
-| all of VDD | 7.37 | 2.96 |
+| rest | 1.29 | -0.57 |
+| all of VDD | 7.02 | 2.96 |
 
-The sequencer draws 76.6 uW from VDDD on its routed netlist, and the whole macro 377 uW (clean-clone CI of commit e322d81; transistors with the extracted column).
+The sequencer draws 70.0 uW from VDDD on its routed netlist, and the whole macro 367 uW (clean-clone CI of commit 5d2bfca; transistors with the extracted column).
 
 ## Critical charge
 
@@ -171,8 +171,8 @@ signoff keeps the figures of each run but not its waveforms, so the bitline, wri
 
 ## Known limits
 
-- Active power is 377 uW at tt against the 200 uW limit. Every write and read swings one bitline of each column fully, and each flip runs through the cell's stage fights with devices as wide as the upset rows need. The design failures give the three recorded attempts ("Active power attempts").
-- The sequencer draws 76.6 uW against its 45 uW share, although its count now stops between accesses; a flip-flop of this library costs about 40 fJ an edge, and the count alone needs 17 uW ("Sequencer power attempts").
+- Active power is 367 uW at tt against the 200 uW limit. Every write and read swings one bitline of each column fully, and each flip runs through the cell's stage fights with devices as wide as the upset rows need. The design failures give the three recorded attempts ("Active power attempts").
+- The sequencer draws 70.0 uW against its 45 uW share, although its count stops between accesses; a flip-flop of this library costs about 40 fJ an edge, and the count with its clock gate takes 23 uW ("Sequencer power attempts", four attempts).
 - A CLK50 whose lag jumps out of the window from one edge to the next can run one access with a short phase 0, because the sample of an edge decides only the next access.
 - <I1,I2> storing 0 at 18 fC a node is lost at ss, -40 C (critical charge 17.5 fC), so the 18 fC margin row is not met there. The specification's 15 fC is met at every corner. P2 at 8 um recovers the case but slows a row write past 2 ns at fs, -40 C.
 - The unprotected pair <I3,I4> storing 1 upsets from 13.5 fC at ss, -40 C. Unprotected pairs are reported and not required.
