@@ -515,7 +515,7 @@ module baolatch_model (
 
     always @(RST_N) begin
         if (RST_N === 1'b1 && !known(sequencer_flops))
-            report_error($sformatf("RST_N rose at %s, but the sequencer was never reset, so its outputs are unknown", ns($realtime)));
+            report_error($sformatf("RST_N rose at %s, but the sequencer was never reset, so its count, run and sample flops are unknown", ns($realtime)));
         else if (!known(RST_N))
             report_error($sformatf("RST_N is %b at %s", RST_N, ns($realtime)));
         reset_n = RST_N;
