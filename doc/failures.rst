@@ -183,6 +183,7 @@ The deselect bench has since lost a read that only repeated its node checks, the
 The clean-clone CI of commit de593d9 still took 169.8 CPU-minutes and that of commit 5d2bfca 162.9, in 26 min; the same decks ran up to 8% slower per run than in the run of e322d81 (march 37.9 against 35.1 minutes, summed over the runs' wall times).
 In the run of 5d2bfca the march took 37.3, the row write 25.7, the access bench 22.8, the mismatch upset 22.1, the upset bench 10.5, the deselect bench 7.1, the model bench 6.7 and qcrit 5.4 minutes, and the planted faults' reruns of the flow and the deselect bench about 8 and of the model bench about 7.
 Each of the large ones is set by a row's own count (5 corners for the march, 90 samples for the row write, 60 for the mismatch upset), so the aim is missed by about 13 CPU-minutes; spread over 2 cores the same work is about 82 minutes, inside the 120-minute limit of such a machine.
+The clean-clone CI of commit bcc4124, whose decks are those of 5d2bfca, took 178.8 CPU-minutes in 28.4 min with the same verdicts, so the machine's speed moved the figure by 10% between two runs of the same work.
 
 Late CLK50 left runts on the routed sequencer
 ---------------------------------------------
