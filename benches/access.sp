@@ -20,7 +20,7 @@ XDWLEN WLEN_ROW WLEN VDD VSS sg13g2_buf_4
 XCPRE PRE_COL VSS cparasitic c=19.2f
 XCSAE SAE_COL VSS cparasitic c=19.2f
 XCWEN WEN_COL VSS cparasitic c=19.2f
-XDEC A0 A1 A2 A3 WLEN_ROW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS decoder
+XDEC A0 A1 A2 A3 WLEN_ROW READ STOP RWL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS decoder
 XRS0 WL0 WEN_COL VDDC0 VDD VSS rowsupply
 XRS1 WL1 WEN_COL VDDC1 VDD VSS rowsupply
 XRS2 WL2 WEN_COL VDDC2 VDD VSS rowsupply
@@ -53,6 +53,9 @@ XRL11 WL11 VDDC11 VSS row_load
 XRL12 WL12 VDDC12 VSS row_load
 XRL13 WL13 VDDC13 VSS row_load
 XRL14 WL14 VDDC14 VSS row_load
+XRCOL DBL VDD RWL VDD VSS replica_column
+XRPRE DBL VDD PRE_COL VDD precharge
+XRSTOP DBL WEN_COL READ STOP VDD VSS replica_stop
 XPRE15 BL15 BLB15 PRE_COL VDD precharge
 XWD15 BL15 BLB15 D15 WEN_COL VDD VSS writedrv
 XSA15 BL15 BLB15 SAE_COL Q15 VDD VSS senseamp
@@ -196,13 +199,16 @@ let read_lag07_7 = q_lag07_7 - clk_lag07_7
 let split_lag07_7 = abs(bl_lag07_7 - blb_lag07_7)
 let read_lag0_ns = max(read_lag0_1, read_lag0_3)*1e9
 let split_lag0_mv = min(split_lag0_1, split_lag0_3)*1e3
+let split_max_lag0_mv = max(split_lag0_1, split_lag0_3)*1e3
 let write_lag0_ns = max(flip_lag0_0, flip_lag0_2)*1e9
 let read_lag07_ns = max(read_lag07_5, read_lag07_7)*1e9
 let split_lag07_mv = min(split_lag07_5, split_lag07_7)*1e3
+let split_max_lag07_mv = max(split_lag07_5, split_lag07_7)*1e3
 let write_lag07_ns = max(flip_lag07_4, flip_lag07_6)*1e9
 let read_ns = max(read_lag0_ns, read_lag07_ns)
 let split_mv = min(split_lag0_mv, split_lag07_mv)
+let split_max_mv = max(split_max_lag0_mv, split_max_lag07_mv)
 let write_ns = max(write_lag0_ns, write_lag07_ns)
-print read_ns split_mv write_ns read_lag0_ns split_lag0_mv write_lag0_ns clk50_lag0_ns read_lag07_ns split_lag07_mv write_lag07_ns clk50_lag07_ns
+print read_ns split_mv split_max_mv write_ns read_lag0_ns split_lag0_mv split_max_lag0_mv write_lag0_ns clk50_lag0_ns read_lag07_ns split_lag07_mv split_max_lag07_mv write_lag07_ns clk50_lag07_ns
 .endc
 .end

@@ -21,7 +21,8 @@ XIWLEN WLEN WLEN_SRC VDRV 0 sg13g2_buf_2
 XDWLEN WLEN_ROW WLEN VDRV 0 sg13g2_buf_4
 
 * DECODER AND ROW LOADS
-XDEC A0 A1 A2 A3 WLEN_ROW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 decoder
+* No replica here, so STOP stays low and the wordlines last as long as WLEN.
+XDEC A0 A1 A2 A3 WLEN_ROW 0 0 RWL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 decoder
 XRL0 WL0 VDD 0 row_load
 XRL1 WL1 VDD 0 row_load
 XRL2 WL2 VDD 0 row_load

@@ -20,7 +20,7 @@ XDWLEN WLEN_ROW WLEN VDD VSS sg13g2_buf_4
 XCPRE PRE_COL VSS cparasitic c=19.2f
 XCSAE SAE_COL VSS cparasitic c=19.2f
 XCWEN WEN_COL VSS cparasitic c=19.2f
-XDEC A0 A1 A2 A3 WLEN_ROW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS decoder
+XDEC A0 A1 A2 A3 WLEN_ROW READ STOP RWL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS decoder
 XRS0 WL0 WEN_COL VDDC0 VDD VSS rowsupply
 XRS1 WL1 WEN_COL VDDC1 VDD VSS rowsupply
 XRS2 WL2 WEN_COL VDDC2 VDD VSS rowsupply
@@ -53,6 +53,9 @@ XRL11 WL11 VDDC11 VSS row_load
 XRL12 WL12 VDDC12 VSS row_load
 XRL13 WL13 VDDC13 VSS row_load
 XRL14 WL14 VDDC14 VSS row_load
+XRCOL DBL VDD RWL VDD VSS replica_column
+XRPRE DBL VDD PRE_COL VDD precharge
+XRSTOP DBL WEN_COL READ STOP VDD VSS replica_stop
 XPRE15 BL15 BLB15 PRE_COL VDD precharge
 XWD15 BL15 BLB15 D15 WEN_COL VDD VSS writedrv
 XSA15 BL15 BLB15 SAE_COL Q15 VDD VSS senseamp

@@ -450,12 +450,14 @@ def access_deck(top_text, cells_text):
         first, second = reads[lag]
         lines += [f"let read_{lag}_ns = max(read_{first}, read_{second})*1e9",
                   f"let split_{lag}_mv = min(split_{first}, split_{second})*1e3",
+                  f"let split_max_{lag}_mv = max(split_{first}, split_{second})*1e3",
                   f"let write_{lag}_ns = max({writes[lag][0]}, {writes[lag][1]})*1e9"]
-        figures += [f"read_{lag}_ns", f"split_{lag}_mv", f"write_{lag}_ns", f"clk50_{lag}_ns"]
+        figures += [f"read_{lag}_ns", f"split_{lag}_mv", f"split_max_{lag}_mv", f"write_{lag}_ns", f"clk50_{lag}_ns"]
     lines += ["let read_ns = max(read_lag0_ns, read_lag07_ns)",
               "let split_mv = min(split_lag0_mv, split_lag07_mv)",
+              "let split_max_mv = max(split_max_lag0_mv, split_max_lag07_mv)",
               "let write_ns = max(write_lag0_ns, write_lag07_ns)",
-              "print read_ns split_mv write_ns " + " ".join(figures), ".endc", ".end"]
+              "print read_ns split_mv split_max_mv write_ns " + " ".join(figures), ".endc", ".end"]
     return lines
 
 
@@ -603,18 +605,18 @@ def power_deck(cells_text, kit_text):
 
 
 POWER_GROUPS = {"rowsupply": "rail", "decoder": "decoder", "precharge": "precharge", "writedrv": "drivers",
-                "senseamp": "senseamps"}
+                "senseamp": "senseamps", "replica_stop": "replica"}
 
 
 def supply_groups(cells_text, kit_text):
     """The macro's PMOS devices on VDD, sorted into the power bench's blocks."""
     library = subcircuits(cells_text + "\n" + kit_text)
     models = {words[0]: [word for word in words if "=" not in word][-1] for words in library["baolatch"][1]}
-    groups = {name: [] for name in ("rail", "drivers", "precharge", "senseamps", "control", "decoder")}
+    groups = {name: [] for name in ("rail", "drivers", "precharge", "senseamps", "control", "decoder", "replica")}
     for path in supply_pmos(library, "baolatch"):
         instance = path.split(".")[0]
         model = models[instance]
-        if model in ("rhbd10t", "bitcol"):
+        if model in ("rhbd10t", "bitcol", "replica_column"):
             continue
         if model.startswith("sg13g2_"):
             group = "control"
@@ -843,7 +845,28 @@ def upset_deck(judged_only=False):
     return lines
 
 
-def rowwrite_deck():
+def rowwrite_deck(cell_text=None):
+    if cell_text is None:
+        cell_text = (Path(__file__).resolve().parent.parent / "cells" / "rhbd10t.spice").read_text()
+
+    # The other 15 rows of a column load its bitlines through their access devices, sized from the cell.
+    access = {}
+    for line in subckt_body(cell_text, "rhbd10t")[1]:
+        nodes, parameters = instance_words(line)
+        if len(nodes) == 5 and nodes[1].upper() == "WL" and nodes[0].upper() in ("BL", "BLB"):
+            if set(parameters) != {"w", "l", "ad", "as", "pd", "ps"}:
+                raise DeckError(f"rhbd10t: {line.split()[0]} needs exactly w, l, ad, as, pd and ps for its bitline load")
+            access[nodes[0].upper()] = (line.split()[0].upper(), nodes[4], parameters)
+    if set(access) != {"BL", "BLB"}:
+        raise DeckError("rhbd10t has no access device from WL to BL and to BLB")
+    unselected = []
+    for bitline, note in (("BLB", ", storage side at VSS"), ("BL", "")):
+        name, model, parameters = access[bitline]
+        sizes = {key: 15 * si_value(parameters[key]) for key in ("w", "ad", "as", "pd", "ps")}
+        unselected.append(f"{name} {bitline} VSS VSS VSS {model} w={sizes['w'] * 1e6:.4g}u l={parameters['l']} "
+                          f"ad={sizes['ad'] * 1e12:.4g}p as={sizes['as'] * 1e12:.4g}p "
+                          f"pd={sizes['pd'] * 1e6:.4g}u ps={sizes['ps'] * 1e6:.4g}u ; 15 x {name[1:]}{note}")
+
     lines = ["write of a whole row on its rail, every bit flipping, both data values",
              "* Written by benches/make_decks.py; edit that script, not this deck.", "",
              "* Each block's supply has its own source, so the bench can split the write charge by path.",
@@ -865,9 +888,7 @@ def rowwrite_deck():
                   f"XPRE{column} BL{column} BLB{column} PRE_B VPC precharge",
                   f"XWD{column} BL{column} BLB{column} D WEN VWD 0 writedrv",
                   f"XL{column} BL{column} BLB{column} 0 unselected"]
-    lines += ["", "* UNSELECTED CELLS OF A COLUMN", ".subckt unselected BL BLB VSS",
-              "XN5 BLB VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=15.3p as=15.3p pd=100.2u ps=100.2u ; 15 x N5, storage side at VSS",
-              "XN6 BL VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=15.3p as=15.3p pd=100.2u ps=100.2u ; 15 x N6",
+    lines += ["", "* UNSELECTED CELLS OF A COLUMN", ".subckt unselected BL BLB VSS"] + unselected + [
               "XCBL BL VSS cparasitic c=19f ; extracted wiring of the drawn column",
               "XCBLB BLB VSS cparasitic c=21f", ".ends unselected", "", "* EVERY CELL STARTS AT 1"]
     lines += [f".ic v(xc{column}.i1)={{vdd}} v(xc{column}.i2)=0 v(xc{column}.i3)={{vdd}} v(xc{column}.i4)=0"
@@ -932,7 +953,8 @@ def decode_deck():
     lines += [f"XIA{bit} A{bit} A{bit}_SRC VDRV 0 sg13g2_buf_2" for bit in range(4)]
     lines += ["XIWLEN WLEN WLEN_SRC VDRV 0 sg13g2_buf_2", "XDWLEN WLEN_ROW WLEN VDRV 0 sg13g2_buf_4", "",
               "* DECODER AND ROW LOADS",
-              "XDEC A0 A1 A2 A3 WLEN_ROW " + " ".join(f"WL{row}" for row in range(16)) + " VDD 0 decoder"]
+              "* No replica here, so STOP stays low and the wordlines last as long as WLEN.",
+              "XDEC A0 A1 A2 A3 WLEN_ROW 0 0 RWL " + " ".join(f"WL{row}" for row in range(16)) + " VDD 0 decoder"]
     lines += [f"XRL{row} WL{row} VDD 0 row_load" for row in range(16)]
     lines += ["", ".option method=gear", ".control",
               "save v(VDD) " + " ".join(f"v(WL{row})" for row in range(16)),

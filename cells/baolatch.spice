@@ -15,7 +15,7 @@ XCSAE SAE_COL VSS cparasitic c=19.2f
 XCWEN WEN_COL VSS cparasitic c=19.2f
 
 * ROW DECODER
-XDEC A0 A1 A2 A3 WLEN_ROW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS decoder
+XDEC A0 A1 A2 A3 WLEN_ROW READ STOP RWL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS decoder
 
 * ROW SUPPLIES
 XRS0 WL0 WEN_COL VDDC0 VDD VSS rowsupply
@@ -86,6 +86,13 @@ XRL13 WL13 VDDC13 VSS row_load
 XRL14 WL14 VDDC14 VSS row_load
 XCWL15 WL15 VSS cparasitic c=16f
 XCVC15 VDDC15 VSS cparasitic c=48f
+
+* REPLICA
+* A dummy column beside column 15, opened by the replica row on every access, ends a read's wordline
+* once its bitline has fallen to the trip gate's threshold. DBLB stays at VDD, since the replica reads 1.
+XRCOL DBL VDD RWL VDD VSS replica_column
+XRPRE DBL VDD PRE_COL VDD precharge
+XRSTOP DBL WEN_COL READ STOP VDD VSS replica_stop
 
 * COLUMN PERIPHERY
 XPRE0 BL0 BLB0 PRE_COL VDD precharge

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -125,9 +126,11 @@ def test_power_groups_cover_the_macro():
         pytest.fail(f"the kit's cell netlist is missing: {kit}")
     groups = make_decks.supply_groups(cells, kit.read_text())
     assert len(groups["rail"]) == 16 and all(path.endswith(".xph") for path in groups["rail"])
-    assert len(groups["precharge"]) == 32
+    # Two PMOS a column, and all three of the dummy bitline's precharge, whose BLB side is VDD.
+    assert len(groups["precharge"]) == 35
+    assert len(groups["replica"]) > 0 and all(path.startswith("xrstop") for path in groups["replica"])
     assert all(path.startswith("xsa") for path in groups["senseamps"])
-    assert not any(path.startswith(("xcol", "xr15")) for group in groups.values() for path in group)
+    assert not any(path.startswith(("xcol", "xr15", "xrcol")) for group in groups.values() for path in group)
 
 
 # UPSET CASES
@@ -208,8 +211,8 @@ def test_reduced_top_keeps_column_15_and_loads_the_rest():
     lines = make_decks.reduced_top(TOP, CELLS)
     assert lines[0] == ".subckt access_macro CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 D15 Q15 VDD VDDD VSS"
     names = [line.split()[0] for line in lines[1:-1] if not line.startswith("*")]
-    assert {"XSEQ", "XDEC", "XCOL15", "XPRE15", "XWD15", "XSA15", "XRS15", "XROW15"} <= set(names)
-    assert sum(name.startswith("XRS") for name in names) == 16
+    assert {"XSEQ", "XDEC", "XCOL15", "XPRE15", "XWD15", "XSA15", "XRS15", "XROW15", "XRCOL", "XRSTOP"} <= set(names)
+    assert sum(bool(re.fullmatch(r"XRS\d+", name)) for name in names) == 16
     assert sum(name.startswith("XRL") for name in names) == 15
     assert "XCG0 PRE_COL SAE_COL WEN_COL VDD VSS column_gates" in lines
     assert sum(line.endswith("column_gates") for line in lines) == 15

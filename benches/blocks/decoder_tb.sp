@@ -43,7 +43,7 @@ REN SEN BEN 100
 XBEN WLEN BEN VDD 0 sg13g2_buf_4
 
 * DECODER AND ROWS
-XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD_DEC 0 decoder
+XDEC A0 A1 A2 A3 WLEN 0 0 RWL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD_DEC 0 decoder
 XL0 WL0 VDD 0 row_load
 XL1 WL1 VDD 0 row_load
 XL2 WL2 VDD 0 row_load

@@ -28,7 +28,8 @@ SEQUENCER_STEP = "50p"
 
 # Lines of the top level that the reduced access path keeps as they are.
 CONTROL_DRIVERS = ["XDPRE", "XDSAE", "XDWEN", "XDWLEN", "XCPRE", "XCSAE", "XCWEN"]
-COLUMN_15 = ["XDEC", "XRS15", "XCOL15", "XPRE15", "XWD15", "XSA15"]
+REPLICA = ["XRCOL", "XRPRE", "XRSTOP"]
+COLUMN_15 = ["XDEC", "XRS15", "XCOL15", "XPRE15", "XWD15", "XSA15"] + REPLICA
 
 
 # A bad netlist, log or run stops the bench with one kind of error.
@@ -102,7 +103,7 @@ def column_loads(netlist_text, copies, rowsupplies):
 def control_path(top_text, netlist_text):
     """Sequencer, control drivers and decoder, every column's control inputs as loads."""
     lines = [".subckt control_path CLK400 CLK50 RST_N CE WE A0 A1 A2 A3 VDD VDDD VSS"]
-    lines += top_lines(top_text, ["XSEQ"] + CONTROL_DRIVERS + ["XDEC"])
+    lines += top_lines(top_text, ["XSEQ"] + CONTROL_DRIVERS + ["XDEC"] + REPLICA)
     lines += ["XROW15 WL15 VDD VSS row_load"]
     lines += column_loads(netlist_text, 16, 16)
     lines += [".ends control_path"]
