@@ -17,6 +17,7 @@ include mk/qcrit.mk
 include mk/logic.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/cellsearch.mk
 
 decks: benches/make_decks.py
 	python3 benches/make_decks.py benches

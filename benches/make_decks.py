@@ -571,7 +571,8 @@ def power_deck(cells_text, kit_text):
     groups = supply_groups(cells_text, kit_text)
     probes = {group: [f"@n.xdut.{path}.nsg13_lv_pmos[ids]" for path in paths] for group, paths in groups.items()}
     lines += [KLU_GEAR, ".control",
-              "save v(VDD) i(VDD) i(VDDD) " + " ".join(probe for group in probes.values() for probe in group),
+              "save v(VDD) i(VDD) i(VDDD) v(xdut.bl15) v(xdut.blb15) "
+              + " ".join(probe for group in probes.values() for probe in group),
               f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]",
               "* The 50 ps step limit keeps the charge sums; at 1 ns active_uw read 2% lower.",
               "* Two writes and two reads, after the first write and read have set every node.",
@@ -600,7 +601,67 @@ def power_deck(cells_text, kit_text):
         lines.append(f"let {kind}_rest_pc = {kind}_vdd_pc - ({listed})")
     figures = ["active_uw", "sequencer_uw"] + [f"{kind}_{name}_pc" for kind in ("write", "read")
                                                 for name in ["vdd"] + list(probes) + ["rest"]]
+    lines += power_floors(cells_text, FIRST + 3 * CYCLE)
+    figures += [f"{kind}_{name}_pc" for name in list(probes) + ["rest", "sequencer"] for kind in ("pair", "aim", "floor")]
     lines += ["print " + " ".join(figures), ".endc", ".end"]
+    return lines
+
+
+# AIMS AND FLOORS
+# pC a write-read pair. The aims are the plan's, the replica's is its own. A floor is the capacitance that a
+# block must switch times the swing that the access needs. Gate capacitance per um comes from the kit at tt
+# (0.71 fF an um for an inverted NMOS, 0.45 for a PMOS in saturation). The rail's floor is zero, because a header
+# need give back only what the flips take, which the cells' line holds.
+POWER_AIMS = {"rail": 0.45, "drivers": 0.9, "precharge": 1.65, "senseamps": 0.55, "control": 0.7, "decoder": 0.7,
+              "replica": 0.1, "rest": 0.35, "sequencer": 0.9}
+GATE_FF_PER_UM = 0.6
+SPLIT_NEEDED = 0.12  # V, the specification's split at SAE
+SENSE_LOAD_FF = 10   # Q's load and the latch node that an amplifier swings
+
+
+def gate_width(cells_text, cell, names):
+    """Summed width in um of the named devices of a cell."""
+    _, body = subckt_body(cells_text, cell)
+    widths = {line.split()[0].upper(): si_value(instance_words(line)[1]["w"]) for line in body
+              if line.split()[0].upper() in names}
+    if set(widths) != set(names):
+        raise DeckError(f"{cell} has no {', '.join(sorted(set(names) - set(widths)))}")
+    return sum(widths.values()) * 1e6
+
+
+def power_floors(cells_text, read_edge):
+    """Lines that give each block's pair charge, aim and floor. The bitline's capacitance is measured, as
+    the read's precharge charge over the read's split on column 15."""
+    columns, rows = 16, 16
+    gate = GATE_FF_PER_UM * 1e-15
+    wordline = 2 * columns * gate_width(cells_text, "rhbd10t", ["XN5"]) * gate + 16e-15
+    predecode = 2 * (16e-15 + 4 * gate_width(cells_text, "decoder_nor2", ["XPA", "XNA"]) * gate)
+    precharge_gate = gate_width(cells_text, "precharge", ["XP1", "XP2", "XP3"]) * gate
+    sense_gate = gate_width(cells_text, "senseamp", ["XNT", "XPR", "XPRB", "XPD", "XPDB"]) * gate
+    write_gate = gate_width(cells_text, "writedrv", ["XPA", "XNA", "XPB", "XNB"]) * gate
+    header_gate = gate_width(cells_text, "rowsupply", ["XPNE", "XNNE"]) * gate
+    control = (2 * (columns * precharge_gate + 19.2e-15) + columns * sense_gate + 19.2e-15
+               + columns * write_gate + rows * header_gate + 19.2e-15)
+    pull_down = columns * gate_width(cells_text, "writedrv", ["XND"]) * gate
+    flip = columns * gate_width(cells_text, "rhbd10t", ["XP1", "XP2", "XP3", "XP4", "XN1", "XN2", "XN3", "XN4"]) / 2 * gate
+    # The sequencer's four outputs into their buffers, and four count edges into two flop clocks.
+    sequencer = 2 * 4 * 8e-15 + 4 * 2 * 2e-15
+    typed = {"rail": 0.0, "drivers": pull_down, "senseamps": columns * SENSE_LOAD_FF * 1e-15, "control": control,
+             "decoder": 2 * (wordline + predecode), "rest": flip, "sequencer": sequencer}
+    lines = ["", "* AIMS AND FLOORS",
+             f"meas tran bl_low min v(xdut.bl15) from={read_edge:g}n to={read_edge + 5:g}n",
+             f"meas tran blb_low min v(xdut.blb15) from={read_edge:g}n to={read_edge + 5:g}n",
+             "let read_split = supply - min(bl_low, blb_low)",
+             f"let bitline_pc_per_v = read_precharge_pc/({columns}*read_split)",
+             f"let floor_precharge_pc = {columns}*bitline_pc_per_v*(supply + {SPLIT_NEEDED})",
+             "let floor_replica_pc = bitline_pc_per_v*supply",
+             "let pair_sequencer_pc = sequencer_uw*1e-6*40e-9/supply*1e12"]
+    for name, farads in typed.items():
+        lines.append(f"let floor_{name}_pc = {farads * 1e12:.4g}*supply")
+    for name, aim in POWER_AIMS.items():
+        lines.append(f"let aim_{name}_pc = {aim:g}")
+        if name != "sequencer":
+            lines.append(f"let pair_{name}_pc = write_{name}_pc + read_{name}_pc")
     return lines
 
 
@@ -627,6 +688,9 @@ def supply_groups(cells_text, kit_text):
         # The header carries the rail; the rest of rowsupply times its window with the decoder.
         if model == "rowsupply" and not path.endswith(".xph"):
             group = "decoder"
+        # The dummy bitline's precharge is the replica's, so the precharge line holds the real bitlines alone.
+        if instance == "xrpre":
+            group = "replica"
         groups[group].append(path)
     return groups
 
@@ -970,6 +1034,74 @@ def decode_deck():
     return lines
 
 
+# REPLICA UNDER MISMATCH
+# One read of row 15 in two drawn columns, column 15 storing 1 and column 14 storing 0, so that both read
+# paths of the cell meet the replica's own draw. The deck starts precharged, and SAE rises 1.8 ns after
+# WLEN, as at the late end of the CLK50 window.
+REPLICA_READ = ["XDPRE", "XDSAE", "XDWEN", "XDWLEN", "XCPRE", "XCSAE", "XCWEN", "XDEC", "XRS15",
+                "XCOL15", "XPRE15", "XWD15", "XSA15", "XRCOL", "XRPRE", "XRSTOP"]
+REPLICA_WLEN = 0.6  # ns
+REPLICA_SAE = REPLICA_WLEN + 1.8
+
+
+def replica_mismatch_deck(top_text, cells_text):
+    _, body = subckt_body(top_text, "baolatch")
+    found = {line.split()[0].upper(): line for line in body}
+    missing = [name for name in REPLICA_READ + ["XPRE14", "XWD14", "XSA14"] if name not in found]
+    if missing:
+        raise DeckError(f"cells/baolatch.spice has no {', '.join(missing)}")
+    idle = {f"VDDC{row}" for row in range(15)}
+    column = [found[name] for name in REPLICA_READ]
+    for index, line in enumerate(column):
+        if line.split()[0].upper() == "XCOL15":
+            column[index] = " ".join("VDD" if word.upper() in idle else word for word in line.split())
+            column.append(column[index].replace("XCOL15 BL15 BLB15", "XCOL14 BL14 BLB14"))
+    column += [found[name] for name in ("XPRE14", "XWD14", "XSA14")]
+    lines = ["split at SAE of the replica-timed read under mismatch, row 15 of two drawn columns",
+             "* Written by benches/make_decks.py; edit that script, not this deck.", "",
+             ".include cells/baolatch.spice", "",
+             "VDD VDD 0 {vdd}", "VDRV VDRV 0 {vdd}", "",
+             "* READ PATH",
+             "* Rows 0 to 14 never rise here, so their rails are VDD.",
+             ".subckt replica_read PRE_B WLEN SAE WEN A0 A1 A2 A3 D14 D15 Q14 Q15 VDD VSS"] + column + [
+             "* The other 14 cells of row 15, and the other 14 columns' control inputs",
+             "XROW15 WL15 VDDC15 VSS row_load"]
+    lines += [f"XCG{index} PRE_COL SAE_COL WEN_COL VDD VSS column_gates" for index in range(14)]
+    lines += [".ends replica_read", ""] + column_gates(cells_text) + [""]
+    final = REPLICA_SAE + 0.6
+    lines += ["* CONTROLS",
+              f"VPRE PRE_SRC 0 pwl(0 0 {REPLICA_WLEN - 0.1:g}n 0 {REPLICA_WLEN - 0.1 + EDGE:g}n {{vdd}})",
+              f"VWLEN WLEN_SRC 0 pwl(0 0 {REPLICA_WLEN:g}n 0 {REPLICA_WLEN + EDGE:g}n {{vdd}})",
+              f"VSAE SAE_SRC 0 pwl(0 0 {REPLICA_SAE:g}n 0 {REPLICA_SAE + EDGE:g}n {{vdd}})",
+              "VLOW LOW 0 0", "VHIGH HIGH 0 {vdd}",
+              "XIPRE PRE_B PRE_SRC VDRV 0 sg13g2_buf_2", "XIWLEN WLEN WLEN_SRC VDRV 0 sg13g2_buf_2",
+              "XISAE SAE SAE_SRC VDRV 0 sg13g2_buf_2", "XIWEN WEN LOW VDRV 0 sg13g2_buf_2"]
+    lines += [f"XIA{bit} A{bit} HIGH VDRV 0 sg13g2_buf_2" for bit in range(4)]
+    lines += ["XID14 D14 LOW VDRV 0 sg13g2_buf_2", "XID15 D15 LOW VDRV 0 sg13g2_buf_2", "",
+              "XDUT PRE_B WLEN SAE WEN A0 A1 A2 A3 D14 D15 Q14 Q15 VDD 0 replica_read",
+              "XCQ14 Q14 0 cparasitic c=8f", "XCQ15 Q15 0 cparasitic c=8f", "",
+              "* STARTING STATE"]
+    for column_index, stored in ((15, 1), (14, 0)):
+        for row in range(16):
+            value = stored if row == 15 else 1 - stored
+            high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
+            cell = f"xdut.xcol{column_index}.xc{row}_"
+            lines.append(f".ic v({cell}i1)={high} v({cell}i3)={high} v({cell}i2)={low} v({cell}i4)={low}")
+        lines.append(f".ic v(xdut.bl{column_index})={{vdd}} v(xdut.blb{column_index})={{vdd}}")
+    lines += [".ic v(xdut.dbl)={vdd}", "", KLU_GEAR, ".control",
+              "save v(VDD) v(xdut.sae_col) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15) v(xdut.wl15)",
+              f"tran 10p {final:g}n 0 20p", "let supply = v(VDD)[0]",
+              "meas tran sae when v(xdut.sae_col)=0.5*supply rise=1",
+              "meas tran wl_high max v(xdut.wl15)",
+              "meas tran bl15 find v(xdut.bl15) at=$&sae", "meas tran blb15 find v(xdut.blb15) at=$&sae",
+              "meas tran bl14 find v(xdut.bl14) at=$&sae", "meas tran blb14 find v(xdut.blb14) at=$&sae",
+              "* A read that goes the wrong way gives a negative split.",
+              "let split_1 = (blb15 - bl15)*1e3", "let split_0 = (bl14 - blb14)*1e3",
+              "let split_mv = min(split_1, split_0)", "let split_max_mv = max(split_1, split_0)",
+              "print split_mv split_max_mv split_1 split_0", ".endc", ".end"]
+    return lines
+
+
 def write_deck(path, lines, cells_text):
     text = "\n".join(lines) + "\n"
     multiplied = multiplied_instances(text, cells_text)
@@ -987,6 +1119,7 @@ def main(folder):
     cell = (root / "cells" / "rhbd10t.spice").read_text()
     decks = {"macro.sp": function_deck(),
              "access.sp": access_deck(top, cells),
+             "replicamc.sp": replica_mismatch_deck(top, cells),
              "deselect.sp": deselect_deck(top, cells),
              "power.sp": power_deck(cells, kit),
              "standby.sp": standby_deck(),

@@ -95,8 +95,8 @@ XL15 BL15 BLB15 0 unselected
 
 * UNSELECTED CELLS OF A COLUMN
 .subckt unselected BL BLB VSS
-XN5 BLB VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=15.3p as=15.3p pd=100.2u ps=100.2u ; 15 x N5, storage side at VSS
-XN6 BL VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=15.3p as=15.3p pd=100.2u ps=100.2u ; 15 x N6
+XN5 BLB VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=8.55p as=15.3p pd=56.4u ps=110.4u ; 15 x N5, storage side at VSS
+XN6 BL VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=8.55p as=15.3p pd=56.4u ps=110.4u ; 15 x N6
 XCBL BL VSS cparasitic c=19f ; extracted wiring of the drawn column
 XCBLB BLB VSS cparasitic c=21f
 .ends unselected

@@ -20,8 +20,8 @@ EXP4 GXP4 I1 NOISE 0 -1
 XP4 I4 GXP4 VDDC VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 EXN4 GXN4 I3 NOISE 0 -1
 XN4 I4 GXN4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XN5 BLB WL I1 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XN6 BL WL I4 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XN5 BLB WL I1 VSS sg13_lv_nmos w=3u l=0.13u ad=0.57p as=1.02p pd=3.76u ps=7.36u
+XN6 BL WL I4 VSS sg13_lv_nmos w=3u l=0.13u ad=0.57p as=1.02p pd=3.76u ps=7.36u
 .ends rhbd10t_noise_1
 .subckt rhbd10t_noise_0 BL BLB WL VDDC VDD VSS NOISE
 EXP1 GXP1 I4 NOISE 0 -1
@@ -40,8 +40,8 @@ EXP4 GXP4 I1 NOISE 0 1
 XP4 I4 GXP4 VDDC VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 EXN4 GXN4 I3 NOISE 0 1
 XN4 I4 GXN4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XN5 BLB WL I1 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XN6 BL WL I4 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XN5 BLB WL I1 VSS sg13_lv_nmos w=3u l=0.13u ad=0.57p as=1.02p pd=3.76u ps=7.36u
+XN6 BL WL I4 VSS sg13_lv_nmos w=3u l=0.13u ad=0.57p as=1.02p pd=3.76u ps=7.36u
 .ends rhbd10t_noise_0
 
 VDD VDD 0 {vdd}

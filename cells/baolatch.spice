@@ -148,10 +148,10 @@ XSA15 BL15 BLB15 SAE_COL Q15 VDD VSS senseamp
 * UNSELECTED CELLS OF COLUMNS 0 TO 14
 .subckt bitline_load BL BLB VSS
 * 15 access devices a bitline, off, with the storage side at VSS for the worst leakage
-XN5 BLB VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=15.3p as=15.3p pd=100.2u ps=100.2u  ; 15 x N5, each with its own drain
-XN6 BL VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=15.3p as=15.3p pd=100.2u ps=100.2u   ; 15 x N6
-XCBL BL VSS cparasitic c=19f  ; extracted bitline wiring of the drawn column
-XCBLB BLB VSS cparasitic c=21f
+XN5 BLB VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=8.55p as=15.3p pd=56.4u ps=110.4u  ; 15 x N5, each folded around its own bitline contact
+XN6 BL VSS VSS VSS sg13_lv_nmos w=45u l=0.13u ad=8.55p as=15.3p pd=56.4u ps=110.4u   ; 15 x N6
+XCBL BL VSS cparasitic c=17f  ; bitline wiring of the drawn column, scaled to its 145 um
+XCBLB BLB VSS cparasitic c=19f
 .ends bitline_load
 
 * UNSELECTED CELLS OF ROWS 0 TO 14

@@ -15,7 +15,7 @@ XP4 I4 VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XN4 I4 VDD VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; read pull-down, gate held high as in a stored 1
 
 * ACCESS
-XN5 BLB WL VDD VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XN6 BL WL I4 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; discharges the dummy bitline as N6 does a real one
+XN5 BLB WL VDD VSS sg13_lv_nmos w=3u l=0.13u ad=0.57p as=1.02p pd=3.76u ps=7.36u
+XN6 BL WL I4 VSS sg13_lv_nmos w=3u l=0.13u ad=0.57p as=1.02p pd=3.76u ps=7.36u  ; discharges the dummy bitline as N6 does a real one
 
 .ends replica_cell

@@ -19,8 +19,8 @@ XPR READ WEN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 XNR READ WEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * STOP DRIVER
-XPB STOP_B TRIP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; STOP_B rises after the read, not timed
+XPB STOP_B TRIP VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; STOP's fall is quick too, because the cut and its drain device conduct together while STOP is between the rails
 XNB STOP_B TRIP VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XPS STOP STOP_B VDD VDD sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u ; the cut, its drain device and 20 fF of wire
-XNS STOP STOP_B VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; STOP falls after the read, not timed
+XNS STOP STOP_B VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as XPB
 .ends replica_stop

@@ -13,7 +13,7 @@ XP4 I4 I1 VDDC VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XN4 I4 I3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; as N2, and the read pull-down in series with N6
 
 * ACCESS
-XN5 BLB WL I1 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; beats P1 even with the rail back, at fs, -40 C and under mismatch; narrower ones made the flip slower and dearer
-XN6 BL WL I4 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; as N5 against P4
+XN5 BLB WL I1 VSS sg13_lv_nmos w=3u l=0.13u ad=0.57p as=1.02p pd=3.76u ps=7.36u  ; beats P1 even with the rail back, at fs, -40 C and under mismatch; narrower ones made the flip slower and dearer; drawn as two fingers around one BLB contact
+XN6 BL WL I4 VSS sg13_lv_nmos w=3u l=0.13u ad=0.57p as=1.02p pd=3.76u ps=7.36u  ; as N5 against P4
 
 .ends rhbd10t

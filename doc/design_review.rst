@@ -166,7 +166,7 @@ The flow, the reset test, the sequencer bench around the model and the model ben
 Review of the landed design and of its third revision
 ------------------------------------------------------
 
-The landed design was reviewed as a whole, running what no bench of ours ran (LR-1 to LR-7), and the revision that answers it was read again (RR-1 to RR-5). LR-4 to LR-6, RR-1, RR-2 and RR-4 belong to the next revisions and are listed here with what will cover them.
+The landed design was reviewed as a whole, running what no bench of ours ran (LR-1 to LR-7), and the revision that answers it was read again (RR-1 to RR-5). RR-4 belongs to the 12T revision and is listed here with what will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -192,35 +192,35 @@ The landed design was reviewed as a whole, running what no bench of ours ran (LR
      - Each case gives an error or warning with the port, the time and its unit, and leaves X where the data is unknown. The timing file names its corner.
      - tests/chiptest.sv in make seqbench (sequencer_bench)
    * - LR-4
-     - Every read swings a bitline fully.
+     - Every read swung a bitline fully (1000 to 1320 mV), because the wordline lasted all of phase 0.
      - blocks active_power
-     - Replica-timed read wordline, in the next revision.
-     - pending (active_power)
+     - A replica column of 16 wired cells on a dummy bitline, opened by a replica row in every read, ends the read wordline once the dummy bitline falls past a skewed inverter's threshold. In a read the row rises through a 2 um P2 alone, so the cut comes while the row is still low; in a write a second PMOS joins it. SAE stays at the phase 1 edge.
+     - access bench (sae_split_low at least 150 mV and sae_split_high at most 400 mV at every corner, both temperatures and both lags); replicamc bench (replica_split_mismatch); power bench (read precharge by block)
    * - LR-5
-     - The datasheet gives no drain spacing of the node pairs.
+     - The datasheet gave no drain spacing of the node pairs.
      - reported, not required
-     - Spacing report of the layout script, in the next revision.
-     - not yet covered
+     - layout/bitcol.py measures the edge-to-edge spacing of the storage-node drains of every pair of the cell and of the neighbouring cells from the drawn array and writes it to build/gds/spacing.txt. The unprotected pairs stay 1.82 um apart after the access devices were folded.
+     - the spacing report; the datasheet, beside the critical charges
    * - LR-6
-     - Only the column is drawn.
+     - Only the column was drawn.
      - a specification item missing
-     - The 16 x 16 array and its own configuration, in the next revision.
-     - not yet covered
+     - layout/bitcol.py draws the 16 x 16 array of columns with the replica column beside column 15, signed off as its own analog block. The column stays the extracted unit of the macro benches.
+     - signoff/bitarray.toml (DRC, LVS, array_split)
    * - LR-7
      - Each Icarus build printed 68 lines from the kit's models, burying the sign-off verdicts.
      - costs review time
-     - Icarus output goes to a log, and only errors are printed. The column picture is redrawn with the array in the next revision.
+     - Icarus output goes to a log, and only errors are printed. The column picture is drawn in four bands of four rows.
      - CI log
    * - RR-1
-     - A replica acting through the decoder is one decoder delay late.
+     - A replica acting through the decoder is one decoder delay late, and replica cells set only by initial conditions hold a random state.
      - blocks active_power
-     - Carried by the next revision.
-     - not yet covered
+     - STOP cuts the wordline drivers' supply and grounds it, so the selected row falls through its own P2 and N3 in one stage. The replica row is a copy of a row's predecoder, row gate and driver with a row's 32 access gates as load. The replica cells have I1, I3 and their rail wired to VDD. The loop's delay was taken into the sizing, with an upper bound on the split at every corner.
+     - access bench (sae_split_low, sae_split_high); replicamc bench
    * - RR-2
-     - The revision's power aims leave out 2 pC of measured charge.
+     - The revision's power aims left out 2 pC of measured charge.
      - blocks active_power
-     - Carried by the next revision.
-     - power bench, by block
+     - The power bench prints every block's charge for a write-read pair beside its aim and its floor (the capacitance it must switch times the swing the access needs). The sizing search found no cell with less write charge that keeps every row, so active_power stays out of reach, recorded as its fourth attempt.
+     - power bench (pair, aim and floor by block); cellsearch/table.csv; active_power pending
    * - RR-3
      - Phase 0 opens on CLK50 while SAE follows CLK400, so a late CLK50 takes its lag from the bitline's development time.
      - fails read_access or bitline_split at offsets the sequencer accepts

@@ -126,9 +126,10 @@ def test_power_groups_cover_the_macro():
         pytest.fail(f"the kit's cell netlist is missing: {kit}")
     groups = make_decks.supply_groups(cells, kit.read_text())
     assert len(groups["rail"]) == 16 and all(path.endswith(".xph") for path in groups["rail"])
-    # Two PMOS a column, and all three of the dummy bitline's precharge, whose BLB side is VDD.
-    assert len(groups["precharge"]) == 35
-    assert len(groups["replica"]) > 0 and all(path.startswith("xrstop") for path in groups["replica"])
+    assert len(groups["precharge"]) == 32
+    # The dummy bitline's precharge has all three devices on VDD, since its BLB side is VDD.
+    assert sum(path.startswith("xrpre.") for path in groups["replica"]) == 3
+    assert all(path.startswith(("xrpre.", "xrstop.")) for path in groups["replica"])
     assert all(path.startswith("xsa") for path in groups["senseamps"])
     assert not any(path.startswith(("xcol", "xr15", "xrcol")) for group in groups.values() for path in group)
 
@@ -277,3 +278,20 @@ def test_deselect_deck_watches_every_ce_low_cycle():
     assert sum("v(xdut.wl" in line for line in lines if line.startswith("let above")) == 16 * 4
     printed = next(line for line in lines if line.startswith("print deselect_pulses")).split()[1:]
     assert {"deselect_errors", "deselect_wl_max_mv", "deselect_pre_max_mv"} <= set(printed)
+
+
+# AIMS AND FLOORS
+def test_power_floors_follow_the_netlist():
+    lines = make_decks.power_floors(CELLS, 100.0)
+    floors = {line.split()[1]: line.split("=", 1)[1].strip() for line in lines if line.startswith("let floor_")}
+    assert {f"floor_{name}_pc" for name in make_decks.POWER_AIMS} <= set(floors)
+    # 32 access gates of 3 um at 0.6 fF an um and 16 fF of wire, and two predecode lines, for each access.
+    decoder = float(floors["floor_decoder_pc"].split("*")[0])
+    assert abs(decoder - 2 * (32 * 3 * 0.6e-3 + 0.016 + 2 * (0.016 + 4 * 3.5 * 0.6e-3))) < 1e-3
+    assert floors["floor_precharge_pc"].startswith("16*bitline_pc_per_v")
+
+
+def test_power_floors_refuse_a_missing_device():
+    cells = CELLS.replace("XND BL PULL_BL VSS VSS", "XNDX BL PULL_BL VSS VSS")
+    with pytest.raises(make_decks.DeckError):
+        make_decks.power_floors(cells, 100.0)
