@@ -138,7 +138,7 @@ XCQ15 Q15 0 cparasitic c=8f
 .ic v(xdut.xcol15.xc15_i1)={vdd} v(xdut.xcol15.xc15_i3)={vdd} v(xdut.xcol15.xc15_i2)=0 v(xdut.xcol15.xc15_i4)=0
 .ic v(xdut.xsa15.latch)={vdd} v(xdut.xsa15.latch_b)=0
 
-.option method=gear klu
+.option method=gear reltol=5e-4 klu
 .control
 save v(VDD) v(CLK400) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) v(xdut.xcol15.xc15_i1) v(xdut.xcol15.xc15_i2) v(xdut.xcol15.xc15_i3) v(xdut.xcol15.xc15_i4)
 tran 20p 192.7n 0 50p

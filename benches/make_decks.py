@@ -24,6 +24,9 @@ TIGHT_GEAR = ".option method=gear reltol=1e-4 trtol=1 klu"
 # The whole-macro benches solve with KLU. On 300 ns of the march it took 2342 time points against the
 # default solver's 2356, with the same reads, and 13% less time.
 KLU_GEAR = ".option method=gear klu"
+# The access bench stalled at ff, -40 C on a write's row rise after the replica's reads at the default
+# reltol of 1e-3; 5e-4 runs it, where 1e-4 took three times as long.
+ACCESS_GEAR = ".option method=gear reltol=5e-4 klu"
 
 
 class DeckError(ValueError):
@@ -430,7 +433,7 @@ def access_deck(top_text, cells_text):
     final = cycles[-1][0] + 12
     lines = reduced_bench("read access, bitline split and write time on the critical cell, row 15 of column 15, "
                           "CLK50 lagging by 0 and 0.7 ns", top_text, cells_text, cycles, final)
-    lines += [KLU_GEAR, ".control",
+    lines += [ACCESS_GEAR, ".control",
               f"save v(VDD) v(CLK400) v(CLK50) v(Q15) v(xdut.wl15) v(xdut.sae_col) v(xdut.bl15) v(xdut.blb15) "
               + " ".join(f"v({CELL_15}i{node})" for node in range(1, 5)),
               f"tran 20p {final:g}n 0 50p", "let supply = v(VDD)[0]"]
@@ -1036,12 +1039,13 @@ def decode_deck():
 
 # REPLICA UNDER MISMATCH
 # One read of row 15 in two drawn columns, column 15 storing 1 and column 14 storing 0, so that both read
-# paths of the cell meet the replica's own draw. The deck starts precharged, and SAE rises 1.8 ns after
-# WLEN, as at the late end of the CLK50 window.
+# paths of the cell meet the replica's own draw. The deck starts precharged. SAE rises 2.0 ns after WLEN:
+# 1.8 ns at the late end of the CLK50 window, and 0.2 ns because the sequencer's SAE leaves a count flop
+# through two gates while WLEN leaves CLK50 through one (0.31 and 0.56 ns at tt in the model bench).
 REPLICA_READ = ["XDPRE", "XDSAE", "XDWEN", "XDWLEN", "XCPRE", "XCSAE", "XCWEN", "XDEC", "XRS15",
                 "XCOL15", "XPRE15", "XWD15", "XSA15", "XRCOL", "XRPRE", "XRSTOP"]
 REPLICA_WLEN = 0.6  # ns
-REPLICA_SAE = REPLICA_WLEN + 1.8
+REPLICA_SAE = REPLICA_WLEN + 2.0
 
 
 def replica_mismatch_deck(top_text, cells_text):

@@ -60,7 +60,7 @@ XWRITEDRV_1 VDD WEN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=3.36u
 * CONTROLS
 VPRE PRE_SRC 0 pwl(0 0 0.5n 0 0.55n {vdd})
 VWLEN WLEN_SRC 0 pwl(0 0 0.6n 0 0.65n {vdd})
-VSAE SAE_SRC 0 pwl(0 0 2.4n 0 2.45n {vdd})
+VSAE SAE_SRC 0 pwl(0 0 2.6n 0 2.65n {vdd})
 VLOW LOW 0 0
 VHIGH HIGH 0 {vdd}
 XIPRE PRE_B PRE_SRC VDRV 0 sg13g2_buf_2
@@ -118,7 +118,7 @@ XCQ15 Q15 0 cparasitic c=8f
 .option method=gear klu
 .control
 save v(VDD) v(xdut.sae_col) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15) v(xdut.wl15)
-tran 10p 3n 0 20p
+tran 10p 3.2n 0 20p
 let supply = v(VDD)[0]
 meas tran sae when v(xdut.sae_col)=0.5*supply rise=1
 meas tran wl_high max v(xdut.wl15)

@@ -31,8 +31,8 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0 as=0.17p pd=0 ps=1.68u $ shares
 .subckt decoder_driver SEL WL VDD_DRV VDD_WRITE VSS_WL VDD VSS
 XP1 SEL_B SEL VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ on the true supply, so P2 sees a reverse gate bias in standby
 XN1 SEL_B SEL VSS_WL VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives the P2 gate down, on the footed ground
-XP2 WL SEL_B VDD_DRV VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ alone in a read, a slow rise, so the replica cuts the row while it is still low and the cells draw little
-XP2W WL SEL_B VDD_WRITE VDD sg13_lv_pmos w=3u l=0.13u ad=0 as=1.02p pd=0 ps=6.68u $ joins P2 in a write, so the row rises as fast as with a 5 um P2 and the flip keeps its assist window; shares the drain
+XP2 WL SEL_B VDD_DRV VDD sg13_lv_pmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ alone in a read, a slow rise, so the replica cuts the row while it is still low and the cells draw little
+XP2W WL SEL_B VDD_WRITE VDD sg13_lv_pmos w=2.5u l=0.13u ad=0 as=0.85p pd=0 ps=5.68u $ joins P2 in a write, so the row rises as fast as with a 5 um P2 and the flip keeps its assist window; shares the drain
 XN2 WL SEL_B VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ holds unselected rows low and ends the row
 XN3 WL SEL VDD_DRV VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ empties the selected row into the grounded VDD_DRV on a cut, where P2 alone stalls at a PMOS threshold; helps the rise otherwise
 .ends decoder_driver

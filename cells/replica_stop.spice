@@ -8,9 +8,10 @@ XPKB VDD DBL VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0 as=0 pd=0 ps=0 ; other keepe
 XNIN VSS DBL VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0 as=0 pd=0 ps=0 ; sense amplifier input gate
 
 * TRIP GATE
-* A skewed inverter on the dummy bitline, so it trips high and early. WEN holds TRIP low for the whole of
+* A skewed inverter on the dummy bitline, so it trips high and early. Every stage to the cut is sized
+* for speed, because the real bitlines fall about 2.4 mV a ps at tt until the row is cut. WEN holds TRIP low for the whole of
 * a write, when the replica row stays low, so a write keeps its full wordline.
-XPT TRIP DBL VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XPT TRIP DBL VDD VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 XNT TRIP DBL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNTW TRIP WEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -19,8 +20,8 @@ XPR READ WEN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 XNR READ WEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * STOP DRIVER
-XPB STOP_B TRIP VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; STOP's fall is quick too, because the cut and its drain device conduct together while STOP is between the rails
-XNB STOP_B TRIP VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XPS STOP STOP_B VDD VDD sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u ; the cut, its drain device and 20 fF of wire
+XPB STOP_B TRIP VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; STOP's fall is quick too, because the cut and its drain device conduct together while STOP is between the rails
+XNB STOP_B TRIP VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPS STOP STOP_B VDD VDD sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; the cut, its drain device and 20 fF of wire
 XNS STOP STOP_B VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as XPB
 .ends replica_stop

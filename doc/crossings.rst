@@ -2,8 +2,8 @@ Crossing runs
 =============
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that the five sign-off corners leave out, with nominal devices (no mismatch).
-The drawn cell and column were extracted (capacitance only), and every other block was simulated from its schematic.
-The runs used `signoff sim` with a scratch configuration that defines these corners and the benches below.
+The drawn cell, column and replica column were extracted (capacitance only), and every other block was simulated from its schematic.
+The runs used `signoff sim` with a scratch configuration that defines these corners and the benches below, on the working tree of the revision with the replica-timed read and the folded access devices.
 
 .. list-table::
    :header-rows: 1
@@ -28,37 +28,45 @@ The runs used `signoff sim` with a scratch configuration that defines these corn
      - ff, 1.0 V, 125 C
      - ss, bcs
      - ff, wcs
+   * - replicamc (decoder, replica column, replica_stop)
+     - split at SAE, reads of 1 and 0
+     - 147 mV
+     - 215 mV
+     - 139 mV
+     - 332 mV
    * - rowwrite (cell, rowsupply, writedrv, precharge)
      - worst write, slow writes
-     - 0.60 ns, 0
-     - 0.36 ns, 0
-     - 0.61 ns, 0
-     - 0.21 ns, 0
+     - 0.65 ns, 0
+     - 0.37 ns, 0
+     - 0.65 ns, 0
+     - 0.24 ns, 0
    * - upsetmc (cell on its row rail)
      - worst recovery, cases late
-     - 0.112 ns, 0
-     - 0.104 ns, 0
-     - 0.131 ns, 0
-     - 0.049 ns, 0
+     - 0.126 ns, 0
+     - 0.098 ns, 0
+     - 0.126 ns, 0
+     - 0.052 ns, 0
+   * - rsnm (cell)
+     - read noise margin
+     - 304 mV
+     - 271 mV
+     - 304 mV
+     - 337 mV
+   * - column (bitcol, both temperatures)
+     - bitline split 1.5 ns after the wordline
+     - 1003 mV
+     - 990 mV
+     - 1003 mV
+     - 1308 mV
    * - sensemargin (senseamp)
      - wrong reads at 120 mV
      - 0
      - 0
      - 0
      - 0
-   * - rsnm (cell)
-     - read noise margin
-     - 302 mV
-     - 273 mV
-     - 302 mV
-     - 338 mV
-   * - column (bitcol)
-     - bitline split
-     - 1001 mV
-     - 988 mV
-     - 1001 mV
-     - 1305 mV
 
-No block stopped working or missed a row at these crossings, so no case was added as a row.
-The cell and the column contain no kit capacitor or resistor, so the passive corner moves only the kit's wire-load estimates (cparasitic) in the row write bench.
-The macro, access, power and sequencer benches were not run at these crossings. The access bench already runs ss at -40 C and 125 C and fs at both temperatures in CI.
+The sense amplifier did not change in this revision, so its line is the earlier crossing run's.
+The replica bench reads lower than the access bench at the same corner (147 against about 200 mV at ss, -40 C), because its reads start from a precharged state with PWL controls and SAE 2.0 ns after WLEN. Its 139 mV at ss against fast passives is over the 120 mV of its own row.
+No block stopped working or missed a row at these crossings.
+The cell and the columns contain no kit capacitor or resistor, so the passive corner moves only the kit's wire-load estimates (cparasitic).
+The macro, access, power and sequencer benches were not run at these crossings. The access bench already runs ss, sf and fs at -40 C and 125 C in CI.

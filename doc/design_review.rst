@@ -194,7 +194,7 @@ The landed design was reviewed as a whole, running what no bench of ours ran (LR
    * - LR-4
      - Every read swung a bitline fully (1000 to 1320 mV), because the wordline lasted all of phase 0.
      - blocks active_power
-     - A replica column of 16 wired cells on a dummy bitline, opened by a replica row in every read, ends the read wordline once the dummy bitline falls past a skewed inverter's threshold. In a read the row rises through a 2 um P2 alone, so the cut comes while the row is still low; in a write a second PMOS joins it. SAE stays at the phase 1 edge.
+     - A replica column of 16 wired cells on a dummy bitline, opened by a replica row in every read, ends the read wordline once the dummy bitline falls past a skewed inverter's threshold. In a read the row rises through a 2.5 um P2 alone, so the cut comes while the row is still low; in a write a second PMOS joins it. SAE stays at the phase 1 edge.
      - access bench (sae_split_low at least 150 mV and sae_split_high at most 400 mV at every corner, both temperatures and both lags); replicamc bench (replica_split_mismatch); power bench (read precharge by block)
    * - LR-5
      - The datasheet gave no drain spacing of the node pairs.

@@ -316,3 +316,51 @@ The output budget is 0.7 ns from the CLK400 edge that moves an output to that ou
 
 Of the 0.7 ns, the count's clock gate takes 0.17 ns and the flop's clock-to-output 0.37 ns at the slow Liberty, so two gates into 17 fF would have to switch in 0.16 ns.
 The read on transistors, which the budget serves, is 4.13 ns at ss, 1.0 V, -40 C on the netlist of attempt 3, within read_access_margin's 4.5 ns; the budget row stays pending with these three attempts.
+
+Replica cut against the wordline driver
+---------------------------------------
+
+The first replica cut pulled each row down through an NMOS on STOP while the row's 5 um P2 stayed on, with its supply only cut by a series PMOS that turned off late in STOP's rise.
+P2 won, the row fell 215 ps after STOP, and the split at SAE was still 1090 mV at tt (access bench, tt, on the working tree).
+STOP now cuts the drivers' supply and grounds it in the same stage, so the selected row empties through its own P2 and through an NMOS on its select line into that grounded node.
+
+Trip gate with a PMOS stack
+---------------------------
+
+A NOR2 of the dummy bitline and WEN, as the trip gate, switched only once the dummy bitline was near 0.4 V and drove STOP slowly, so 110 to 210 ps passed from the dummy bitline's half swing to STOP's.
+The trip is now a skewed inverter (3 um PMOS against 0.3 um NMOS), WEN holds its output low in a write, and two inverters drive STOP.
+
+Drivers' supply drained after a write
+-------------------------------------
+
+While the replica row rose in writes too, the dummy bitline was still low when WEN fell at the end of the write, so STOP rose for about 0.5 ns.
+It grounded the drivers' supply, which then refilled from the decoder's idle header, and the next read's row rose 110 ps late.
+The replica row now runs in reads only (its predecoder takes READ, the inverse of WEN), and the cut PMOS sits on VDD.
+
+Split over 400 mV with a fast read row
+--------------------------------------
+
+With a 5 um P2 and 8 replica cells, the loop from the row's rise to its cut took about 250 ps at tt, in which the bitline fell 2.4 mV a ps, and the split at SAE read 500 to 540 mV at tt, ss and ff (access bench, one temperature each).
+The replica now holds 16 cells, and a row rises in a read through a 2.5 um P2 alone, so the cut comes while the row is between 0.6 and 0.8 V and the cell draws less.
+A second PMOS (P2W, 2.5 um) on a supply switched on by WEN joins P2 in a write. With P2 at 2.5 um in every access, a write's charge rose by 0.8 pC, because the row write assist's window is timed from the row's rise, and active power read 383 uW.
+
+Replica row behind the read row
+-------------------------------
+
+Once the read row rose through a 2 um P2 alone, the replica row, a copy of it, rose 80 ps behind the selected row at ss, and the split at SAE read 400 to 480 mV at tt, ss and ff.
+The replica row's driver now has both of its P2 devices on, as a row has in a write, so it leads the read row.
+This spread the split over the corners, from about 185 mV at ss to about 395 mV at ff, 125 C, because the two rows' speeds differ most where PMOS is slow. With P2 at 2.5 um and every stage from the trip to the cut sized for speed, it reads 206 to 381 mV over the five corners at both temperatures (access bench, one run each on the working tree).
+
+Cut crowbar at STOP's fall
+--------------------------
+
+After the replica, the decoder's charge in a read was 1.26 pC against 0.54 before, because STOP fell slowly behind the dummy bitline's restore and held the cut PMOS and the device that grounds the drivers' supply on together.
+STOP's falling edge is now driven as hard as its rise, and the read's decoder charge is 0.98 pC; the rest is the replica row and the refill of the drivers' supply.
+
+Cell sizing search found no cheaper cell
+----------------------------------------
+
+``make cellsearch`` tried 16 sizings of the holders, P2, N2 and the access devices on the schematic cell (doc/cellsearch.rst and cellsearch/table.csv).
+No candidate kept every row, and the current cell itself missed row_write at fs, -40 C in 14 of 30 samples on the schematic, while its extracted cell meets it in CI.
+Every candidate with 3 um holders left 16 writes slow with nominal devices, and the three cheaper survivors lost the same row in more samples (20 to 28 of 30).
+The cell keeps its sizes, and a cheaper one would have to be drawn and judged on its extracted netlist.

@@ -25,7 +25,11 @@ A sequencer on a 400 MHz phase clock times each access in eight phases of 2.5 ns
 The cell keeps I1 = I3 = 1 and I2 = I4 = 0 for a stored 1. N5 (BLB to I1) and N6 (BL to I4) are its only access devices, so both writes finish through the cell's own feedback.
 The holders that the access devices fight, P1 and P4, take their supply from a row rail VDDC. One rowsupply block a row turns its PMOS header off when that row's wordline rises in a write, for a window set by three inverters, about as long as N5 or N6 takes to pull its node down, and on again long before the wordline falls.
 Reads and unselected rows keep the header on. P2 and P3 stay on VDD, because they finish every flip.
-The cell (60.6 um2) and the 16-cell column are drawn by layout/bitcol.py, and every bench that holds the column or a lone cell simulates their extracted netlists (capacitance only).
+
+A replica column ends each read's wordline. Its 16 cells have I1, I3 and their rail wired to VDD, so they always read as a stored 1, and a replica row (a copy of a row's predecoder, row gate and driver into a row's 32 access gates) opens all of them in every read.
+Once the dummy bitline falls past a skewed inverter's threshold, STOP cuts the wordline drivers' supply and grounds it, so the selected row falls in the same stage through its own drivers.
+A read row rises through one 2.5 um PMOS, so the cut comes while it is still low, and a write row through two, so a write keeps its full wordline and its assist window. SAE stays at the phase 1 edge.
+The cell (54.5 um2, its access devices folded around their bitline contacts), the 16-cell column, the replica column and the 16 x 16 array with the replica beside column 15 are drawn by layout/bitcol.py, and every bench that holds the column, the replica column or a lone cell simulates their extracted netlists (capacitance only).
 The sequencer has its own supply pin VDDD, tied to VDD outside the macro, so that a bench can read its current.
 
 The sequencer opens phase 0 on the CLK50 edge and times the rest of the access with a two-bit Gray count on CLK400, which runs for four CLK400 edges and then stops until the next access.
@@ -113,7 +117,8 @@ The datasheet (doc/datasheet.md) adds the power by block, the critical charges a
 ## Use
 
 `make` builds the sequencer RTL, the decks and the layout, and runs the function bench (the march) at the typical corner.
-`make layout` draws the bit cell and the 16-cell column (build/gds/rhbd10t.gds and bitcol.gds) with layout/bitcol.py.
+`make layout` draws the bit cell, the 16-cell column, the replica cell and column and the 16 x 16 array (build/gds/rhbd10t.gds, bitcol.gds, replica_cell.gds, replica_column.gds and bitarray.gds) with layout/bitcol.py, and writes the drain spacing to build/gds/spacing.txt.
+`make cellsearch` runs the cell's sizing search outside CI (about 140 CPU-minutes on 4 cores) and rewrites cellsearch/table.csv; it exits 1 when no candidate keeps every row.
 `make qcrit` searches the critical charge of every node and pair at every corner and rewrites qcrit/qcrit.csv, outside CI (about 10 min on 5 cores); it must be run again whenever the cell changes, and the qcrit bench in CI fails when the table no longer fits the cell.
 `make flow` checks the sequencer's OpenROAD run, which make builds into build/flow before any transistor bench, and `make seqbench` (with the chip-level test of the model) and `make resettest` run its logic benches.
 `make test` builds everything from source, runs our own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
@@ -144,7 +149,8 @@ doc/model.rst lists the timing parameters, the upset rules and every input check
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level baolatch.spice |
-| layout/ | layout/bitcol.py, which draws the cell and the column with klayout.db (doc/bitcol_cell.png and doc/bitcol_column.png are drawn from its GDS) |
+| layout/ | layout/bitcol.py, which draws the cell, the column, the replica column and the array with klayout.db and reports the drain spacing (doc/bitcol_cell.png, doc/bitcol_column.png and doc/bitarray.png are drawn from its GDS) |
+| cellsearch/ | the cell's sizing search that `make cellsearch` runs outside CI, and the table it writes (doc/cellsearch.rst) |
 | rtl/, synth/, scripts/ | the sequencer, the macro model, the sequencer's Yosys script and the netlist converter |
 | flow/ | the sequencer's OpenROAD flow and its late-CLK50 gate-level case (doc/flow.rst) |
 | qcrit/ | the critical-charge search that `make qcrit` runs, and the table it writes (doc/qcrit.rst) |
