@@ -116,7 +116,7 @@ XCQ14 Q14 0 cparasitic c=8f
 XLQ15 QL15 Q15 VDRV 0 sg13g2_inv_1
 XCQ15 Q15 0 cparasitic c=8f
 
-.option method=gear klu
+.option method=gear reltol=5e-4 klu
 .control
 * ngspice drops trtol to 1 where XSPICE devices are present; keep the default of 7.
 set xtrtol=7

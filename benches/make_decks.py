@@ -25,7 +25,7 @@ TIGHT_GEAR = ".option method=gear reltol=1e-4 trtol=1 klu"
 # default solver's 2356, with the same reads, and 13% less time.
 KLU_GEAR = ".option method=gear klu"
 # The access bench stalled at ff, -40 C on a write's row rise after the replica's reads at the default
-# reltol of 1e-3; 5e-4 runs it, where 1e-4 took three times as long.
+# reltol of 1e-3; 5e-4 runs it, where 1e-4 took three times as long. The march uses it too.
 ACCESS_GEAR = ".option method=gear reltol=5e-4 klu"
 
 
@@ -149,7 +149,8 @@ def function_deck():
     # time steps. Inputs change just after the hold window, where precharge already sets the step.
     stim, final = stimulus(accesses, setup=CYCLE - HOLD_END, digital_clocks=True)
     lines += stim + [""] + macro_instance() + [""]
-    lines += [KLU_GEAR, ".control",
+    # As the access bench, the march stalled once at ss on the default reltol after the replica came in.
+    lines += [ACCESS_GEAR, ".control",
               "* ngspice drops trtol to 1 where XSPICE devices are present; keep the default of 7.",
               "set xtrtol=7",
               "save v(VDD) " + " ".join(f"v(Q{i})" for i in range(16)),

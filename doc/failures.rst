@@ -128,6 +128,10 @@ Every figure here is from the power bench at tt, 1.2 V, 27 C (alternating write 
      - as 2 with P2 at 6 um, N2 at 2 um, N5 and N6 at 3 um, and the Gray-count sequencer
      - 370 uW
      - 74 uW
+   * - 4
+     - replica-timed read wordline, N5 and N6 folded, the routed sequencer of two-gate outputs; the cell's sizing search found no cheaper cell
+     - 358 uW
+     - 70.0 uW
 
 Attempt 2 was a `signoff sim` of the working tree, and attempt 3 is the clean-clone run of commit eec4d72 that the README names. The charge of attempt 3 a 40 ns pair was 7.0 pC for the write (precharge restore 2.05, write drivers 1.67, rail header 0.89, control lines 0.55, decoder 0.54 and 1.24 for the rest, which holds the cells), 3.0 pC for the read (precharge restore 1.37, sense amplifiers 0.80, control lines 0.55, decoder 0.54) and 2.5 pC for the sequencer, against 6.7 pC for the whole limit.
 
@@ -139,7 +143,83 @@ The row is not met, and the three attempts show why it is out of reach for this 
 
 With P2 at 7 um (see "Mismatch upsets late once the strike was resolved") active power reads 382 uW in the clean-clone run of commit 7f1cfea.
 
-Meeting 200 uW would need a read whose swing is clamped or sensed by a self-timed replica, a cell that writes without internal fights (the four-access 12T variant is the candidate), and a sequencer clocked only around an access.
+Attempt 4 is the clean-clone run of commit 45b8486, the revision with the replica (pC a 40 ns write-read pair; the aims are the plan's, the replica's its own, and a floor is the capacitance that a block must switch times the swing the access needs, as the power bench prints them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Write
+     - Read
+     - Pair
+     - Aim
+     - Floor
+   * - precharge restore
+     - 1.86
+     - 0.42
+     - 2.28
+     - 1.65
+     - 1.28
+   * - write drivers
+     - 1.68
+     - 0.06
+     - 1.74
+     - 0.90
+     - 0.06
+   * - row header (rail)
+     - 0.88
+     - 0.06
+     - 0.94
+     - 0.45
+     - 0.00
+   * - sense amplifiers, latches and outputs
+     - 0.06
+     - 0.81
+     - 0.87
+     - 0.55
+     - 0.19
+   * - control-line buffers
+     - 0.59
+     - 0.57
+     - 1.15
+     - 0.70
+     - 0.22
+   * - decoder, replica row and row supplies' logic
+     - 0.69
+     - 1.00
+     - 1.69
+     - 0.70
+     - 0.29
+   * - replica trip gate, STOP and dummy precharge
+     - 0.02
+     - 0.34
+     - 0.36
+     - 0.10
+     - 0.07
+   * - rest (cells, and charge back through gates and wells)
+     - 1.21
+     - -0.59
+     - 0.62
+     - 0.35
+     - 0.15
+   * - sequencer (VDDD)
+     - 
+     - 
+     - 2.33
+     - 0.90
+     - 0.10
+   * - all
+     - 6.99
+     - 2.66
+     - 11.99
+     - 6.30
+     - 2.36
+
+The replica cut the read's precharge restore from 1.37 to 0.42 pC, but the cut itself costs about as much: the replica row swings a row's 32 access gates in every read, the drivers' supply is grounded and refilled, STOP and the dummy bitline swing fully, and the read's decoder and replica lines together rose from 0.53 to 1.34 pC.
+The write is unchanged at 7.0 pC, since the sizing search (doc/cellsearch.rst) found no cell with less write charge that keeps every row, and the write's precharge restore, drivers and header are set by a full bitline swing against 4 um holders.
+The sequencer alone takes 2.33 pC of the 6.67 pC limit. The floors add up to 2.4 pC, so the limit is not out of reach in principle, but with a full-swing write, a cell of these sizes and this sequencer the macro stays near 360 uW, and the row stays pending with these four attempts.
+
+Meeting 200 uW would still need a write that swings its bitline less than fully, a cheaper replica cut, a cell that writes without internal fights (the four-access 12T variant is the candidate), and a sequencer clocked only around an access.
 
 Upset bench under-resolved its strike
 -------------------------------------
@@ -364,3 +444,21 @@ Cell sizing search found no cheaper cell
 No candidate kept every row, and the current cell itself missed row_write at fs, -40 C in 14 of 30 samples on the schematic, while its extracted cell meets it in CI.
 Every candidate with 3 um holders left 16 writes slow with nominal devices, and the three cheaper survivors lost the same row in more samples (20 to 28 of 30).
 The cell keeps its sizes, and a cheaper one would have to be drawn and judged on its extracted netlist.
+
+Access bench stalled at ff, -40 C
+---------------------------------
+
+With the replica in place the access bench stopped at ff, -40 C with "timestep too small" 0.73 ns into the first write at the 0.7 ns lag, as the row rose after the reads before it, under gear with KLU at the default tolerances and under gear without KLU alike.
+The cause in the circuit was not found. At reltol 5e-4 the run completes (split 319 to 333 mV, write 0.245 ns), and at reltol 1e-4 with trtol 1 it also completes but takes about three times as long, so the access bench runs at reltol 5e-4.
+
+Row write at fs after the fold
+------------------------------
+
+Folding N5 and N6 around their bitline contacts took 1 um off the cell's height and about half of its bitline junction, and the clean-clone run of commit 45b8486 then lost the row write at fs, -40 C in 3 of 30 samples: in samples 17 and 26 no cell of the row flipped within 10 ns, and sample 8 took 2.08 ns, where the unfolded cell had written every sample.
+The whole row stalls at once, which points at the shared row rail, as in "Write of 1 stalled under mismatch at fs, -40 C".
+Attempts, each on the 30 fs samples with `signoff sim` of the working tree:
+
+- the header window lengthened (0.5 um delay devices in place of 0.4 um): 3 samples still out;
+- the write drivers' pull-downs at 8 um in place of 5 um: 2 samples still out.
+
+Neither is kept. The row stays pending with the folded cell, whose cause at the rail is not yet found; undoing the fold, or an access device wide enough that N6 beats P4 in every sample, are the next attempts.

@@ -67,6 +67,7 @@ Read and write timing
 A read takes the address when WLEN rises and starts sensing when the RTL raises SAE at the phase 1 edge.
 Q changes after the SAE delay, the sense delay at the modelled bitline split and the output delay.
 The split is looked up in a table of split against time after the wordline rise, at the time from the modelled wordline rise (CLK50 edge plus the WLEN and wordline delays) to the modelled SAE edge.
+The column block run holds the replica, so the table flattens once the replica has ended the row (at about 300 mV at tt), and the lookup needs no model of the cut.
 The sense delay is interpolated in a table of delay against split, and both tables are clamped at their ends.
 A read of an unknown bit gives X at the later of the two delays.
 

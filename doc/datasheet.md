@@ -3,7 +3,7 @@
 baolatch is a 16-word by 16-bit SRAM macro for IHP SG13G2 whose RHBD10T cell keeps its data through any single-node upset and through double-node upsets on its protected pairs.
 It serves as the scratch and configuration store of a safety controller.
 One read or one write is made in each cycle of a 50 MHz access clock, timed in eight 2.5 ns phases of a 400 MHz phase clock by a small sequencer of sg13g2_stdcell cells.
-Every analog block is hand-written SPICE on sg13_lv MOS, and the bit cell and its 16-cell column are drawn and extracted.
+Every analog block is hand-written SPICE on sg13_lv MOS. The bit cell, its 16-cell column, the replica column and the 16 x 16 array are drawn, and the cell and both columns are extracted.
 
 ## Ports
 
@@ -60,6 +60,7 @@ WEN     /‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________
 
 The last phase 0 belongs to the next access. WLEN enables the decoder, whose selected wordline follows it.
 In a read, precharge is released and the wordline rises in phase 0, and the sense amplifiers fire from phase 1 to the end of phase 2, so Q is valid before phase 3 begins.
+The read wordline does not last all of phase 0. A replica column of 16 cells wired to read 1, opened by a replica row in every read, trips an inverter once its dummy bitline has fallen, and STOP then cuts and grounds the wordline drivers' supply, which ends the selected row a few hundred picoseconds after it rose. The bitlines keep the split they had at the cut until SAE. WLEN itself still falls at the phase 1 edge, and STOP falls when the dummy bitline is precharged in phase 3.
 In a write, the wordline is high for phases 0 to 2 and the write drivers stay on through phase 3.
 While the wordline of a row rises in a write, that row's header cuts the supply of the holders P1 and P4 for a few hundred picoseconds, and the whole row of 16 bits is written at once.
 A cycle with CE low moves none of PRE_B, WLEN, SAE and WEN, anywhere in the CLK50 window, and neither does a CE that rises after its hold while CLK50 is still high.
@@ -112,15 +113,10 @@ Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch row
 | column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV | transistors, extracted column alone |
 
 The model bench's transistor reference, the plan's reduced access circuit with one column and the routed sequencer, read 3.07 (ff), 3.68 (fs), 3.76 (sf), 4.13 (ss) and 3.29 ns (tt) in the same run; the access bench read 4.13 ns at ss, -40 C.
-Equal copies run as one instance, with the loads and currents of them all.
-In the access bench every bit of a word is the same, so columns 0 to 14 run as one column of 15 (m = 15 on the cell, precharge, write driver and sense amplifier; the bitline loads, which hold the kit's cparasitic, are repeated) and the idle rows' supplies as one of 15.
-In the march the even and the odd columns of row 15 always hold one value each, so they run as two groups of 8 and 7, and a wrong output of a group counts as many wrong bits as it has columns.
-benches/make_decks.py writes these top levels from cells/baolatch.spice and stops with an error where the grouped columns are not wired alike.
-In the upset and qcrit benches the struck cell's 15 neighbours on the rail are one instance of 15; under mismatch the judged neighbour keeps a draw of its own and the other 14 are one instance of 14, whose draw the kit scales as the mean of 14 cells.
-Against the whole top level (clean-clone run of commit 51310d5), the grouped access bench read in 3.946 against 3.960 ns and wrote in 0.897 against 0.887 ns at ss, -40 C, and read in 3.563 against 3.576 ns and wrote in 0.915 against 0.882 ns at fs, -40 C.
-These differences are of the size of the step-control error at the bench's default tolerances: the same grouped deck at reltol 1e-4 and trtol 1 read in 3.879 ns and wrote in 0.902 ns at ss, -40 C, in 3.4 times the time.
-The grouped upset bench gave every case the same recovery as the whole one at ss, -40 C, and the march read 0 wrong bits at tt either way; the planted decoder alias read 11 wrong bits on the whole top level and 5 on the grouped one (not examined further; each aliased access opens two rows' cells on column 15 at once).
-The drawn column has no DRC error in the kit's KLayout deck and matches its schematic in LVS (cell 60.6 um2, column 969.0 um2).
+Every copy of our own subcircuits is a repeated instance, and no deck puts m on one (tests/test_make_decks.py checks every deck that benches/make_decks.py and the model bench write).
+The access and deselect benches run a reduced top level: the routed sequencer, the control drivers, the decoder with all 16 wordlines and row supplies, the replica, column 15 whole, and the other 15 columns as 15 instances of one load subcircuit that holds their gates on PRE_B, SAE and WEN. The march and the power bench run the whole top level.
+The drawn cell, column, replica cell, replica column and array have no DRC error in the kit's KLayout deck and match their schematics in LVS (cell 6.02 x 9.06 um, 54.5 um2; column 6.02 x 144.96 um, 872.7 um2; array with its replica column 102.34 x 144.96 um, 14,835 um2).
+The access devices N5 and N6 are drawn as two fingers around one bitline contact, which took 1 um off the cell's height and cut each cell's bitline junction from 1.02 to 0.57 um2.
 Five planted faults are caught: a decoder alias fails decoder_selection, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, CE taken by a flip-flop at the CLK50 rise in place of its latch (as the old phase 0 hold term took it) fails deselected_cycle, and a gate contact on the wrong node of the column fails LVS.
 
 ## Power
@@ -156,6 +152,27 @@ The qcrit bench of the sign-off run strikes each single node and protected pair 
 | fs, 1.0 V, 125 C | 23.5 fC, <I1,I2> storing 0 (x) | 39 fC, I3 storing 0 | 18.5 fC, <I3,I4> storing 1 (x) |
 
 I1 and I2 storing 0, and I3 and I4 storing 1, held at 128 fC, the top of the search, at every corner.
+
+## Drain spacing
+
+layout/bitcol.py measures the edge-to-edge spacing of the drains under the storage-node contacts from the drawn array and writes it to build/gds/spacing.txt.
+A strike that spreads over two drains can upset the cell where the pair is unprotected, so the unprotected pairs <I1,I3> and <I2,I4> are kept on opposite sides of the cell.
+Drains of neighbouring cells belong to different bits, so a strike shared by two cells leaves each of them one struck node, which the single-node row covers up to its critical charge.
+
+| Pair | Spacing | Drains | Protected |
+|---|---|---|---|
+| <I1,I2> | 0.64 um | N1 and N5 to N2 | storing 0 |
+| <I1,I3> | 1.82 um | N1 and N5 to N3 | no |
+| <I1,I4> | 2.80 um | N1 and N5 to N4 and N6 | storing 1 |
+| <I2,I3> | 0.64 um | P2 to P3 | storing 1 |
+| <I2,I4> | 1.82 um | N2 to N4 and N6 | no |
+| <I3,I4> | 0.64 um | N3 to N4 and N6 | storing 0 |
+| left or right neighbour, NMOS | 0.50 um | N5 (I1) to N6 (I4) | one node in each cell |
+| left or right neighbour, PMOS | 1.56 um | P1 (I1) to P4 (I4) | one node in each cell |
+| upper neighbour (VDD edge) | 1.74 um | P2 (I2) to P2 (I2) | one node in each cell |
+| lower neighbour (wordline edge) | 2.38 um | N5 (I1) to N5 (I1) | one node in each cell |
+
+Folding N5 and N6 brought the facing NMOS drains of side-by-side cells to 0.50 um, closer than the 1.56 um PMOS pair that was the nearest before, and left the unprotected pairs at 1.82 um.
 
 ## Plots
 
