@@ -462,3 +462,8 @@ Attempts, each on the 30 fs samples with `signoff sim` of the working tree:
 - the write drivers' pull-downs at 8 um in place of 5 um: 2 samples still out.
 
 Neither is kept. The row stays pending with the folded cell, whose cause at the rail is not yet found; undoing the fold, or an access device wide enough that N6 beats P4 in every sample, are the next attempts.
+
+March stalls with the replica
+-----------------------------
+
+Since the replica came in, the march has stopped with "timestep too small" at one corner per run: at ss in the clean-clone run of commit 45b8486 (default reltol), and at sf, 0.342 us into the run, in that of commit 8d788dd (reltol 5e-4), so function_corners has no value at that corner. Every other corner read 0 wrong bits. The cause is not found; the node that ngspice names is an address input buffer, as in the access bench's stall at ff, -40 C.

@@ -121,21 +121,25 @@ Five planted faults are caught: a decoder alias fails decoder_selection, a sense
 
 ## Power
 
-The power bench alternates a write and a read on row 15 with every bit flipping, at tt, 1.2 V and 27 C, and splits each access's charge from VDD by the PMOS channel currents of each block (pC, the mean of two accesses).
+The power bench alternates a write and a read on row 15 with every bit flipping, at tt, 1.2 V and 27 C, and splits each access's charge from VDD by the PMOS channel currents of each block (pC, the mean of two accesses, and their sum for a 40 ns pair).
+Beside each block it prints the plan's aim and a floor, the capacitance that the block must switch times the swing that the access needs (the bitline's capacitance is measured from the read's restore charge and split, the rest is summed from the netlists' gate widths at 0.6 fF an um).
 The rest holds the cells and the charge that returns to VDD through gate and well capacitance, which is why it is negative in a read.
 
-| Block | Write | Read |
-|---|---|---|
-| precharge restore | 2.01 | 1.37 |
-| write drivers | 1.66 | 0.17 |
-| row header (rail) | 0.89 | 0.11 |
-| sense amplifiers, latches and outputs | 0.06 | 0.80 |
-| control-line buffers | 0.56 | 0.54 |
-| decoder and row supplies' logic | 0.54 | 0.53 |
-| rest | 1.29 | -0.57 |
-| all of VDD | 7.02 | 2.96 |
+| Block | Write | Read | Pair | Aim | Floor |
+|---|---|---|---|---|---|
+| precharge restore | 1.86 | 0.42 | 2.28 | 1.65 | 1.28 |
+| write drivers | 1.68 | 0.06 | 1.74 | 0.90 | 0.06 |
+| row header (rail) | 0.88 | 0.06 | 0.94 | 0.45 | 0.00 |
+| sense amplifiers, latches and outputs | 0.06 | 0.81 | 0.87 | 0.55 | 0.19 |
+| control-line buffers | 0.59 | 0.57 | 1.15 | 0.70 | 0.22 |
+| decoder, replica row and row supplies' logic | 0.69 | 1.00 | 1.69 | 0.70 | 0.29 |
+| replica trip gate, STOP and dummy precharge | 0.02 | 0.34 | 0.36 | 0.10 | 0.07 |
+| rest (cells, and charge back through gates and wells) | 1.21 | -0.59 | 0.62 | 0.35 | 0.15 |
+| sequencer (VDDD) | | | 2.33 | 0.90 | 0.10 |
+| all | 6.99 | 2.66 | 11.99 | 6.30 | 2.36 |
 
-The sequencer draws 70.0 uW from VDDD on its routed netlist, and the whole macro 367 uW (clean-clone CI of commit 5d2bfca; transistors with the extracted column).
+The whole macro draws 358 uW, 70.0 uW of it in the sequencer on VDDD (clean-clone CI of commit 45b8486; transistors with the extracted cell, column and replica column), against the 200 uW limit, whose 6.67 pC a pair the aims (6.3 pC) fit and the floors (2.4 pC) leave room for.
+The replica took the read's precharge restore from 1.37 to 0.42 pC, and its own row, cut and trip gate spend 0.8 pC of that again.
 
 ## Critical charge
 
@@ -188,13 +192,15 @@ signoff keeps the figures of each run but not its waveforms, so the bitline, wri
 
 ## Known limits
 
-- Active power is 367 uW at tt against the 200 uW limit. Every write and read swings one bitline of each column fully, and each flip runs through the cell's stage fights with devices as wide as the upset rows need. The design failures give the three recorded attempts ("Active power attempts").
+- Active power is 358 uW at tt against the 200 uW limit. Every write swings one bitline of each column fully, each flip runs through the cell's stage fights with devices as wide as the upset rows need, the replica's cut costs about as much as it saves in a read, and the sequencer takes 2.3 pC a pair. The design failures give the four recorded attempts and the block table ("Active power attempts"), and the sizing search (doc/cellsearch.rst) found no cheaper cell that keeps every row.
 - The sequencer draws 70.0 uW against its 45 uW share, although its count stops between accesses; a flip-flop of this library costs about 40 fJ an edge, and the count with its clock gate takes 23 uW ("Sequencer power attempts", four attempts).
 - A CLK50 whose lag jumps out of the window from one edge to the next can run one access with a short phase 0, because the sample of an edge decides only the next access.
 - <I1,I2> storing 0 at 18 fC a node is lost at ss, -40 C (critical charge 17.5 fC), so the 18 fC margin row is not met there. The specification's 15 fC is met at every corner. P2 at 8 um recovers the case but slows a row write past 2 ns at fs, -40 C.
 - The unprotected pair <I3,I4> storing 1 upsets from 13.5 fC at ss, -40 C. Unprotected pairs are reported and not required.
-- Standby leakage is 329 nA a bit at ff, 1.32 V, 125 C, against the 2 nA stretch goal.
+- Standby leakage is 345 nA a bit at ff, 1.32 V, 125 C, against the 2 nA stretch goal.
 - The model's read access is judged against the transistors at each corner's own temperature and supply. Its write time is modelled but not judged, and it models no power.
 - The sequencer's slack is judged with the stock slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty only; the transistor benches run its routed netlist at 1.0 V, -40 C. Its output budget of 0.7 ns is missed by 0.21 ns at the slow Liberty, where the count's clock gate and flop take 0.54 ns before the two gates to each output (three attempts in the design failures), while read access on transistors is 4.13 ns at ss, -40 C.
-- The crossings (ss at -40 C and 1.0 V, ff at 125 C and 1.0 V, and MOS against capacitor corners) were run once outside CI with P2 at 6 um, before it was widened to 7 um, and doc/crossings.rst gives their results.
+- The crossings (ss at -40 C and 1.0 V, ff at 125 C and 1.0 V, and MOS against capacitor corners) were run once outside CI on this revision's working tree, and doc/crossings.rst gives their results.
+- The row write misses at fs, -40 C in 3 of 30 mismatch samples since the access devices were folded (16 writes slow in two samples, one 0.08 ns late in a third). Two attempts are recorded in the design failures ("Row write at fs after the fold").
+- The split at SAE spreads from about 200 mV at ss and sf, -40 C to about 380 mV at ff, 125 C, because the replica row leads a read row by most where PMOS is slow.
 - The four-access-transistor 12T variant is not built.
