@@ -29,7 +29,7 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0 as=0.17p pd=0 ps=1.68u $ shares
 
 * WORDLINE DRIVER
 .subckt decoder_driver SEL WL VDD_DRV VDD_WRITE VSS_WL VDD VSS
-XP1 SEL_B SEL VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ on the true supply, so P2 sees a reverse gate bias in standby
+XP1 SEL_B SEL VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ on the true supply, so an unselected row's P2 and P2W are held off at their sources' level
 XN1 SEL_B SEL VSS_WL VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives the P2 gate down, on the footed ground
 XP2 WL SEL_B VDD_DRV VDD sg13_lv_pmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ alone in a read, a slow rise, so the replica cuts the row while it is still low and the cells draw little
 XP2W WL SEL_B VDD_WRITE VDD sg13_lv_pmos w=2.5u l=0.13u ad=0 as=0.85p pd=0 ps=5.68u $ joins P2 in a write, so the row rises as fast as with a 5 um P2 and the flip keeps its assist window; shares the drain
@@ -46,7 +46,7 @@ XI3 A3 A3_B VDD VSS decoder_inverter
 XIEN WLEN WLEN_B VDD VSS decoder_enable_inverter
 
 * LEAKAGE GATING
-XHEAD VDD_WL WLEN_B VDD VDD sg13_lv_pmos w=27u l=0.26u ad=9.18p as=9.18p pd=54.7u ps=54.7u $ long channel cuts its off current about five times; the width holds VDD_WL within 0.1 V while a row and the replica row charge
+XHEAD VDD_WL WLEN_B VDD VDD sg13_lv_pmos w=27u l=0.26u ad=9.18p as=9.18p pd=54.7u ps=54.7u $ long channel cuts its off current about five times; the width holds VDD_WL within 0.1 V while a row's and the replica's row gates charge
 XFOOTPRE VSS_PRE WLEN VSS VSS sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u $ three NAND3 stacks at a time with the replica's; a short local node, so it settles before the stacks pull
 XFOOT VSS_WL WLEN VSS VSS sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u $ a row's and the replica's driver N1 at a time, twice their width
 
@@ -104,8 +104,8 @@ XDRV15 SEL15 WL15 VDD_DRV VDD_WRITE VSS_WL VDD VSS decoder_driver
 * REPLICA ROW
 * A predecoder, row gate and driver like a selected row's, in every read, into a row's load. Its driver
 * has both P2 devices on, as a row has in a write, so the replica row leads the slow read row. A write
-* leaves the dummy bitline high, so STOP stays low after it. Its
-* predecoder drives both row gate inputs, and its wire carries the three row gates that it does not have.
+* leaves the dummy bitline high, so STOP stays low after it. Its predecoder drives both row gate inputs,
+* and its wire carries the three row gates that it does not have.
 XRLOW READ VDD WLEN RLOW_B VSS_PRE VDD VSS decoder_nand3
 XRROW RLOW_B RLOW_B RSEL VDD_WL VDD VSS decoder_nor2
 XRCUT VDD_RDRV VSS VDD VDD sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.7u ps=20.7u $ the cut and the write switch of a row in one, always on

@@ -9,8 +9,8 @@ XNIN VSS DBL VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0 as=0 pd=0 ps=0 ; sense amp
 
 * TRIP GATE
 * A skewed inverter on the dummy bitline, so it trips high and early. Every stage to the cut is sized
-* for speed, because the real bitlines fall about 2.4 mV a ps at tt until the row is cut. WEN holds TRIP low for the whole of
-* a write, when the replica row stays low, so a write keeps its full wordline.
+* for speed, because the real bitlines fall about 2.4 mV a ps at tt until the row is cut. WEN holds TRIP
+* low for the whole of a write, when the replica row stays low, so a write keeps its full wordline.
 XPT TRIP DBL VDD VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 XNT TRIP DBL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNTW TRIP WEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
