@@ -236,3 +236,8 @@ The landed design was reviewed as a whole, running what no bench of ours ran (LR
      - breaks a rule of the specification
      - Equal copies are repeated instances. The access and deselect benches hold one whole column and the other columns' control inputs as repeated load instances, and the power bench alone holds all 16 columns.
      - tests/test_make_decks.py (no deck puts m= on a subcircuit of ours); CI prints its CPU minutes
+   * - DC-1
+     - Results tables gave a pre-replica split, 1000 mV worst, not the few hundred at SAE.
+     - misstates the read margin
+     - Tables and plots redrawn from one later run; column_split and write_time sources stated.
+     - README and datasheet Results

@@ -14,12 +14,13 @@ SUPPLY = {"tt": 1.2, "ss": 1.0, "ff": 1.32, "sf": 1.0, "fs": 1.0}
 
 
 def read_values(path):
+    # A row that a run left without a value at some corner is kept as None, and only a plot that
+    # needs that row stops on it.
     values = defaultdict(dict)
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            if record["value"] == "":
-                raise SystemExit(f"{path}: row {record['row']} at {record['where']} has no value")
-            values[record["row"]][record["where"]] = float(record["value"])
+            value = None if record["value"] == "" else float(record["value"])
+            values[record["row"]][record["where"]] = value
     return values
 
 
@@ -29,6 +30,8 @@ def by_temperature(series, corner):
         words = where.split()
         if words[0] != corner or len(words) != 2 or not words[1].startswith("temp="):
             continue
+        if value is None:
+            raise SystemExit(f"no value at {where}")
         points.append((float(words[1].split("=")[1]), value))
     return sorted(points)
 
@@ -66,7 +69,9 @@ def main():
     # SPLIT AND WRITE
     figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4))
     corner_plot(left, values["bitline_split"], "bitline split at SAE (mV)", 120.0, "limit")
-    left.set_ylim(0, 1400)
+    highest = max(v for corner in CORNERS for _, v in by_temperature(values["bitline_split"], corner))
+    left.set_ylim(0, max(500.0, 1.15 * highest))
+    left.legend(fontsize=7, loc="lower right")
     corner_plot(right, values["write_time"], "write, WL to all nodes flipped (ns)", 2.0, "limit")
     right.set_ylim(0, 2.2)
     right.legend(fontsize=7, loc="upper right")

@@ -72,7 +72,7 @@ Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch row
 | function_corners | 0 bits | 0 bits | every run |  | transistors, whole macro, march with the sequencer RTL |
 | read_access | at most 5 ns | 4.13 ns | ss, -40 C | 3.021 to 4.13 ns | transistors, reduced top level with the routed sequencer, CLK50 lag 0 and 0.7 ns |
 | bitline_split | at least 120 mV | 1000 mV | fs, 125 C | 1000 to 1320 mV | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
-| write_time | at most 2 ns | 0.7451 ns | ss, -40 C | 0.2463 to 0.7451 ns | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
+| write_time | at most 2 ns | 0.7451 ns | ss, -40 C | 0.2463 to 0.7451 ns | transistors, reduced top level, CLK50 lag 0 and 0.7 ns; one flipping cell of row 15 |
 | snu_recovery | at most 2 ns | 0.1338 ns | ss, 125 C | 0.03741 to 0.1338 ns | transistors, cell on its row rail |
 | dnu_recovery | 0 cases lost at 15 fC | 0 cases | every run |  | transistors, cell on its row rail |
 | read_snm | at least 100 mV | 280 mV | ss, 125 C , sample 24 | 280 to 308 mV | transistors, lone cell |
@@ -101,7 +101,7 @@ Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch row
 | window_deselect_edges (own) | 0 edges | 0 edges |  |  | routed sequencer, gate level, CLK50 lag 0 and 0.8 ns |
 | output_budget_slow (own) | at least 0 ns | -0.2117 ns | not met |  | routed sequencer, slow Liberty |
 | output_budget_fast (own) | at least 0 ns | 0.3193 ns |  |  | routed sequencer, fast Liberty |
-| column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV | transistors, extracted column alone |
+| column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV | transistors, extracted column alone; full wordline for 1.5 ns, no replica cut; not the split at SAE |
 
 The model bench's transistor reference, the plan's reduced access circuit with one column and the routed sequencer, read 3.07 (ff), 3.68 (fs), 3.76 (sf), 4.13 (ss) and 3.29 ns (tt) in the same run; the access bench read 4.13 ns at ss, -40 C.
 Every copy of our own subcircuits is a repeated instance; no deck puts m on one (tests/test_make_decks.py checks every deck that benches/make_decks.py and the model bench write).
