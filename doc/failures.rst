@@ -264,6 +264,7 @@ The clean-clone CI of commit de593d9 still took 169.8 CPU-minutes and that of co
 In the run of 5d2bfca the march took 37.3, the row write 25.7, the access bench 22.8, the mismatch upset 22.1, the upset bench 10.5, the deselect bench 7.1, the model bench 6.7 and qcrit 5.4 minutes, and the planted faults' reruns of the flow and the deselect bench about 8 and of the model bench about 7.
 Each of the large ones is set by a row's own count (5 corners for the march, 90 samples for the row write, 60 for the mismatch upset), so the aim is missed by about 13 CPU-minutes; spread over 2 cores the same work is about 82 minutes, inside the 120-minute limit of such a machine.
 The clean-clone CI of commit bcc4124, whose decks are those of 5d2bfca, took 178.8 CPU-minutes in 28.4 min with the same verdicts, so the machine's speed moved the figure by 10% between two runs of the same work.
+With the replica column and the drawn array, the clean-clone CI of commit b25cefe took 271.1 CPU-minutes in 42 min on 8 cores, far over the aim of about 150; on 2 cores the same work would take over two hours, past the 120-minute limit of such a machine.
 
 Late CLK50 left runts on the routed sequencer
 ---------------------------------------------
@@ -466,4 +467,4 @@ Neither is kept. The row stays pending with the folded cell, whose cause at the 
 March stalls with the replica
 -----------------------------
 
-Since the replica came in, the march has stopped with "timestep too small" at one corner per run: at ss in the clean-clone run of commit 45b8486 (default reltol), and at sf, 0.342 us into the run, in that of commit 8d788dd (reltol 5e-4), so function_corners has no value at that corner. Every other corner read 0 wrong bits. The cause is not found; the node that ngspice names is an address input buffer, as in the access bench's stall at ff, -40 C.
+Since the replica came in, the march has stopped with "timestep too small" at one corner per run: at ss in the clean-clone run of commit 45b8486 (default reltol), and at sf, 0.342 us into the run, in those of commits 8d788dd and b25cefe (reltol 5e-4), so function_corners has no value at that corner. Every other corner read 0 wrong bits. The cause is not found; the node that ngspice names is an address input buffer, as in the access bench's stall at ff, -40 C.

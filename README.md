@@ -62,54 +62,60 @@ In zero-delay simulation the kit cells have no delay, so CLK50 must come from a 
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone of commit 5d2bfca (`signoff run signoff/baolatch.toml` and `signoff run signoff/bitcol.toml`), which exited 0 in 26 min on this machine with 162.9 CPU-minutes, with SIGNOFF OPEN for the macro (active_power, sequencer_power, dnu_18fc and output_budget_slow are in signoff/pending), every planted fault caught, and SIGNOFF PASS for the column.
-Transistor figures come from the schematic of every block but the bit cell and the 16-cell column, which are simulated from their extracted layout (capacitance only) wherever a bench holds them; signoff's table calls all of them schematic.
+Every figure below comes from one `bash .ci/run` in a clean clone of commit b25cefe (`signoff run` of signoff/baolatch.toml, signoff/bitarray.toml and signoff/bitcol.toml), which exited 0 in 42 min on this machine with 271.1 CPU-minutes, with SIGNOFF OPEN for the macro (active_power, sequencer_power, dnu_18fc, row_write, output_budget_slow and function_corners are in signoff/pending), every planted fault caught, and SIGNOFF PASS for the array and the column.
+Transistor figures come from the schematic of every block but the bit cell, the 16-cell column and the replica column, which are simulated from their extracted layout (capacitance only) wherever a bench holds them; signoff's table calls all of them schematic.
 Rows marked "cold and hot" run at -40 and 125 C at each corner, and mismatch rows use 30 fixed-seed samples.
+The bitline split at sense enable is that of the access bench's reads, whose wordline the replica column ends; column_split and array_split hold a full wordline for 1.5 ns, so they show what the cell's read current does in that time, not the read margin.
 
 | Row | Limit | Worst figure | Where | Range | Source |
 |---|---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt |  | transistors, whole macro, march with the sequencer RTL |
-| function_corners | 0 bits | 0 bits | every run |  | transistors, whole macro, march with the sequencer RTL |
-| read_access | at most 5 ns | 4.13 ns | ss, -40 C | 3.021 to 4.13 ns | transistors, reduced top level with the routed sequencer, CLK50 lag 0 and 0.7 ns |
-| bitline_split | at least 120 mV | 1000 mV | fs, 125 C | 1000 to 1320 mV | transistors, reduced top level, CLK50 lag 0 and 0.7 ns |
-| write_time | at most 2 ns | 0.7451 ns | ss, -40 C | 0.2463 to 0.7451 ns | transistors, reduced top level, CLK50 lag 0 and 0.7 ns; one flipping cell of row 15 |
-| snu_recovery | at most 2 ns | 0.1338 ns | ss, 125 C | 0.03741 to 0.1338 ns | transistors, cell on its row rail |
+| function_corners | 0 bits | no value at sf, not met | 0 bits at tt, ss, ff and fs |  | transistors, whole macro, march with the sequencer RTL |
+| read_access | at most 5 ns | 4.132 ns | ss, -40 C | 3.016 to 4.132 ns | transistors, reduced top level with the routed sequencer, CLK50 lag 0 and 0.7 ns |
+| bitline_split | at least 120 mV | 206 mV | ss, -40 C | 206 to 371 mV | transistors, reduced top level, replica-timed wordline, split at the SAE rise, CLK50 lag 0 and 0.7 ns |
+| write_time | at most 2 ns | 0.7333 ns | fs, -40 C | 0.2451 to 0.7333 ns | transistors, reduced top level, CLK50 lag 0 and 0.7 ns; one flipping cell of row 15 |
+| snu_recovery | at most 2 ns | 0.1361 ns | ss, 125 C | 0.03712 to 0.1361 ns | transistors, cell on its row rail |
 | dnu_recovery | 0 cases lost at 15 fC | 0 cases | every run |  | transistors, cell on its row rail |
-| read_snm | at least 100 mV | 280 mV | ss, 125 C , sample 24 | 280 to 308 mV | transistors, lone cell |
-| active_power | at most 200 uW | 367 uW | tt, not met |  | transistors, whole macro with the routed sequencer |
-| standby_leakage | at most 2 nA a bit (stretch) | 328 nA | ff, not met |  | transistors, whole macro |
-| model_agreement | at most 10 % | 0.9153 % | ss | 0.426 to 0.9153 % | model against its own transistor reference |
+| read_snm | at least 100 mV | 280 mV | ss, 125 C, sample 24 | 280 to 308 mV | transistors, lone cell |
+| active_power | at most 200 uW | 357.9 uW | tt, not met |  | transistors, whole macro with the routed sequencer |
+| standby_leakage | at most 2 nA a bit (stretch) | 345.1 nA | ff, not met |  | transistors, whole macro |
+| model_agreement | at most 10 % | 0.8192 % | sf | 0.2237 to 0.8192 % | model against its own transistor reference |
 | sequencer_bench | 0 checks failed | 0 checks |  |  | sequencer RTL in the model, with the chip-level test |
 | reset_test | 0 unknown outputs | 0 outputs |  |  | sequencer RTL and synthesised gates |
 | flow_violations | 0 | 0 violations |  |  | routed sequencer |
 | slack_slow | at least 0 ns | 0.0973 ns |  |  | routed sequencer, slow Liberty, 5% derate |
 | slack_fast | at least 0 ns | 0.0494 ns |  |  | routed sequencer, fast Liberty, 5% derate |
-| read_access_margin (own) | at most 4.5 ns | 4.13 ns | ss temp=-40 |  | transistors, routed sequencer, ss, -40 C, CLK50 on the CLK400 edge |
-| sequencer_power (own) | at most 45 uW | 69.95 uW | tt, not met |  | transistors, routed sequencer, tt |
+| read_access_margin (own) | at most 4.5 ns | 4.132 ns | ss, -40 C |  | transistors, routed sequencer, ss, -40 C, CLK50 on the CLK400 edge |
+| sae_split_low (own) | at least 150 mV | 206 mV | ss, -40 C | 206 to 371 mV | transistors, reduced top level, replica-timed wordline, split at the SAE rise, CLK50 lag 0 and 0.7 ns |
+| sae_split_high (own) | at most 400 mV | 381 mV | ff, 125 C | 217 to 381 mV | the same reads, largest split |
+| replica_split_mismatch (own) | at least 120 mV | 125 mV | ss, -40 C, sample 22 | 125 to 235 mV | transistors, two drawn columns with the replica, reads of 1 and 0 on row 15, split at the SAE rise, ss, mismatch |
+| sequencer_power (own) | at most 45 uW | 69.99 uW | tt, not met |  | transistors, routed sequencer, tt |
 | deselected_cycle (own) | 0 pulses | 0 pulses | every run |  | transistors, reduced top level, tt, ss and ff, CLK50 lag 0 and 0.7 ns |
 | deselected_data (own) | 0 words | 0 words | every run |  | transistors, reduced top level, tt, ss and ff |
 | decoder_selection (own) | 0 wordlines | 0 wordlines | every run |  | transistors, decoder on its row loads |
 | sense_margin (own) | 0 wrong reads at 120 mV | 0 reads | every run |  | transistors, sense amplifier, ss, mismatch |
-| dnu_recovery_ns (own) | at most 2 ns | 0.1147 ns | ss, -40 C | 0 to 0.1147 ns | transistors, cell on its row rail |
-| dnu_18fc (own) | 0 cases lost at 18 fC | 1 cases | ss, -40 C, not met | 0 to 1 cases | transistors, cell on its row rail |
+| dnu_recovery_ns (own) | at most 2 ns | 0.1104 ns | ss, -40 C | 0 to 0.1104 ns | transistors, cell on its row rail |
+| dnu_18fc (own) | 0 cases lost at 18 fC | 1 case | ss, -40 C, not met | 0 to 1 cases | transistors, cell on its row rail |
 | upset_mismatch (own) | 0 cases over 2 ns | 0 cases | every run |  | transistors, cell on its row rail, ss, mismatch |
-| row_write (own) | 0 writes over 2 ns | 0 writes | every run |  | transistors, 16 cells on one rail, mismatch |
+| row_write (own) | 0 writes over 2 ns | 16 writes | fs, -40 C, sample 17, not met | 0 to 16 writes; over in samples 8, 17 and 26 at fs, -40 C | transistors, 16 cells on one rail, mismatch |
 | qcrit_agreement (own) | 0 strikes | 0 strikes | every run |  | transistors, cell on its row rail |
-| model_read_access (own) | at most 5 ns | 4.162 ns | ss | 3.088 to 4.162 ns | model |
+| model_read_access (own) | at most 5 ns | 4.163 ns | ss | 3.087 to 4.163 ns | model |
 | late_clk50_runts (own) | 0 runts | 0 runts |  |  | routed sequencer, gate level, CLK50 lag 0 and 0.8 ns |
 | late_clk50_levels (own) | 0 errors | 0 errors |  |  | routed sequencer, gate level |
 | window_deselect_edges (own) | 0 edges | 0 edges |  |  | routed sequencer, gate level, CLK50 lag 0 and 0.8 ns |
 | output_budget_slow (own) | at least 0 ns | -0.2117 ns | not met |  | routed sequencer, slow Liberty |
 | output_budget_fast (own) | at least 0 ns | 0.3193 ns |  |  | routed sequencer, fast Liberty |
-| column_split (column) | at least 120 mV | 993 mV | fs, 125 C | 993 to 1321 mV | transistors, extracted column alone; full wordline for 1.5 ns, no replica cut; not the split at SAE |
+| column_split (column) | at least 120 mV | 997 mV | fs, 125 C | 997 to 1325 mV | transistors, extracted column alone; full wordline for 1.5 ns, no replica cut; not the split at SAE |
+| array_split (array) | at least 120 mV | 1009 mV | fs |  | transistors, extracted array alone, fs only; full wordline for 1.5 ns, no replica cut; not the split at SAE |
 
-The model bench's transistor reference, the plan's reduced access circuit with one column and the routed sequencer, read 3.07 (ff), 3.68 (fs), 3.76 (sf), 4.13 (ss) and 3.29 ns (tt) in the same run; the access bench read 4.13 ns at ss, -40 C.
+The model bench's transistor reference, the plan's reduced access circuit with one column and the routed sequencer, read 3.08 (ff), 3.69 (fs), 3.77 (sf), 4.13 (ss) and 3.29 ns (tt) in the same run; the access bench read 4.13 ns at ss, -40 C.
+The march stopped at sf, 0.342 us into the run, with "timestep too small" at node a0, an address input, so function_corners has no value there; the runs at tt, ss, ff and fs each read 0 wrong bits in their run logs.
 Every copy of our own subcircuits is a repeated instance; no deck puts m on one (tests/test_make_decks.py checks every deck that benches/make_decks.py and the model bench write).
 The march and the power bench run the whole top level cells/baolatch.spice, and the march runs the sequencer RTL through d_cosim, since it judges function and not timing.
-The access and deselect benches run a reduced top level written by benches/make_decks.py from cells/baolatch.spice: the routed sequencer, the control drivers, the decoder with all 16 wordlines and row supplies, column 15 whole, and the other 15 columns as 15 instances of one load subcircuit holding their gates on PRE_B, SAE and WEN.
+The access and deselect benches run a reduced top level written by benches/make_decks.py from cells/baolatch.spice: the routed sequencer, the control drivers, the decoder with all 16 wordlines and row supplies, the replica, column 15 whole, and the other 15 columns as 15 instances of one load subcircuit holding their gates on PRE_B, SAE and WEN.
 Every bench that holds the sequencer as transistors (access, deselect, power, standby and the model bench's reference) runs the netlist that the OpenROAD flow routes, with each net's wire capacitance from its SPEF.
 The access bench runs a write of 0, a read, a write of 1 and a read with CLK50 on the CLK400 edge, then the same with CLK50 lagging by 0.7 ns, and judges the worse of the two.
-The drawn column has no DRC error in the kit's KLayout deck and matches its schematic in LVS (cell 60.6 um2, column 969.0 um2).
+The drawn cell, column, replica cell, replica column and array have no DRC error in the kit's KLayout deck and match their schematics in LVS (cell 6.02 x 9.06 um, 54.5 um2; column 6.02 x 144.96 um, 872.7 um2; array with its replica column 102.34 x 144.96 um, 14,835 um2).
 Five planted faults are caught: a decoder alias fails decoder_selection, a sense enable decoded a phase late fails sequencer_bench, a slow sense path fails model_read_access, CE taken by a flip-flop at the CLK50 rise in place of its latch (as the old phase 0 hold term took it) fails deselected_cycle, and a gate contact on the wrong node of the column fails LVS.
 
 The datasheet (doc/datasheet.md) adds the power by block, the critical charges and the known limits.
