@@ -37,17 +37,21 @@ def by_temperature(series, corner):
 
 
 def corner_plot(axis, series, ylabel, limit=None, limit_label=None):
+    """Plots one line a corner over temperature and returns the highest value plotted."""
+    plotted = []
     for corner in CORNERS:
         points = by_temperature(series, corner)
         if not points:
             raise SystemExit(f"no {ylabel} values at {corner}")
         axis.plot([t for t, _ in points], [v for _, v in points], marker="o",
                   label=f"{corner}, {SUPPLY[corner]:g} V")
+        plotted += [v for _, v in points]
     if limit is not None:
         axis.axhline(limit, color="black", linestyle="--", linewidth=1, label=limit_label)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel(ylabel)
     axis.grid(True, linewidth=0.3)
+    return max(plotted)
 
 
 def main():
@@ -68,10 +72,8 @@ def main():
 
     # SPLIT AND WRITE
     figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4))
-    corner_plot(left, values["bitline_split"], "bitline split at SAE (mV)", 120.0, "limit")
-    highest = max(v for corner in CORNERS for _, v in by_temperature(values["bitline_split"], corner))
+    highest = corner_plot(left, values["bitline_split"], "bitline split at SAE (mV)", 120.0, "limit")
     left.set_ylim(0, max(500.0, 1.15 * highest))
-    left.legend(fontsize=7, loc="lower right")
     corner_plot(right, values["write_time"], "write, WL to all nodes flipped (ns)", 2.0, "limit")
     right.set_ylim(0, 2.2)
     right.legend(fontsize=7, loc="upper right")
